@@ -1,0 +1,166 @@
+"""Tests of the primitive decks on ideal cells"""
+
+import math
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+HERE = Path(__file__).resolve().parent
+VALUE = re.compile(r"^\s*(?:(?:const|[a-z]+\d+)\.)?([A-Za-z_]\w*)\s*=\s*(\S+)", re.M)
+FAILED = re.compile(r"^[ \t]*(?:error: measure\s+(\S+)|\.?meas(?:ure)?\s+\w+\s+(\S+).*failed!)", re.I | re.M)
+ERROR = re.compile(r"^[ \t]*(error|fatal)\b|simulation\(s\) aborted|no such command|Unable to open|"
+                   r"Too (few|many) parameters|Undefined parameter", re.I | re.M)
+
+
+def deck_lines(path, top=True):
+    # Drop the title and .end and read includes in place, as signoff does
+    lines = path.read_text().splitlines()[1 if top else 0:]
+    for line in lines:
+        include = re.match(r"\.inc\w*\s+['\"]?([^'\"\s]+)", line.strip(), re.I)
+        if include:
+            yield from deck_lines(path.parent / include[1], top=False)
+        elif line.strip().lower() != ".end":
+            yield line
+
+
+def run_deck(name, cells, folder, params=""):
+    """Run a deck with the given cells and trailing .params; return (figures, problems)."""
+    text = "\n".join([f"* {name} test", ".param vdd=3.3", cells, *deck_lines(HERE / f"{name}.sp"), params, ".end", ""])
+    (folder / f"{name}.sp").write_text(text)
+    (folder / ".spiceinit").write_text("set num_threads=1\nset numdgt=10\n")
+    print(f"run {name} in {folder}", flush=True)
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    problems = [match[0] for match in ERROR.finditer(log)] + [f"{match[1] or match[2]} failed" for match in FAILED.finditer(log)]
+    problems += [f"exit {done.returncode}"] * (done.returncode != 0)
+    figures = {}
+    for key, word in VALUE.findall(log):
+        try:
+            figures[key.lower()] = float(word)
+        except ValueError:
+            pass
+    return figures, problems
+
+
+def estimate():
+    return float(re.search(r"vt_estimate\s*=\s*(\S+)", (HERE / "slice_estimate.inc").read_text())[1])
+
+
+# Slice
+
+
+def slice_cell(expression):
+    return "\n".join([".subckt tiq_slice vin sel selb t vdd vss", f"bt t vss v = {{{expression}}}", "rt t vss 1meg", ".ends"])
+
+
+def logistic(centre, width=0.01, rising=True):
+    sign = "-" if rising else ""
+    return f"3.3 / (1 + exp({sign}(v(vin) - {centre}) / {width}))"
+
+
+def test_slice_threshold(tmp_path):
+    figures, problems = run_deck("slice_vt", slice_cell(logistic(1.5)), tmp_path)
+    assert not problems
+    assert figures["vt_v"] == pytest.approx(1.5, abs=0.25e-3)
+    assert figures["vt_error_mv"] == pytest.approx((figures["vt_v"] - estimate()) * 1000, abs=1e-3)
+
+
+def test_slice_threshold_follows_the_supply(tmp_path):
+    # The output swing stays 3.3 V while VDD/2 drops to 1.5 V
+    figures, problems = run_deck("slice_vt", slice_cell(logistic(1.5, 0.02)), tmp_path, ".param vdd=3.0")
+    assert not problems
+    assert figures["vt_v"] == pytest.approx(1.5 + 0.02 * math.log(1.5 / 1.8), abs=0.25e-3)
+
+
+def test_slice_with_falling_output_fails(tmp_path):
+    _, problems = run_deck("slice_vt", slice_cell(logistic(1.5, rising=False)), tmp_path)
+    assert any("vt_coarse_v" in problem for problem in problems)
+
+
+@pytest.mark.parametrize("centre", [0.58, 2.42])
+def test_slice_crossing_outside_the_coarse_sweep_fails(tmp_path, centre):
+    _, problems = run_deck("slice_vt", slice_cell(logistic(centre, 0.002)), tmp_path)
+    assert any("vt_coarse_v" in problem for problem in problems)
+
+
+def test_slice_crossing_inside_the_coarse_sweep(tmp_path):
+    figures, problems = run_deck("slice_vt", slice_cell(logistic(2.39, 0.002)), tmp_path)
+    assert not problems and figures["vt_v"] == pytest.approx(2.39, abs=0.25e-3)
+
+
+# Selector
+
+
+def selector_cell(resistance):
+    return "\n".join([".subckt tiq_selector in_a in_b common on_a off_a on_b vdd vss",
+                      f"bron common in_a i = {{(v(common) - v(in_a)) / ({resistance})}}", ".ends"])
+
+
+@pytest.mark.parametrize("resistance", ["1000 + 500 * (v(in_a) - 1)", "1450 - 500 * (v(in_a) - 1)"])
+def test_selector_worst_in_either_order(tmp_path, resistance):
+    figures, problems = run_deck("selector_ron", selector_cell(resistance), tmp_path)
+    assert not problems
+    assert figures["ron_max_ohm"] == pytest.approx(1450, rel=1e-3)
+    assert figures["ron_min_ohm"] == pytest.approx(1000, rel=1e-3)
+
+
+def test_selector_hump(tmp_path):
+    figures, problems = run_deck("selector_ron", selector_cell("800 + 400 * exp(-((v(in_a) - 1.45) / 0.1) ** 2)"), tmp_path)
+    assert not problems
+    assert figures["ron_max_ohm"] == pytest.approx(1200, rel=1e-3)
+    assert figures["ron_min_ohm"] == pytest.approx(800, rel=1e-3)
+
+
+# Inverter
+
+
+INVERTER = "\n".join([".subckt tiq_booster in out vdd vss",
+                      "bdrive drive vss v = {v(vdd) / (1 + exp((v(in) - 1.4) / 0.01))}",
+                      "rdrive drive out 10k", ".ends"])
+
+
+def test_inverter_threshold_and_delay(tmp_path):
+    figures, problems = run_deck("inverter_vm", INVERTER, tmp_path)
+    assert not problems
+
+    # Solve x = f(x) for the self-biased threshold
+    low, high = 0.0, 3.3
+    for _ in range(60):
+        middle = (low + high) / 2
+        low, high = (middle, high) if 3.3 / (1 + math.exp((middle - 1.4) / 0.01)) > middle else (low, middle)
+    assert figures["vm_v"] == pytest.approx(low, abs=1e-4)
+    assert figures["t_pd_ns"] == pytest.approx(10e3 * 20e-15 * math.log(2) * 1e9, rel=0.02)
+    assert figures["t_phl_s"] < figures["t_plh_s"]
+
+
+def test_missing_inverter_fails(tmp_path):
+    _, problems = run_deck("inverter_vm", "", tmp_path)
+    assert problems
+
+
+# Single device
+
+
+def mos_cell(pmos):
+    # Square law with beta = 2e-4 A/V^2 and Vt = 0.6 V
+    drive = "v(s, g)" if pmos else "v(g, s)"
+    source, drain = ("s", "d") if pmos else ("d", "s")
+    return "\n".join([".subckt hvn_w2_l1_f1 d g s b", f"bid {source} {drain} i = {{1e-4 * max({drive} - 0.6, 0) ** 2}}", ".ends"])
+
+
+@pytest.mark.parametrize("pmos", [False, True])
+def test_device_current_and_threshold(tmp_path, pmos):
+    params = f".param polarity={-1 if pmos else 1} mos_w=2u mos_l=0.5u"
+    figures, problems = run_deck("mos_id", mos_cell(pmos), tmp_path, params)
+    assert not problems
+    assert figures["id_sat_ua"] == pytest.approx(1e-4 * 2.7**2 * 1e6, rel=1e-5)
+    assert figures["vt_v"] == pytest.approx(0.6 + math.sqrt(2 * 400e-9 / 2e-4), abs=2e-3)
+
+
+def test_device_that_never_reaches_the_threshold_current_fails(tmp_path):
+    cell = ".subckt hvn_w2_l1_f1 d g s b\nrleak d s 1e12\n.ends"
+    _, problems = run_deck("mos_id", cell, tmp_path)
+    assert any("vt_v" in problem for problem in problems)

@@ -1,0 +1,249 @@
+//! Cells: ports, devices, instances and shapes tagged with nets
+
+use std::collections::BTreeMap;
+use std::sync::Arc;
+
+use crate::error::{Error, Result};
+use crate::geom::{bbox, Point, Rect, Transform};
+use crate::tech::sg13g2::{Flavour, Layer};
+use crate::units::Nm;
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Direction {
+    Input,
+    Output,
+    Inout,
+}
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum PortUse {
+    Signal,
+    Power,
+    Ground,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Port {
+    pub name: String,
+    pub direction: Direction,
+    pub usage: PortUse,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Shape {
+    pub layer: Layer,
+    pub rect: Rect,
+    /// Net of the shape; None for implants and wells that carry no net of their own.
+    pub net: Option<String>,
+}
+
+/// A port's label and pin shape, drawn in the cell that owns the port.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Pin {
+    pub port: String,
+    pub layer: Layer,
+    pub rect: Rect,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Device {
+    pub name: String,
+    pub flavour: Flavour,
+    pub drain: String,
+    pub gate: String,
+    pub source: String,
+    pub body: String,
+    /// Total width over all fingers.
+    pub w: Nm,
+    pub l: Nm,
+    pub fingers: u32,
+}
+
+#[derive(Clone, Debug)]
+pub struct Instance {
+    pub name: String,
+    pub cell: Arc<Cell>,
+    pub transform: Transform,
+    /// Parent nets, in the order of the child's ports.
+    pub nets: Vec<String>,
+}
+
+#[derive(Clone, Debug, Default)]
+pub struct Cell {
+    pub name: String,
+    pub ports: Vec<Port>,
+    pub devices: Vec<Device>,
+    pub instances: Vec<Instance>,
+    pub shapes: Vec<Shape>,
+    pub pins: Vec<Pin>,
+}
+
+impl Cell {
+    pub fn new(name: impl Into<String>) -> Self {
+        Cell { name: name.into(), ..Default::default() }
+    }
+
+    pub fn port(&mut self, name: &str, direction: Direction, usage: PortUse) {
+        self.ports.push(Port { name: name.to_string(), direction, usage });
+    }
+
+    pub fn port_names(&self) -> Vec<&str> {
+        self.ports.iter().map(|p| p.name.as_str()).collect()
+    }
+
+    pub fn has_port(&self, name: &str) -> bool {
+        self.ports.iter().any(|p| p.name == name)
+    }
+
+    pub fn rect(&mut self, layer: Layer, rect: Rect, net: Option<&str>) {
+        self.shapes.push(Shape { layer, rect, net: net.map(str::to_string) });
+    }
+
+    /// Draws a net's metal.
+    pub fn wire(&mut self, layer: Layer, rect: Rect, net: &str) {
+        self.rect(layer, rect, Some(net));
+    }
+
+    /// Marks a port on metal: a pin shape and a label in this cell, over metal of the net.
+    pub fn pin(&mut self, port: &str, layer: Layer, rect: Rect) {
+        self.pins.push(Pin { port: port.to_string(), layer, rect });
+    }
+
+    pub fn device(
+        &mut self,
+        flavour: Flavour,
+        terminals: [&str; 4],
+        w: Nm,
+        l: Nm,
+        fingers: u32,
+    ) -> String {
+        let name = format!("M{}", self.devices.len() + 1);
+        let [drain, gate, source, body] = terminals.map(str::to_string);
+        self.devices.push(Device { name: name.clone(), flavour, drain, gate, source, body, w, l, fingers });
+        name
+    }
+
+    /// Places a child cell; `nets` follow the child's port order.
+    pub fn place(&mut self, name: &str, cell: Arc<Cell>, transform: Transform, nets: &[&str]) -> Result<()> {
+        if nets.len() != cell.ports.len() {
+            return Err(Error::Design(format!(
+                "instance {name} of {} in {}: {} nets for {} ports",
+                cell.name,
+                self.name,
+                nets.len(),
+                cell.ports.len()
+            )));
+        }
+        self.instances.push(Instance {
+            name: name.to_string(),
+            cell,
+            transform,
+            nets: nets.iter().map(|n| n.to_string()).collect(),
+        });
+        Ok(())
+    }
+
+    /// Every shape of the cell and its children, in this cell's coordinates. A child's inner
+    /// net is named `instance/net`; a child's port net takes the parent's net.
+    pub fn flat_shapes(&self) -> Vec<Shape> {
+        let mut out = self.shapes.clone();
+        for inst in &self.instances {
+            let map: BTreeMap<&str, &str> = inst
+                .cell
+                .ports
+                .iter()
+                .zip(&inst.nets)
+                .map(|(p, n)| (p.name.as_str(), n.as_str()))
+                .collect();
+            for shape in inst.cell.flat_shapes() {
+                let net = shape.net.map(|n| match map.get(n.as_str()) {
+                    Some(parent) => parent.to_string(),
+                    None => format!("{}/{}", inst.name, n),
+                });
+                out.push(Shape { layer: shape.layer, rect: inst.transform.rect(&shape.rect), net });
+            }
+        }
+        out
+    }
+
+    pub fn bbox(&self) -> Rect {
+        let shapes = self.flat_shapes();
+        bbox(shapes.iter().map(|s| &s.rect)).unwrap_or(Rect::new(0, 0, 0, 0))
+    }
+
+    /// Moves everything so that the bounding box starts at the origin.
+    pub fn normalise(&mut self) {
+        let b = self.bbox();
+        let (dx, dy) = (-b.x0, -b.y0);
+        if dx == 0 && dy == 0 {
+            return;
+        }
+        for s in &mut self.shapes {
+            s.rect = s.rect.translate(dx, dy);
+        }
+        for p in &mut self.pins {
+            p.rect = p.rect.translate(dx, dy);
+        }
+        for inst in &mut self.instances {
+            inst.transform.offset = Point::new(inst.transform.offset.x + dx, inst.transform.offset.y + dy);
+        }
+    }
+
+    /// Children first, each cell once.
+    pub fn hierarchy(self: &Arc<Self>) -> Vec<Arc<Cell>> {
+        let mut out: Vec<Arc<Cell>> = Vec::new();
+        fn walk(cell: &Arc<Cell>, out: &mut Vec<Arc<Cell>>) {
+            for inst in &cell.instances {
+                walk(&inst.cell, out);
+            }
+            if !out.iter().any(|c| c.name == cell.name) {
+                out.push(cell.clone());
+            }
+        }
+        walk(self, &mut out);
+        out
+    }
+
+    /// Checks the cell before it is written: every port has a pin on metal of its own net,
+    /// pins lie on metal, and two different cells never share a name.
+    pub fn check(self: &Arc<Self>) -> Result<()> {
+        let cells = self.hierarchy();
+        for (i, a) in cells.iter().enumerate() {
+            for b in &cells[i + 1..] {
+                if a.name == b.name {
+                    return Err(Error::Design(format!("two different cells are named {}", a.name)));
+                }
+            }
+        }
+        for cell in &cells {
+            let flat = cell.flat_shapes();
+            for port in &cell.ports {
+                let pins: Vec<&Pin> = cell.pins.iter().filter(|p| p.port == port.name).collect();
+                if pins.is_empty() {
+                    return Err(Error::Design(format!("{}: port {} has no pin", cell.name, port.name)));
+                }
+                for pin in pins {
+                    let covered = flat.iter().any(|s| {
+                        s.layer == pin.layer
+                            && s.net.as_deref() == Some(port.name.as_str())
+                            && s.rect.contains(pin.rect.centre())
+                    });
+                    if !covered {
+                        return Err(Error::Design(format!(
+                            "{}: pin {} does not lie on {} of its own net",
+                            cell.name,
+                            port.name,
+                            pin.layer.lef_name()
+                        )));
+                    }
+                }
+            }
+            for pin in &cell.pins {
+                if !cell.has_port(&pin.port) {
+                    return Err(Error::Design(format!("{}: pin {} names no port", cell.name, pin.port)));
+                }
+            }
+        }
+        Ok(())
+    }
+}

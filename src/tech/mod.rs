@@ -1,0 +1,3 @@
+//! Technology data
+
+pub mod sg13g2;

@@ -1,0 +1,4 @@
+//! Comparator bank of the TIQ flash converter
+
+pub mod estimate;
+pub mod slice;

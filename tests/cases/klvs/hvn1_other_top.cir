@@ -1,0 +1,4 @@
+* netlist whose only subcircuit is not the layout top cell
+.subckt other D G S B
+M1 D G S B sg13_hv_nmos w=2u l=0.5u ng=1
+.ends other
