@@ -208,6 +208,9 @@ impl Cell {
     /// pins lie on metal, and two different cells never share a name.
     pub fn check(self: &Arc<Self>) -> Result<()> {
         let cells = self.hierarchy();
+        for cell in &cells {
+            check_name(&cell.name)?;
+        }
         for (i, a) in cells.iter().enumerate() {
             for b in &cells[i + 1..] {
                 if a.name == b.name {
@@ -245,5 +248,38 @@ impl Cell {
             }
         }
         Ok(())
+    }
+}
+
+/// Cell names go into SPICE, GDS, LEF and file names, so they keep to letters, digits and
+/// underscores, starting with a letter.
+pub fn check_name(name: &str) -> Result<()> {
+    let mut chars = name.chars();
+    let good = chars.next().is_some_and(|c| c.is_ascii_alphabetic())
+        && chars.all(|c| c.is_ascii_alphanumeric() || c == '_')
+        && name.len() <= 64;
+    if good {
+        Ok(())
+    } else {
+        Err(Error::rule(
+            "name",
+            "cell name",
+            format!("'{name}' must start with a letter and hold only letters, digits and underscores, 64 at most"),
+        ))
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn names_keep_to_safe_characters() {
+        for good in ["tiq_slice", "a", "hvn_w4p4_l0p45_f2", "X1"] {
+            assert!(check_name(good).is_ok(), "{good}");
+        }
+        for bad in ["", "my dev", "../escape", "inv.v2", "1cell", "_x", "a-b", &"a".repeat(65)] {
+            assert!(check_name(bad).is_err(), "{bad}");
+        }
     }
 }

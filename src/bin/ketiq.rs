@@ -16,7 +16,7 @@ const USAGE: &str = "\
 usage:
   ketiq list                                   names the catalogue's cells
   ketiq gen [--out DIR] [CELL ...]             writes CELL.spice, .cdl, .gds and .lef (every cell when none is named)
-  ketiq gen mos --flavour F --w W --l L [--fingers N] [--name NAME] [--out DIR]
+  ketiq gen mos --flavour F --w W --l L [--fingers N] [--name NAME] [--out DIR]   (with its body tie)
   ketiq gen inverter --wn W --ln L [--fn N] --wp W --lp L [--fp N] --name NAME [--out DIR]
 sizes take a unit (2.2u, 450n) or are nanometres; flavours are sg13_hv_nmos and sg13_hv_pmos";
 
@@ -50,14 +50,20 @@ fn parse_options(args: &[String]) -> Result<Options> {
     let mut out = PathBuf::from("build/views");
     let mut values = Vec::new();
     let mut names = Vec::new();
+    let mut out_given = false;
     let mut i = 0;
     while i < args.len() {
         let arg = &args[i];
         if let Some(key) = arg.strip_prefix("--") {
             let value = args
                 .get(i + 1)
+                .filter(|v| !v.starts_with("--"))
                 .ok_or_else(|| Error::Design(format!("option --{key} needs a value\n{USAGE}")))?;
+            if values.iter().any(|(k, _)| k == key) || (key == "out" && out_given) {
+                return Err(Error::Design(format!("option --{key} is given twice")));
+            }
             if key == "out" {
+                out_given = true;
                 out = PathBuf::from(value);
             } else {
                 values.push((key.to_string(), value.clone()));
@@ -93,6 +99,13 @@ impl Options {
         }
     }
 
+    fn no_words(&self) -> Result<()> {
+        match self.names.first() {
+            Some(word) => Err(Error::Design(format!("unexpected word '{word}'\n{USAGE}"))),
+            None => Ok(()),
+        }
+    }
+
     fn only(&self, allowed: &[&str]) -> Result<()> {
         for (key, _) in &self.values {
             if !allowed.contains(&key.as_str()) {
@@ -104,13 +117,23 @@ impl Options {
 }
 
 fn write_views(cell: Arc<Cell>, out: &Path) -> Result<()> {
+    // Every view is made before the first file is written, so a refused cell leaves nothing.
     cell.check()?;
+    let mut layout = Vec::new();
+    gds::library(&cell)?
+        .write(&mut layout)
+        .map_err(|e| Error::Io(format!("cannot write the GDS of {}: {e:?}", cell.name)))?;
+    let views = [
+        ("spice", spice::netlist(&cell).into_bytes()),
+        ("cdl", spice::netlist_as(&cell, spice::Form::Lvs).into_bytes()),
+        ("gds", layout),
+        ("lef", lef::text(&cell)?.into_bytes()),
+    ];
     std::fs::create_dir_all(out)?;
     let stem = out.join(&cell.name);
-    std::fs::write(stem.with_extension("spice"), spice::netlist(&cell))?;
-    std::fs::write(stem.with_extension("cdl"), spice::netlist_as(&cell, spice::Form::Lvs))?;
-    gds::write(&cell, &stem.with_extension("gds"))?;
-    lef::write(&cell, &stem.with_extension("lef"))?;
+    for (extension, bytes) in views {
+        std::fs::write(stem.with_extension(extension), bytes)?;
+    }
     println!("ketiq: wrote {}.spice, .cdl, .gds and .lef", stem.display());
     Ok(())
 }
@@ -120,7 +143,8 @@ fn generate(args: &[String]) -> Result<()> {
     match kind {
         Some("mos") => {
             let o = parse_options(&args[1..])?;
-            o.only(&["flavour", "w", "l", "fingers", "tie", "name"])?;
+            o.only(&["flavour", "w", "l", "fingers", "name"])?;
+            o.no_words()?;
             let flavour = Flavour::parse(o.require("flavour")?).map_err(|d| Error::rule("flavour", "kit devices", d))?;
             let mos = Mos::new(flavour, o.size("w")?, o.size("l")?, o.fingers("fingers")?)?.with_tie();
             let name = o.get("name").map(str::to_string).unwrap_or_else(|| mos.default_name());
@@ -129,6 +153,7 @@ fn generate(args: &[String]) -> Result<()> {
         Some("inverter") => {
             let o = parse_options(&args[1..])?;
             o.only(&["wn", "ln", "fn", "wp", "lp", "fp", "name"])?;
+            o.no_words()?;
             let nmos = Mos::new(Flavour::HvNmos, o.size("wn")?, o.size("ln")?, o.fingers("fn")?)
                 .map_err(|e| e.within("nmos"))?;
             let pmos = Mos::new(Flavour::HvPmos, o.size("wp")?, o.size("lp")?, o.fingers("fp")?)

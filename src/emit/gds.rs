@@ -81,17 +81,34 @@ fn structure(cell: &Cell) -> GdsStruct {
     GdsStruct { name: cell.name.clone(), dates: fixed_dates(), elems }
 }
 
+/// GDS holds 32-bit coordinates.
+fn check_range(top: &Arc<Cell>) -> Result<()> {
+    for cell in top.hierarchy() {
+        let b = cell.bbox();
+        let offsets = cell.instances.iter().flat_map(|i| [i.transform.offset.x, i.transform.offset.y]);
+        let fits = |v: i64| i32::try_from(v).is_ok();
+        if ![b.x0, b.y0, b.x1, b.y1].into_iter().chain(offsets).all(fits) {
+            return Err(Error::Design(format!(
+                "{}: coordinates beyond the 32-bit range of GDS (bounding box {:?} nm)",
+                cell.name, b
+            )));
+        }
+    }
+    Ok(())
+}
+
 /// One library holding the cell and every cell under it; 1 nm database unit.
-pub fn library(top: &Arc<Cell>) -> GdsLibrary {
+pub fn library(top: &Arc<Cell>) -> Result<GdsLibrary> {
+    check_range(top)?;
     let mut lib = GdsLibrary::new(top.name.clone());
     lib.dates = fixed_dates();
     lib.units = GdsUnits::new(1e-3, 1e-9);
     lib.structs = top.hierarchy().iter().map(|c| structure(c)).collect();
-    lib
+    Ok(lib)
 }
 
 pub fn write(top: &Arc<Cell>, path: &Path) -> Result<()> {
-    library(top)
+    library(top)?
         .save(path)
         .map_err(|e| Error::Io(format!("cannot write {}: {e:?}", path.display())))
 }

@@ -23,6 +23,9 @@ pub const PAD_RIGHT: Nm = CNT_C - M1_C1 - M1_B;
 pub const PAD_WIDTH: Nm = STRIP;
 /// Extra Metal1 under the gate contact, so the pad alone meets M1.d.
 pub const PAD_EXTRA: Nm = 100;
+/// Longest gate and widest finger the library draws, and most fingers.
+pub const MAX_SIZE: Nm = 100_000;
+pub const MAX_FINGERS: u32 = 200;
 /// How far the gate pad and poly bar reach left of the Activ.
 pub const LEFT_REACH: Nm = -(PAD_RIGHT - M1_C1 - CNT_A - CNT_D);
 
@@ -102,6 +105,25 @@ impl Mos {
                     format!("{value} nm is off the {GRID} nm grid"),
                 ));
             }
+        }
+        if self.l > MAX_SIZE || self.finger_width() > MAX_SIZE {
+            let (name, value) = if self.l > MAX_SIZE { ("l", self.l) } else { ("w", self.finger_width()) };
+            return Err(Error::rule(
+                name,
+                "library range",
+                format!(
+                    "{} um is beyond the {} um that the library draws for a gate or a finger",
+                    fmt_um(value),
+                    fmt_um(MAX_SIZE)
+                ),
+            ));
+        }
+        if self.fingers > MAX_FINGERS {
+            return Err(Error::rule(
+                "fingers",
+                "library range",
+                format!("{} fingers is beyond the {MAX_FINGERS} that the library draws", self.fingers),
+            ));
         }
         let (lmin, rule) = self.flavour.min_length();
         if self.l < lmin {
@@ -347,6 +369,12 @@ mod tests {
         assert!(Mos::new(n, 300, 1000, 1).is_ok());
         assert_eq!(rule_of(Mos::new(n, 1180, 1000, 4)), ("w".into(), "Cnt.a, Cnt.c".into()));
         assert_eq!(rule_of(Mos::new(n, 2005, 1000, 2)), ("w".into(), "grid".into()));
+        assert!(Mos::new(n, 2000, 100_000, 1).is_ok());
+        assert_eq!(rule_of(Mos::new(n, 2000, 100_005, 1)), ("l".into(), "library range".into()));
+        assert!(Mos::new(n, 200_000, 1000, 2).is_ok());
+        assert_eq!(rule_of(Mos::new(n, 200_010, 1000, 2)), ("w".into(), "library range".into()));
+        assert!(Mos::new(n, 60_000, 1000, 200).is_ok());
+        assert_eq!(rule_of(Mos::new(n, 60_300, 1000, 201)), ("fingers".into(), "library range".into()));
     }
 
     #[test]

@@ -152,6 +152,10 @@ pub mod rules {
     pub const LU_A: Nm = 20_000;
     pub const LU_B: Nm = 20_000;
 
+    /// Values that the kit's rule table does not hold and its DRC deck states only in a
+    /// rule's message: name, the deck's rule, value in micrometres.
+    pub const DECK_ONLY: &[(&str, &str, f64)] = &[("Mn_c1", "M2.c1", MN_C1 as f64 / 1000.0)];
+
     /// Every value above under the name that the kit's DRC deck gives it, in micrometres.
     pub const TABLE: &[(&str, f64)] = &[
         ("grid", GRID as f64 / 1000.0),
@@ -194,7 +198,6 @@ pub mod rules {
         ("V1_c1", V1_C1 as f64 / 1000.0),
         ("Mn_a", MN_A as f64 / 1000.0),
         ("Mn_b", MN_B as f64 / 1000.0),
-        ("Mn_c1", 0.05),
         ("Mn_d", MN_D as f64 / 1.0e6),
         ("LU_a", LU_A as f64 / 1000.0),
         ("LU_b", LU_B as f64 / 1000.0),

@@ -1,0 +1,165 @@
+Design review
+=============
+
+This table tracks every fault found in the plan of Ketiq and in its designs, with the case
+that shows it, what was done about it, and the test or run that covers it. Findings R1 to R10
+come from the first review of the plan; findings S1 and S2 from a second reading of the plan
+and the specification; findings K1 onwards were found while building the first cells. A row
+whose part is not built yet names the part that will cover it, and that part stands on
+``signoff/pending``.
+
+Runs named below:
+
+* ``prim-rc``: ``signoff run signoff/primitives.toml`` with wire resistance extracted
+  (``parasitics = "rc"``), which ended ``SIGNOFF PASS``.
+* ``prim-sch``: ``signoff sim signoff/primitives.toml BENCH --schematic --samples 0`` for each
+  of the four primitive benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 30 30 28
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - R1
+     - critical
+     - One sign-off run of the bank simulates about 60 heavy DC sweeps plus transients. A
+       0.25 mV sweep of the schematic bank took 38 to 46 s on one core, so a budget of 2 min per
+       run gives more than the 60 min that CI may take on 2 cores.
+     - CI time is budgeted as run count times a timed run. The transfer bench runs its short
+       form (0.5 mV over its own window, 2 mV pre-passes, 100 ps transient steps), and
+       ``.ci/run`` prints the minutes of each stage.
+     - ``.ci/run`` prints its stage minutes today, for the primitives. The timed extracted
+       transfer run of the bank is not built yet (``tiq_bank:spec:*``).
+   * - R2
+     - major
+     - An hv nmos drawn with nSD extracts as nothing in the kit's KLayout LVS deck, which puts
+       nSD in its MOS exclusion layer, and ``run_lvs.py`` exits 0 when netlists do not match.
+     - No primitive draws nSD; an nmos is Activ outside pSD. The LVS runner (``src/klvs.rs``)
+       reads the verdict from the log and fails on a mismatch, a crash, a missing file, a
+       time-out and a log without exactly one verdict.
+     - ``tests/writers.rs`` finds no shape on nSD in any cell. ``tests/klvs_runner.rs``: a
+       mismatched netlist, a missing GDS, a garbled netlist and a log with no verdict each
+       fail. ``tests/klvs_primitives.rs``: every cell matches in the kit's deck.
+   * - R3
+     - major
+     - The sizing loop's 0.2 mV stop is finer than one 5 nm width step (0.4 to 1.5 mV of VT),
+       so the secant lands on a width it has tried, divides by zero or runs to its cap.
+     - The search runs on legal widths only, brackets the target between adjacent legal widths
+       and keeps the nearer one, bisects when a step rounds to nothing, fails naming the slice
+       after 8 steps, and writes the residual into the table.
+     - Not built yet: ``ketiq size`` (``ketiq:sizing``) will carry the unit test with a
+       synthetic slope of 0.23 mV/nm and runs on k = 1, 32 and 63.
+   * - R4
+     - major
+     - A transfer window fixed at V_lo - 4 LSB to V_hi + 4 LSB cuts off real thresholds at
+       ff 85 C and at sf 85 C, where they read as missing codes.
+     - A coarse sweep of the same run sets the fine window from its own VT_1 and VT_63; an end
+       outside the coarse sweep is a window error, never a missing code.
+     - Not built yet: the transfer bench of the bank (``tiq_bank:spec:*``). The slice threshold
+       bench ``bench/prim/slice_vt.sp`` already refines around its own coarse crossing.
+   * - R5
+     - major
+     - The speed study drove the comparator gate with an ideal step; with the step bench's
+       100 ohm source, 5 to 7 pF of bank input and a 2 um transmission gate a full-scale step
+       took 13.7 ns at ss 85 C.
+     - Study 4 uses the step bench's own input network and full-scale steps, and sets L_c, the
+       gate width, the mismatch area and the current as one trade.
+     - Not built yet: study 4 and the step bench (``tiq_bank:spec:*``). See K4 for the switch
+       size of the first slice.
+   * - R6
+     - major
+     - A 1 um S2 has three contacts on its g side, so removing one contact leaves the path, and
+       a shared S1/S2 diffusion keeps it too, so the standby_open fault would not fail LVS.
+     - S2's drain is its own diffusion, joined to g only by metal. The fault's damage script
+       will remove every contact, or the Metal1, between S2's drain and g.
+     - ``tests/slice_structure.rs`` checks that no two device diffusions of the selector touch.
+       The fault itself is not built yet (``ketiq:fault:standby_open``).
+   * - R7
+     - major
+     - Planting ring_spacing_cut in the generator meets the generator's own rule check, so the
+       build fails instead of DRC, and removing that check would weaken the design.
+     - The fault is planted by a damage script in the built GDS; a cargo test shows the
+       generator refusing the same gap with the rule's name.
+     - Not built yet: the guard ring (``ketiq:prim:guard_ring``) and the fault
+       (``ketiq:fault:ring_spacing_cut``).
+   * - R8
+     - major
+     - The plan took the exit status of ``signoff sim`` as the verdict before extraction,
+       which the tool's manual does not promise.
+     - Kept, because ``signoff sim --schematic`` exits 1 when a row is missed or not measured,
+       and guarded by a test.
+     - Not built yet: ``make presim`` with the pmos_widened patch (``ketiq:bench:presim``,
+       ``ketiq:fault:pmos_widened``).
+   * - R9
+     - minor
+     - 63 slices of 8 um by 35 um with a strip of vin and group lines beside them, the ring and
+       the decoder come to about 20 500 um2, over the 20 000 um2 target.
+     - vin and the group lines run over the slices on Metal3 and Metal4; the budget counts the
+       ring and the decoder.
+     - The first slice is 18.62 um by 8 um, 148.96 um2 (run ``prim-rc``), so 63 slices take
+       about 9 400 um2. The bank's area row is not measured yet (``ketiq:stretch:area``).
+   * - R10
+     - minor
+     - A 0/1 missing-code figure has no spread at full yield, so the mismatch row might read as
+       not measured.
+     - No fault: the transfer bench prints the transition voltages beside the 0/1 figure.
+     - Not built yet: the mismatch row of the bank (``ketiq:stretch:mc_no_missing``).
+   * - S1
+     - major
+     - A wrong resolution decoder meets every row: built as en.r1.r0, group C leaves half of
+       the 5-bit codes out, yet transfer and step run in 6-bit mode, wake reads only the 6-bit
+       code, supply reads only 6-bit and 4-bit current, and LVS compares against the same
+       wrong netlist. Without group B in 4-bit mode i4_ratio falls to about 11 % and passes.
+     - A gating check on the extracted bank: for each r1 r0 setting with en high, vin is swept,
+       every active t_k must cross near its 6-bit VT_k and every parked output must stay low.
+       The rule is written into the bank's description (``doc/tiq_bank.rst``).
+     - Not built yet: the decoder and the bank (``tiq_bank:spec:modes``).
+   * - S2
+     - major
+     - The check at the skew corners ran only the parked bench, which cannot see the bow that
+       a change of bn/bp puts into the thresholds; thresholds evenly spaced at ss and ff can
+       bow past 0.5 LSB of INL at sf and fs.
+     - See ``doc/study_skew_corners.rst`` for the simulated case. Transfer, step and wake run
+       at sf and fs against the binding limits, and transfer runs there during the range study
+       before sizing is fixed. The rule is written into the bank's description.
+     - ``ketiq:crossings`` on ``signoff/pending``; the range study (``ketiq:study:range``).
+   * - K1
+     - major
+     - The kit's KLayout LVS deck reads only MOS lines (``M1 d g s b sg13_hv_nmos``); a call
+       of the model subcircuit (``XM1 ...``), which ngspice needs, reads as an undefined
+       subcircuit and the netlists do not match.
+     - The SPICE writer emits both forms from one description: ``CELL.spice`` (calls, for
+       simulation and sign-off) and ``CELL.cdl`` (MOS lines, for the KLayout deck).
+     - ``tests/klvs_primitives.rs`` (CDL form) and the lvs check of run ``prim-rc`` (SPICE
+       form) on every cell. ``tests/klvs_runner.rs`` shows the call form failing.
+   * - K2
+     - minor
+     - The KLayout deck compares ports strictly, so a body tie labelled with another name than
+       the schematic's body port fails even when every device matches.
+     - Row cells label their ties vdd and vss, the rails' own names; a lone device labels its
+       tie b.
+     - ``tests/klvs_runner.rs`` (a tie labelled B against a body port VSS fails) and
+       ``tests/klvs_primitives.rs``.
+   * - K3
+     - minor
+     - The square-law estimate comes from a 10 um wide fit, but narrow fingers have a lower
+       nmos threshold (36 mV lower at 2 um). With the comparator's nmos in three 1.5 um fingers
+       the slice switches 8.65 mV below its 1.4474 V estimate at tt, where two 2.25 um fingers
+       gave +2.4 mV.
+     - No fix in the estimate: it only starts the sizing loop, which refines on the whole
+       chain. The library's own row holds the estimate within one LSB (11 mV) at tt.
+     - Row ``slice_vt_estimate`` of ``signoff/primitives.toml`` (run ``prim-rc``).
+   * - K4
+     - major
+     - S1 of the first slice is a 2 um transmission gate of one finger. Its on-resistance
+       reaches 2.91 kohm at ss 85 C (vin 1.9 V), within 3 % of the library's own 3 kohm limit;
+       the speed study may call for a wider gate, and a switch of the pair is drawn with one
+       finger only.
+     - Open: switches of more than one finger are to be built with the speed study, which will
+       set S1's width.
+     - Row ``s1_ron`` of ``signoff/primitives.toml`` (run ``prim-rc``); study 4
+       (``tiq_bank:spec:*``).

@@ -1,0 +1,347 @@
+// ketiq command line
+
+use std::path::{Path, PathBuf};
+use std::process::Command;
+
+const VIEWS: [&str; 4] = ["spice", "cdl", "gds", "lef"];
+
+struct Run {
+    code: Option<i32>,
+    stdout: String,
+    stderr: String,
+    dir: PathBuf,
+}
+
+impl Run {
+    /// Every file and folder the run left in its case folder, relative to it.
+    fn written(&self) -> Vec<String> {
+        fn walk(root: &Path, dir: &Path, out: &mut Vec<String>) {
+            for entry in std::fs::read_dir(dir).unwrap() {
+                let path = entry.unwrap().path();
+                out.push(path.strip_prefix(root).unwrap().display().to_string());
+                if path.is_dir() {
+                    walk(root, &path, out);
+                }
+            }
+        }
+        let mut out = Vec::new();
+        walk(&self.dir, &self.dir, &mut out);
+        out.sort();
+        out
+    }
+}
+
+/// Runs ketiq in a fresh, empty case folder; `--out views` lands inside it.
+fn run(case: &str, args: &[&str]) -> Run {
+    let dir = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("cli").join(case);
+    let _ = std::fs::remove_dir_all(&dir);
+    std::fs::create_dir_all(&dir).unwrap();
+    let output = Command::new(env!("CARGO_BIN_EXE_ketiq"))
+        .args(args)
+        .current_dir(&dir)
+        .output()
+        .unwrap_or_else(|e| panic!("{case}: cannot start ketiq: {e}"));
+    Run {
+        code: output.status.code(),
+        stdout: String::from_utf8_lossy(&output.stdout).into_owned(),
+        stderr: String::from_utf8_lossy(&output.stderr).into_owned(),
+        dir,
+    }
+}
+
+fn mos(extra: &[&'static str]) -> Vec<&'static str> {
+    let mut args = vec!["gen", "mos", "--out", "views"];
+    let defaults = [("--flavour", "sg13_hv_nmos"), ("--w", "2u"), ("--l", "1u")];
+    for (key, value) in defaults {
+        if !extra.contains(&key) {
+            args.extend([key, value]);
+        }
+    }
+    args.extend(extra);
+    args
+}
+
+fn inverter(extra: &[&'static str]) -> Vec<&'static str> {
+    let mut args = vec!["gen", "inverter", "--out", "views"];
+    let defaults = [
+        ("--wn", "1u"),
+        ("--ln", "450n"),
+        ("--fn", "1"),
+        ("--wp", "2u"),
+        ("--lp", "400n"),
+        ("--fp", "1"),
+        ("--name", "inv"),
+    ];
+    for (key, value) in defaults {
+        if !extra.contains(&key) {
+            args.extend([key, value]);
+        }
+    }
+    args.extend(extra);
+    args
+}
+
+/// Checks that a case fails cleanly (exit 1, a ketiq message, nothing written) and names
+/// every fragment; returns what is wrong with it.
+fn refused(case: &str, args: &[&str], fragments: &[&str]) -> Vec<String> {
+    let result = run(case, args);
+    let mut problems = Vec::new();
+    if result.code != Some(1) {
+        problems.push(format!("exit {:?}, expected 1", result.code));
+    }
+    if !result.stderr.starts_with("ketiq: ") {
+        problems.push(format!("stderr does not start with 'ketiq: ': {:?}", result.stderr));
+    }
+    for fragment in fragments {
+        if !result.stderr.contains(fragment) {
+            problems.push(format!("stderr does not name '{fragment}'"));
+        }
+    }
+    let written = result.written();
+    if !written.is_empty() {
+        problems.push(format!("wrote {written:?}"));
+    }
+    let first_line = result.stderr.lines().next().unwrap_or("");
+    eprintln!("cli: {case}: exit {:?}: {first_line}", result.code);
+    problems.into_iter().map(|p| format!("{case} ({}): {p}", args.join(" "))).collect()
+}
+
+/// Checks that a case passes and writes the four views of `name`.
+fn accepted(case: &str, args: &[&str], name: &str) -> Vec<String> {
+    let result = run(case, args);
+    let mut problems = Vec::new();
+    if result.code != Some(0) {
+        problems.push(format!("exit {:?}: {}", result.code, result.stderr.trim()));
+    }
+    for extension in VIEWS {
+        let path = result.dir.join("views").join(format!("{name}.{extension}"));
+        match std::fs::metadata(&path) {
+            Ok(m) if m.len() > 0 => {}
+            _ => problems.push(format!("no {name}.{extension} in views")),
+        }
+    }
+    eprintln!("cli: {case}: exit {:?}: {}", result.code, result.stdout.trim());
+    problems.into_iter().map(|p| format!("{case} ({}): {p}", args.join(" "))).collect()
+}
+
+fn rule(param: &str, rule: &str) -> String {
+    format!("parameter {param} breaks rule {rule}")
+}
+
+fn assert_none(problems: Vec<String>) {
+    assert!(problems.is_empty(), "\n{}", problems.join("\n"));
+}
+
+#[test]
+fn mos_sizes_off_the_rules_are_refused() {
+    let cases: &[(&str, Vec<&str>, String)] = &[
+        ("w_below_act_a", mos(&["--w", "140n"]), rule("w", "Act.a")),
+        ("w_below_act_a_by_a_step", mos(&["--w", "145n"]), rule("w", "Act.a")),
+        ("w_at_act_a_without_contact", mos(&["--w", "150n"]), rule("w", "Cnt.a, Cnt.c")),
+        ("nmos_l_below_gat_a3", mos(&["--l", "445n"]), rule("l", "Gat.a3")),
+        ("nmos_l_at_the_pmos_limit", mos(&["--l", "400n"]), rule("l", "Gat.a3")),
+        ("pmos_l_below_gat_a4", mos(&["--flavour", "sg13_hv_pmos", "--l", "395n"]), rule("l", "Gat.a4")),
+        ("w_off_grid", mos(&["--w", "2002n"]), rule("w", "grid")),
+        ("l_off_grid", mos(&["--l", "1003n"]), rule("l", "grid")),
+        ("finger_off_grid", mos(&["--w", "2005n", "--fingers", "2"]), rule("w", "grid")),
+        ("zero_fingers", mos(&["--fingers", "0"]), rule("fingers", "fingers >= 1")),
+        ("finger_too_narrow", mos(&["--w", "1180n", "--fingers", "4"]), rule("w", "Cnt.a, Cnt.c")),
+        ("single_finger_too_narrow", mos(&["--w", "295n"]), rule("w", "Cnt.a, Cnt.c")),
+        ("negative_w", mos(&["--w", "-2u"]), rule("w", "positive size")),
+        ("zero_l", mos(&["--l", "0"]), rule("l", "positive size")),
+    ];
+    let mut problems = Vec::new();
+    for (case, args, message) in cases {
+        problems.extend(refused(case, args, &[message]));
+    }
+    assert_none(problems);
+}
+
+#[test]
+fn mos_sizes_at_the_limits_pass() {
+    let cases: &[(&str, Vec<&str>, &str)] = &[
+        ("nmos_l_at_gat_a3", mos(&["--l", "450n"]), "hvn_w2_l0p45_f1"),
+        ("pmos_l_at_gat_a4", mos(&["--flavour", "sg13_hv_pmos", "--l", "400n"]), "hvp_w2_l0p4_f1"),
+        ("single_finger_holds_a_contact", mos(&["--w", "300n"]), "hvn_w0p3_l1_f1"),
+        ("four_fingers_hold_contacts", mos(&["--w", "1200n", "--fingers", "4"]), "hvn_w1p2_l1_f4"),
+        ("w_on_grid", mos(&["--w", "2005n"]), "hvn_w2p005_l1_f1"),
+        ("fingers_on_grid", mos(&["--w", "2010n", "--fingers", "2"]), "hvn_w2p01_l1_f2"),
+        (
+            "short_flavour_and_bare_nanometres",
+            mos(&["--flavour", "pmos", "--w", "2000", "--l", "400"]),
+            "hvp_w2_l0p4_f1",
+        ),
+        ("named", mos(&["--name", "my_switch"]), "my_switch"),
+    ];
+    let mut problems = Vec::new();
+    for (case, args, name) in cases {
+        problems.extend(accepted(case, args, name));
+    }
+    assert_none(problems);
+}
+
+#[test]
+fn flavours_outside_the_library_are_refused() {
+    let mut problems = Vec::new();
+    let message = rule("flavour", "kit devices");
+    problems.extend(refused(
+        "flavour_not_in_kit",
+        &mos(&["--flavour", "nokit_nmos"]),
+        &[&message, "no such device"],
+    ));
+    problems.extend(refused(
+        "thin_oxide_flavour",
+        &mos(&["--flavour", "sg13_lv_nmos"]),
+        &[&message, "thick-oxide"],
+    ));
+    problems.extend(refused(
+        "thin_oxide_pmos",
+        &mos(&["--flavour", "sg13_lv_pmos"]),
+        &[&message, "thick-oxide"],
+    ));
+    assert_none(problems);
+}
+
+#[test]
+fn garbled_input_is_refused() {
+    let mut problems = Vec::new();
+    problems.extend(refused("w_not_a_size", &mos(&["--w", "wide"]), &[&rule("w", "size")]));
+    problems.extend(refused("w_below_a_nanometre", &mos(&["--w", "2.2005u"]), &[&rule("w", "grid")]));
+    problems.extend(refused("w_unit_only", &mos(&["--w", "u"]), &[&rule("w", "size")]));
+    problems.extend(refused(
+        "fingers_not_a_count",
+        &mos(&["--fingers", "two"]),
+        &[&rule("fingers", "fingers >= 1")],
+    ));
+    problems.extend(refused(
+        "fingers_negative",
+        &mos(&["--fingers", "-1"]),
+        &[&rule("fingers", "fingers >= 1")],
+    ));
+    assert_none(problems);
+}
+
+#[test]
+fn options_are_checked() {
+    let mut problems = Vec::new();
+    let without_l = ["gen", "mos", "--out", "views", "--flavour", "sg13_hv_nmos", "--w", "2u"];
+    problems.extend(refused("missing_option", &without_l, &["--l", "required"]));
+    let without_flavour = ["gen", "mos", "--out", "views", "--w", "2u", "--l", "1u"];
+    problems.extend(refused("missing_flavour", &without_flavour, &["--flavour", "required"]));
+    problems.extend(refused("option_without_value", &mos(&["--fingers"]), &["--fingers", "needs a value"]));
+    problems.extend(refused("unknown_option", &mos(&["--width", "2u"]), &["unknown option --width"]));
+    problems.extend(refused(
+        "unknown_option_of_gen",
+        &["gen", "--out", "views", "--flavour", "nmos"],
+        &["unknown option --flavour"],
+    ));
+    problems.extend(refused(
+        "inverter_without_name",
+        &["gen", "inverter", "--out", "views", "--wn", "1u", "--ln", "450n", "--wp", "2u", "--lp", "400n"],
+        &["--name", "required"],
+    ));
+    problems.extend(refused("unknown_command", &["frobnicate"], &["usage"]));
+    problems.extend(refused("no_command", &[], &["usage"]));
+    assert_none(problems);
+}
+
+#[test]
+fn inverter_fingers_fit_the_row() {
+    let mut problems = Vec::new();
+    problems.extend(refused(
+        "inverter_nmos_finger_too_wide",
+        &inverter(&["--wn", "2.5u", "--fn", "1"]),
+        &[&rule("nmos.w", "row height")],
+    ));
+    problems.extend(refused(
+        "inverter_nmos_finger_a_step_too_wide",
+        &inverter(&["--wn", "2.085u"]),
+        &[&rule("nmos.w", "row height")],
+    ));
+    problems.extend(refused(
+        "inverter_pmos_finger_a_step_too_wide",
+        &inverter(&["--wp", "2.085u"]),
+        &[&rule("pmos.w", "row height")],
+    ));
+    problems.extend(refused(
+        "inverter_nmos_l_below_gat_a3",
+        &inverter(&["--ln", "445n"]),
+        &[&rule("nmos.l", "Gat.a3")],
+    ));
+    problems.extend(refused(
+        "inverter_pmos_l_below_gat_a4",
+        &inverter(&["--lp", "395n"]),
+        &[&rule("pmos.l", "Gat.a4")],
+    ));
+    problems.extend(accepted("inverter_nmos_finger_at_the_row", &inverter(&["--wn", "2.08u"]), "inv"));
+    problems.extend(accepted("inverter_pmos_finger_at_the_row", &inverter(&["--wp", "2.08u"]), "inv"));
+    problems.extend(accepted("inverter_two_fingers", &inverter(&["--wn", "2.5u", "--fn", "2"]), "inv"));
+    assert_none(problems);
+}
+
+#[test]
+fn catalogue_names_are_listed_and_built() {
+    let names = ketiq::catalogue::names();
+    let listed = run("list", &["list"]);
+    assert_eq!(listed.code, Some(0), "{}", listed.stderr);
+    let lines: Vec<&str> = listed.stdout.lines().collect();
+    eprintln!("cli: list: {} names", lines.len());
+    assert_eq!(lines, names, "ketiq list and catalogue::names() differ");
+
+    let mut problems = Vec::new();
+    problems.extend(refused(
+        "unknown_cell",
+        &["gen", "--out", "views", "nokit_cell"],
+        &["nokit_cell", "catalogue"],
+    ));
+    problems.extend(refused(
+        "known_and_unknown_cell",
+        &["gen", "--out", "views", &names[0], "nokit_cell"],
+        &["nokit_cell"],
+    ));
+    problems.extend(accepted("one_cell", &["gen", "--out", "views", &names[0]], &names[0]));
+
+    // build every cell and the estimate include
+    let all = run("every_cell", &["gen", "--out", "views"]);
+    eprintln!("cli: every_cell: exit {:?}", all.code);
+    if all.code != Some(0) {
+        problems.push(format!("every_cell: exit {:?}: {}", all.code, all.stderr));
+    }
+    let written = all.written();
+    let mut expected: Vec<String> = vec!["views".into(), "views/slice_estimate.inc".into()];
+    for name in &names {
+        expected.extend(VIEWS.iter().map(|e| format!("views/{name}.{e}")));
+    }
+    expected.sort();
+    if written != expected {
+        problems.push(format!("every_cell wrote {written:?}, expected {expected:?}"));
+    }
+    assert_none(problems);
+}
+
+#[test]
+fn names_that_break_the_views_are_refused() {
+    let mut problems = Vec::new();
+    for (case, name) in [
+        ("name_with_space", "my dev"),
+        ("name_with_path", "../escape"),
+        ("name_with_dot", "inv.v2"),
+        ("empty_name", ""),
+    ] {
+        let args = mos(&["--name", name]);
+        problems.extend(refused(case, &args, &["name"]));
+    }
+    assert_none(problems);
+}
+
+#[test]
+fn stray_and_repeated_options_are_refused() {
+    let mut problems = Vec::new();
+    problems.extend(refused("stray_word", &mos(&["--fingers", "2", "4"]), &["4"]));
+    problems.extend(refused(
+        "repeated_option",
+        &mos(&["--w", "3u"]).into_iter().chain(["--w", "2u"]).collect::<Vec<_>>(),
+        &["--w"],
+    ));
+    assert_none(problems);
+}
