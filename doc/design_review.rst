@@ -4,7 +4,9 @@ Design review
 This table tracks every fault found in the plan of Ketiq and in its designs, with the case
 that shows it, what was done about it, and the test or run that covers it. Findings R1 to R10
 come from the first review of the plan; findings S1 and S2 from a second reading of the plan
-and the specification; findings K1 onwards were found while building the first cells. A row
+and the specification; findings K1 onwards were found while building the first cells, and
+findings A1 to A4 by a fresh review of the row frame, the two netlist forms and the slice,
+which changed the plan's architecture. A row
 whose part is not built yet names the part that will cover it, and that part stands on
 ``signoff/pending``.
 
@@ -163,3 +165,41 @@ Runs named below:
        set S1's width.
      - Row ``s1_ron`` of ``signoff/primitives.toml`` (run ``prim-rc``); study 4
        (``tiq_bank:spec:*``).
+   * - A1
+     - major
+     - The 2.08 um finger limit of the row forces finger-count changes along the bank, and a
+       change steps the threshold by a different amount at each corner: nmos from 3 fingers
+       (6.24 um) to 4 (6.26 um) moves VT by -11.3 mV at tt, and after a trim at tt the 4-finger
+       slice still sits -8.6 mV off its neighbour at ss -40 C and +4.7 mV at ff 85 C, about
+       0.8 LSB of DNL (review decks in ``build/review/fingers``, one ngspice thread each).
+     - The sizing loop chooses each device's finger count by a rule before its search and
+       holds it fixed while it searches, and neighbouring slices keep one nmos finger width;
+       the rule is written into the bank's sizing section (``doc/tiq_bank.rst``).
+     - Not built yet: ``ketiq size`` (``ketiq:sizing``), with a test that neighbouring rows of
+       the sizing table keep their nmos finger width, and transfer runs at ss -40 C and
+       ff 85 C across each finger-count change in the range study (``ketiq:study:range``).
+   * - A2
+     - major
+     - ``Cell::check`` tested names over a list that already held each name once, so two
+       different cells of one name passed: a parent of two inverters named ``inv`` (pmos 2.0 um
+       and 1.6 um) wrote one of them into every view, and the kit's LVS passed.
+     - Fixed: ``check`` compares every placement of a name with the first and refuses a
+       different cell, so ``ketiq gen`` writes nothing.
+     - ``cell::tests::two_different_cells_of_one_name_are_refused`` (both orders).
+   * - A3
+     - minor
+     - Neither LVS tool compares the finger count: the kit's KLayout deck merges fingers and
+       its netgen set-up drops ``ng``, yet the finger count moves VT (A1). A device line written
+       by hand outside the generator could be a whole LSB off with LVS clean.
+     - Benches instantiate cells by name and take their netlists from the generator; the
+       writer's netlist is compared with the drawn gates.
+     - ``tests/writers.rs`` (``netlists_hold_for_every_cell`` compares ``ng`` and ``w`` with
+       the gates and the Activ drawn for each device).
+   * - A4
+     - minor
+     - Under the finger limit the widest slice sets the column's width: at k = 63 the plan's
+       study point needs a pmos near 30.8 um, 15 fingers, and a 33.8 um slice, so the column's
+       bounding box comes to about 17 870 um2 before the ring and the decoder.
+     - The column is budgeted by its widest slice; the ragged space beside narrower slices
+       takes the decoder and the output routing, or the largest devices are folded.
+     - Not built yet: the bank's area row (``ketiq:stretch:area``).

@@ -211,12 +211,20 @@ impl Cell {
         for cell in &cells {
             check_name(&cell.name)?;
         }
-        for (i, a) in cells.iter().enumerate() {
-            for b in &cells[i + 1..] {
-                if a.name == b.name {
-                    return Err(Error::Design(format!("two different cells are named {}", a.name)));
+
+        // every placement of a name must be the same cell, or one view would silently swap it
+        let mut seen: Vec<(&str, String)> = Vec::new();
+        let mut stack: Vec<&Cell> = vec![self.as_ref()];
+        while let Some(cell) = stack.pop() {
+            let print = format!("{cell:?}");
+            match seen.iter().find(|(name, _)| *name == cell.name) {
+                Some((_, first)) if *first != print => {
+                    return Err(Error::Design(format!("two different cells are named {}", cell.name)));
                 }
+                Some(_) => {}
+                None => seen.push((&cell.name, print)),
             }
+            stack.extend(cell.instances.iter().map(|i| i.cell.as_ref()));
         }
         for cell in &cells {
             let flat = cell.flat_shapes();
@@ -272,6 +280,34 @@ pub fn check_name(name: &str) -> Result<()> {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    fn inverter(name: &str, width: Nm) -> Arc<Cell> {
+        use crate::prim::{row::Row, Inverter, Mos};
+        let nmos = Mos::new(Flavour::HvNmos, 1000, 450, 1).unwrap();
+        let pmos = Mos::new(Flavour::HvPmos, width, 400, 1).unwrap();
+        Arc::new(Inverter::new(nmos, pmos).unwrap().cell(name, &Row::default()).unwrap())
+    }
+
+    fn pair(first: Arc<Cell>, second: Arc<Cell>) -> Arc<Cell> {
+        let mut parent = Cell::new("pair");
+        parent.port("vdd", Direction::Inout, PortUse::Power);
+        let shift = first.bbox().width();
+        parent.place("one", first, Transform::default(), &["x", "y", "vdd", "vss"]).unwrap();
+        parent.place("two", second, Transform::translate(shift, 0), &["y", "z", "vdd", "vss"]).unwrap();
+        parent.pin("vdd", Layer::Metal1, Rect::new(0, 7500, 100, 8000));
+        Arc::new(parent)
+    }
+
+    #[test]
+    fn two_different_cells_of_one_name_are_refused() {
+        let same = pair(inverter("inv", 2000), inverter("inv", 2000));
+        assert!(same.check().is_ok());
+        let clash = pair(inverter("inv", 2000), inverter("inv", 1600));
+        let error = clash.check().unwrap_err().to_string();
+        assert!(error.contains("two different cells are named inv"), "{error}");
+        let other_order = pair(inverter("inv", 1600), inverter("inv", 2000));
+        assert!(other_order.check().is_err());
+    }
 
     #[test]
     fn names_keep_to_safe_characters() {

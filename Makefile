@@ -1,0 +1,52 @@
+# Ketiq build and test
+
+PYTHON ?= python3
+CARGO ?= cargo
+SIGNOFF ?= signoff
+JOBS ?= 2
+
+BINARY := target/release/ketiq
+VIEWS := build/views
+
+.PHONY: all test rust-test bench-test signoff clean FORCE
+.NOTPARALLEL:
+
+all: $(VIEWS)/.built
+
+# Let cargo judge whether the binary is stale. It leaves an up-to-date binary
+# untouched, so the views are written again only when the binary changed.
+$(BINARY): FORCE
+	$(CARGO) build --release -j $(JOBS)
+
+# Write the views into an empty folder, so that a cell dropped from the
+# catalogue leaves no stale views behind for signoff to read.
+$(VIEWS)/.built: $(BINARY)
+	rm -rf $(VIEWS)
+	$(BINARY) gen --out $(VIEWS)
+	touch $@
+
+test: all rust-test bench-test signoff
+
+rust-test: all
+	@echo "== cargo test"
+	$(CARGO) test --release -j $(JOBS) -- --test-threads=$(JOBS)
+
+bench-test: all
+	@echo "== pytest"
+	$(PYTHON) -m pytest -q -p no:cacheprovider bench
+
+# Judge the verdict on the last line alone, because the lines above it name
+# checks that passed. Signoff follows the verdict with a tally on the same line
+# (SIGNOFF PASS primitives: 7 passed), so only the words after the verdict may differ.
+signoff: all
+	@echo "== signoff"
+	$(SIGNOFF) run signoff/primitives.toml -j $(JOBS) 2>&1 | tee build/signoff.out
+	@verdict="$$(tail -n 1 build/signoff.out)"; \
+	case "$$verdict" in \
+		"SIGNOFF PASS" | "SIGNOFF PASS "*) ;; \
+		*) echo "make: not signed off, the last line of build/signoff.out is '$$verdict'"; exit 1 ;; \
+	esac
+
+clean:
+	rm -rf build
+	$(CARGO) clean

@@ -1,0 +1,90 @@
+# Ketiq
+
+Ketiq is a Rust library and command of typed layout primitives for the thick-oxide devices of IHP SG13G2 (sg13_hv_nmos and sg13_hv_pmos at 3.3 V). You describe a primitive once, and Ketiq emits its SPICE subcircuit, its GDS and its LEF from that one description, so the three views are drawn from the same numbers. The first release proves the primitives on `tiq_bank`, the 63-inverter comparator bank of a power- and resolution-adaptive TIQ flash ADC for self-powered sensor nodes. Today it builds the MOS device, the inverter, the switch pair and one comparator slice of that bank.
+
+## Getting started
+
+On a fresh machine, one command installs what the project needs and runs every test:
+
+```sh
+bash .ci/run
+```
+
+If the Python packages of `requirements.txt` are already installed, you can build and test with make instead:
+
+```sh
+make
+make test
+```
+
+`make` builds `target/release/ketiq` and writes the views of every cell into `build/views`. `make test` builds, then runs `cargo test --release`, the bench tests (`python -m pytest -q bench`) and the sign-off. It fails unless the sign-off verdict is `SIGNOFF PASS`. `.ci/run` does the same in a virtual environment under `build/venv`, prints `signoff/pending`, and prints the minutes of each stage.
+
+The machine must provide the tools below. They are not part of the repository and no registry serves them.
+
+| Tool | Used by |
+| --- | --- |
+| Rust (cargo) | the build and the Rust tests |
+| ngspice | the bench tests and the sign-off |
+| KLayout and the Python in `$PYTHON_EXE` | the kit's LVS deck in the Rust tests |
+| the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2` | models, LVS and DRC decks |
+| `signoff` | the sign-off |
+
+The make targets take these variables:
+
+| Variable | Default | Meaning |
+| --- | --- | --- |
+| `PYTHON` | `python3` | the Python that has numpy and pytest |
+| `JOBS` | `2` | cores for cargo, the Rust test threads and the sign-off |
+| `CARGO`, `SIGNOFF` | `cargo`, `signoff` | the commands to run |
+
+`make signoff` runs the sign-off alone, after building the views. `make clean` removes `build` and the cargo target folder.
+
+## Cells
+
+`target/release/ketiq list` names the cells of the catalogue, and `target/release/ketiq gen --out build/views` writes `CELL.spice`, `CELL.cdl`, `CELL.gds` and `CELL.lef` for each of them, together with `slice_estimate.inc` (the square-law threshold estimate of the slice). Widths are the total over all fingers, and every lone device has its own body tie.
+
+| Cell | What it is |
+| --- | --- |
+| `hvn_w2_l1_f1` | sg13_hv_nmos, W = 2 um, L = 1 um, one finger |
+| `hvn_w4p4_l0p45_f2` | sg13_hv_nmos, W = 4.4 um, L = 0.45 um, two fingers |
+| `hvp_w3_l1_f1` | sg13_hv_pmos, W = 3 um, L = 1 um, one finger |
+| `hvp_w6_l0p4_f3` | sg13_hv_pmos, W = 6 um, L = 0.4 um, three fingers |
+| `tiq_booster` | booster inverter of the slice (nmos 0.5 um / 0.45 um, pmos 0.7 um / 0.4 um) |
+| `tiq_comp32` | comparator inverter of slice k = 32, threshold near 1.45 V (nmos 4.5 um / 1 um in three fingers, pmos 8.16 um / 1 um in four) |
+| `tiq_selector` | mode selector of the slice: S1, a transmission gate from `vin` to the comparator, and S2, a single nmos that parks the comparator input at `vss` |
+| `sw_gate_pair` | two transmission gates of different sizes on one common node |
+| `tiq_slice` | comparator slice k = 32: the selector, the comparator and a chain of three boosters, with ports `vin sel selb t vdd vss` |
+
+You can also write the views of a single device or inverter of your own:
+
+```sh
+target/release/ketiq gen mos --flavour sg13_hv_nmos --w 2u --l 1u --fingers 2 --out build/mine
+target/release/ketiq gen inverter --wn 1u --ln 0.45u --wp 2u --lp 0.45u --name my_inv --out build/mine
+```
+
+Sizes take a unit (`2.2u`, `450n`) or are given in nanometres, and a size that breaks a kit rule is refused with the rule's name (for example Gat.a3 for an hv gate shorter than 0.45 um).
+
+## Sign-off
+
+`signoff` is a tool that the project needs and that is installed on the machine, not kept in this repository. `signoff run signoff/primitives.toml` must be run from the root of the repository after the views are built, and `make signoff` does both. It checks the LEF, LVS, extraction and DRC of every cell, and runs the benches of `bench/prim` against the limits in `signoff/primitives.toml` at its corners (tt, and ss and ff at -40 C and 85 C). Its output is saved in `build/signoff.out` and its logs in `build/signoff/primitives`.
+
+The last line of the output is the verdict. Only a last line that begins `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`, `PARTIAL`, `FAIL` and `ERROR` are not, and `make signoff` fails on each of them.
+
+Every figure, cell and planted fault that is not met or not built yet stands in `signoff/pending`, one row each. A row must be removed once nothing under it fails.
+
+## Python packages
+
+The bench scripts drive ngspice in batch mode and read its output themselves, so they import only numpy and pytest, pinned in `requirements.txt`. PyPI also serves spicelib (1.6.4 installs here on Python 3.11), but no script imports it yet, so it is not installed.
+
+## Repository layout
+
+| Path | Contents |
+| --- | --- |
+| `Cargo.toml`, `src/` | the library and the `ketiq` command (`src/bin/ketiq.rs`), with the primitives in `src/prim`, the slice in `src/tiq` and the KLayout LVS runner in `src/klvs.rs` |
+| `tests/` | Rust tests, with the LVS cases and log fixtures they read |
+| `bench/prim/` | ngspice benches of the primitives, used by the sign-off, and their pytest tests |
+| `bench/fit/` | `fit_hv.py`, the square-law fit of the hv devices, and its tests |
+| `data/` | `hv_fit.toml`, the committed fit that the threshold estimate uses |
+| `signoff/` | the sign-off configuration, the limits of `tiq_bank` and the pending list |
+| `doc/` | the primitives' user guide, notes on the bank, studies and the design review table |
+| `.ci/run` | the CI entry point |
