@@ -125,9 +125,14 @@ Runs named below:
      - The check at the skew corners ran only the parked bench, which cannot see the bow that
        a change of bn/bp puts into the thresholds; thresholds evenly spaced at ss and ff can
        bow past 0.5 LSB of INL at sf and fs.
-     - See ``doc/study_skew_corners.rst`` for the simulated case. Transfer, step and wake run
-       at sf and fs against the binding limits, and transfer runs there during the range study
-       before sizing is fixed. The rule is written into the bank's description.
+     - The case does not hold as stated: in a 63-chain bank sized at tt (L_c 1 um, 1.10 V to
+       1.80 V), sf and fs at 27 C move bn/bp by only -5.6 % and +6.0 % and keep INL within
+       0.153 LSB. Skew combined with temperature comes close, though: fs -40 C reaches
+       -0.489 LSB and sf 85 C +0.435 LSB, while every corner at 3.3 V passes
+       (``doc/study_skew_corners.rst``, run folder ``build/skew/corners``). Transfer, step and
+       wake therefore run at sf and fs at -40 C and 85 C against the binding limits, and the
+       range study runs transfer there before sizing is fixed. The rule is written into the
+       bank's description.
      - ``ketiq:crossings`` on ``signoff/pending``; the range study (``ketiq:study:range``).
    * - K1
      - major

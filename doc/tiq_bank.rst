@@ -95,7 +95,10 @@ Corners beyond the five
 
 The binding rows hold at tt, ss and ff. Equal changes of the nmos and pmos strength, as at
 ss and ff, keep the thresholds nearly evenly spaced, but a change of their ratio bows them,
-and the bow shows only in the transfer figures. Before the corners count as closed, the
+and the bow shows only in the transfer figures. In a bank of lone chains sized at tt
+(``doc/study_skew_corners.rst``), sf and fs at 27 C stay within 0.16 LSB of INL, but skew and
+temperature together reach -0.489 LSB at fs -40 C and +0.435 LSB at sf 85 C, and a supply of
+3.0 V or 3.6 V takes three such corners past 0.5 LSB. Before the corners count as closed, the
 transfer, step and wake benches therefore run at sf and fs (27 C, -40 C and 85 C), at ss
 -40 C and at ff 85 C with VDD at 3.0 V, judged against the binding limits, and the range
 study runs the transfer bench at sf and fs before the sizing is fixed. A case that fails
