@@ -1,19 +1,21 @@
 # Square-law threshold model
 
+import sys
+from pathlib import Path
+
 import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "fit"))
+from fit_hv import FitError, fit_square_law  # noqa: E402
 
 
 def fit_device(gate, current, low=1.1, high=1.8):
-    """Threshold and beta from a straight line through sqrt(Id) over low..high."""
-    gate = np.asarray(gate, dtype=float)
-    current = np.asarray(current, dtype=float)
-    window = (gate >= low) & (gate <= high)
-    if window.sum() < 3:
-        raise ValueError(f"fewer than 3 points between {low} and {high} V")
-    if np.any(current[window] <= 0):
-        raise ValueError("drain current must be positive in the fit window")
-    slope, intercept = np.polyfit(gate[window], np.sqrt(current[window]), 1)
-    return -intercept / slope, slope**2
+    """Threshold and beta (Id = beta/2 (Vgs - Vt)^2) from the project's square-law fit."""
+    try:
+        vt, beta, _ = fit_square_law(gate, current, low, high)
+    except FitError as error:
+        raise ValueError(str(error)) from error
+    return vt, beta
 
 
 def ratio_for(thresholds, vdd, vtn, vtp):

@@ -119,6 +119,6 @@ def test_square_law_fit_recovers_device():
     current = 0.5 * np.clip(gate - 0.6, 0, None) ** 2
     vt, beta = squarelaw.fit_device(gate, current)
     assert vt == pytest.approx(0.6)
-    assert beta == pytest.approx(0.5)
+    assert beta == pytest.approx(1.0)
     with pytest.raises(ValueError):
         squarelaw.fit_device(gate, -current)
