@@ -307,6 +307,8 @@ mod tests {
         assert!(error.contains("two different cells are named inv"), "{error}");
         let other_order = pair(inverter("inv", 1600), inverter("inv", 2000));
         assert!(other_order.check().is_err());
+        assert!(crate::emit::gds::library(&clash).is_err());
+        assert!(crate::emit::gds::library(&same).is_ok());
     }
 
     #[test]

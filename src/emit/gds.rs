@@ -97,8 +97,11 @@ fn check_range(top: &Arc<Cell>) -> Result<()> {
     Ok(())
 }
 
-/// One library holding the cell and every cell under it; 1 nm database unit.
+/// One library holding the cell and every cell under it; 1 nm database unit. The cell is
+/// checked first, because the hierarchy keeps one cell of each name and would otherwise drop
+/// a different cell of the same name without a word.
 pub fn library(top: &Arc<Cell>) -> Result<GdsLibrary> {
+    top.check()?;
     check_range(top)?;
     let mut lib = GdsLibrary::new(top.name.clone());
     lib.dates = fixed_dates();
