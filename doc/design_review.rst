@@ -14,8 +14,11 @@ Runs named below:
 
 * ``prim-rc``: ``signoff run signoff/primitives.toml`` with wire resistance extracted
   (``parasitics = "rc"``), which ended ``SIGNOFF PASS``.
-* ``prim-sch``: ``signoff sim signoff/primitives.toml BENCH --schematic --samples 0`` for each
-  of the four primitive benches.
+* ``hv-fit``: ``python3 bench/fit/fit_hv.py``, which wrote ``data/hv_fit.toml`` (10 um and
+  2 um devices at tt).
+* ``chain-2f``: an ngspice DC sweep of the whole chain with the comparator's nmos in two
+  2.25 um fingers and its pmos at 8.16 um, at tt (scratch deck ``build/fit/chain/refine.sp``,
+  not kept in the repository).
 
 .. list-table::
    :header-rows: 1
@@ -154,9 +157,9 @@ Runs named below:
    * - K3
      - minor
      - The square-law estimate comes from a 10 um wide fit, but narrow fingers have a lower
-       nmos threshold (36 mV lower at 2 um). With the comparator's nmos in three 1.5 um fingers
+       nmos threshold (36 mV lower at 2 um, run ``hv-fit``). With the comparator's nmos in three 1.5 um fingers
        the slice switches 8.65 mV below its 1.4474 V estimate at tt, where two 2.25 um fingers
-       gave +2.4 mV.
+       gave +2.4 mV (run ``chain-2f``).
      - No fix in the estimate: it only starts the sizing loop, which refines on the whole
        chain. The library's own row holds the estimate within one LSB (11 mV) at tt.
      - Row ``slice_vt_estimate`` of ``signoff/primitives.toml`` (run ``prim-rc``).

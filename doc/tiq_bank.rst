@@ -39,14 +39,15 @@ output at vdd and ``t`` low. S2's drain is its own diffusion, joined to ``g`` on
 The slice is a row of abutting cells 8 um high: the selector ``tiq_selector``, the comparator
 ``tiq_comp32`` and three ``tiq_booster``. Each row cell carries its own substrate tie under
 vss and its own well tie under vdd, so every device lies within 4 um of a tie of its own
-well.
+well (``cargo test --test latchup`` prints 2.65 um for the slice).
 
 Sizing
 ------
 
 ``ketiq size`` will size the 63 comparators on the whole chain. Each row cell holds fingers of
 at most 2.08 um, so wider devices are split, and the split matters: a change of the finger
-count moves the threshold by up to 11 mV at tt and by a different amount at each corner. The
+count moves the threshold by up to 11.3 mV at tt and by a different amount at each corner
+(see finding A1 of the design review for the runs). The
 sizer therefore chooses each device's finger count by a rule before it searches, holds it
 fixed during the search, and keeps one nmos finger width between neighbouring slices, so that
 no code straddles a finger-count step. The column is as wide as its widest slice, which sets
