@@ -7,8 +7,9 @@ JOBS ?= 2
 
 BINARY := target/release/ketiq
 VIEWS := build/views
+SIZING := build/size/tiq_sizing.csv
 
-.PHONY: all test rust-test bench-test signoff clean FORCE
+.PHONY: all test rust-test bench-test sizing signoff clean FORCE
 .NOTPARALLEL:
 
 all: $(VIEWS)/.built
@@ -25,7 +26,13 @@ $(VIEWS)/.built: $(BINARY)
 	$(BINARY) gen --out $(VIEWS)
 	touch $@
 
-test: all rust-test bench-test signoff
+test: all rust-test bench-test sizing signoff
+
+# Size every slice afresh into build/size, for signoff to compare with the
+# committed table. `make sizing SIZING=data/tiq_sizing.csv` rewrites the committed one.
+sizing: $(BINARY)
+	@echo "== sizing"
+	$(BINARY) size --out $(SIZING) --runs build/size/runs --jobs $(JOBS)
 
 rust-test: all
 	@echo "== cargo test"
@@ -33,12 +40,12 @@ rust-test: all
 
 bench-test: all
 	@echo "== pytest"
-	$(PYTHON) -m pytest -q -p no:cacheprovider bench
+	$(PYTHON) -m pytest -v -p no:cacheprovider bench
 
 # Judge the verdict on the last line alone, because the lines above it name
 # checks that passed. Signoff follows the verdict with a tally on the same line
 # (SIGNOFF PASS primitives: 7 passed), so only the words after the verdict may differ.
-signoff: all
+signoff: all sizing
 	@echo "== signoff"
 	$(SIGNOFF) run signoff/primitives.toml -j $(JOBS) 2>&1 | tee build/signoff.out
 	@verdict="$$(tail -n 1 build/signoff.out)"; \

@@ -1,5 +1,6 @@
 //! Cells built by `ketiq gen`
 
+use std::path::Path;
 use std::sync::Arc;
 
 use crate::cell::Cell;
@@ -7,7 +8,16 @@ use crate::error::{Error, Result};
 use crate::prim::row::Row;
 use crate::prim::{Mos, Switch, SwitchPair};
 use crate::tech::sg13g2::Flavour;
-use crate::tiq::slice::{mid_slice, SliceNames};
+use crate::tiq::design::DesignPoint;
+use crate::tiq::sizing::{microvolts, parse_table, SliceSize};
+use crate::tiq::slice::SliceNames;
+
+/// The committed sizing table.
+pub const SIZING: &str = include_str!("../data/tiq_sizing.csv");
+pub const SIZING_PATH: &str = "data/tiq_sizing.csv";
+
+/// Slices that the catalogue builds and signs off: both ends of the range and its middle.
+pub const SLICES: [usize; 3] = [1, 32, 63];
 
 fn mos(flavour: Flavour, w: i64, l: i64, fingers: u32) -> Result<Mos> {
     Ok(Mos::new(flavour, w, l, fingers)?.with_tie())
@@ -36,34 +46,101 @@ fn gate_pair() -> Result<SwitchPair> {
     )
 }
 
-/// Names of every cell in the catalogue, in build order.
-pub fn names() -> Vec<String> {
-    let mut names: Vec<String> = lone_devices()
-        .expect("catalogue sizes are legal")
-        .iter()
-        .map(Mos::default_name)
-        .collect();
-    let slice = SliceNames::default();
-    names.extend([slice.booster, slice.comparator, slice.selector, "sw_gate_pair".into(), slice.slice]);
-    names
+/// A design point with its sizing table.
+#[derive(Clone, Debug)]
+pub struct Catalogue {
+    pub design: DesignPoint,
+    pub sizing: Vec<SliceSize>,
 }
 
-pub fn build(name: &str) -> Result<Arc<Cell>> {
-    let row = Row::default();
-    let design = mid_slice();
-    let slice = SliceNames::default();
-    for device in lone_devices()? {
-        if device.default_name() == name {
-            return Ok(Arc::new(device.cell(name)?));
-        }
+impl Catalogue {
+    pub fn committed() -> Result<Catalogue> {
+        let design = DesignPoint::committed()?;
+        let sizing = parse_table(SIZING, &design).map_err(|e| e.within_file(SIZING_PATH))?;
+        Ok(Catalogue { design, sizing })
     }
-    let cell = match name {
-        n if n == slice.booster => design.booster.cell(n, &row)?,
-        n if n == slice.comparator => design.comparator.cell(n, &row)?,
-        n if n == slice.selector => design.selector.cell(n, &row)?,
-        "sw_gate_pair" => gate_pair()?.cell(name, &row)?,
-        n if n == slice.slice => design.cell(&slice, &row)?,
-        _ => return Err(Error::Design(format!("no cell named {name} in the catalogue (ketiq list names them)"))),
-    };
-    Ok(Arc::new(cell))
+
+    /// The committed files, or others in their place.
+    pub fn from_files(design: Option<&Path>, sizing: Option<&Path>) -> Result<Catalogue> {
+        let design = match design {
+            Some(path) => DesignPoint::read(path)?,
+            None => DesignPoint::committed()?,
+        };
+        let sizing = match sizing {
+            Some(path) => {
+                let text = std::fs::read_to_string(path).map_err(|e| Error::Io(format!("{}: {e}", path.display())))?;
+                parse_table(&text, &design).map_err(|e| e.within_file(&path.display().to_string()))?
+            }
+            None => parse_table(SIZING, &design).map_err(|e| e.within_file(SIZING_PATH))?,
+        };
+        Ok(Catalogue { design, sizing })
+    }
+
+    /// Names of every cell in the catalogue, in build order.
+    pub fn names(&self) -> Vec<String> {
+        let mut names: Vec<String> = lone_devices().expect("catalogue sizes are legal").iter().map(Mos::default_name).collect();
+        names.extend(["tiq_booster", "tiq_selector", "sw_gate_pair"].map(String::from));
+        names.extend(SLICES.iter().map(|k| SliceNames::for_slice(*k).slice));
+        names
+    }
+
+    pub fn size(&self, k: usize) -> Result<&SliceSize> {
+        self.sizing
+            .iter()
+            .find(|s| s.k == k)
+            .ok_or_else(|| Error::Design(format!("the sizing table holds no slice k = {k}")))
+    }
+
+    pub fn slice(&self, k: usize) -> Result<Cell> {
+        let size = self.size(k)?;
+        let design = self.design.slice(size.wn, size.fingers_n, size.wp, size.fingers_p)?;
+        design.cell(&SliceNames::for_slice(k), &Row::default())
+    }
+
+    pub fn build(&self, name: &str) -> Result<Arc<Cell>> {
+        let row = Row::default();
+        for device in lone_devices()? {
+            if device.default_name() == name {
+                return Ok(Arc::new(device.cell(name)?));
+            }
+        }
+        let numbered = |prefix: &str| name.strip_prefix(prefix).and_then(|k| k.parse::<usize>().ok()).filter(|k| k.to_string() == name[prefix.len()..]);
+        let cell = match name {
+            "tiq_booster" => self.design.booster.cell(name, &row)?,
+            "tiq_selector" => self.design.selector.cell(name, &row)?,
+            "sw_gate_pair" => gate_pair()?.cell(name, &row)?,
+            _ if numbered("tiq_slice").is_some() => self.slice(numbered("tiq_slice").unwrap())?,
+            _ if numbered("tiq_comp").is_some() => {
+                let size = self.size(numbered("tiq_comp").unwrap())?;
+                let design = self.design.slice(size.wn, size.fingers_n, size.wp, size.fingers_p)?;
+                design.comparator.cell(name, &row)?
+            }
+            _ => return Err(Error::Design(format!("no cell named {name} in the catalogue (ketiq list names them)"))),
+        };
+        Ok(Arc::new(cell))
+    }
+
+    /// The include that the slice threshold testbench reads: the target and the sized
+    /// threshold of every signed-off slice.
+    pub fn targets_include(&self) -> Result<String> {
+        let mut out = String::from(
+            "* Targets and sized thresholds of the signed-off slices: generated by ketiq gen from\n\
+             * data/design_point.toml and data/tiq_sizing.csv; do not edit\n",
+        );
+        for k in SLICES {
+            let size = self.size(k)?;
+            out.push_str(&format!(".param target{k}={:.6} sized{k}={:.6}\n", microvolts(size.target), microvolts(size.vt)));
+        }
+        Ok(out)
+    }
+}
+
+/// Names of the committed catalogue.
+pub fn names() -> Vec<String> {
+    Catalogue::committed().expect("the committed design point and sizing table read").names()
+}
+
+/// Builds a cell of the committed catalogue.
+pub fn build(name: &str) -> Result<Arc<Cell>> {
+    Catalogue::committed()?.build(name)
 }

@@ -25,6 +25,15 @@ impl Error {
             other => other,
         }
     }
+
+    /// Names the file that an error was found in.
+    pub fn within_file(self, path: &str) -> Self {
+        match self {
+            Error::Rule { param, rule, detail } => Error::Rule { param, rule, detail: format!("{detail} (in {path})") },
+            Error::Design(text) => Error::Design(format!("{path}: {text}")),
+            other => other,
+        }
+    }
 }
 
 impl fmt::Display for Error {

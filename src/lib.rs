@@ -7,6 +7,7 @@ pub mod error;
 pub mod geom;
 pub mod klvs;
 pub mod prim;
+pub mod sim;
 pub mod tech;
 pub mod tiq;
 pub mod units;

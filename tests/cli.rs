@@ -33,9 +33,15 @@ impl Run {
 
 /// Runs ketiq in a fresh, empty case folder; `--out views` lands inside it.
 fn run(case: &str, args: &[&str]) -> Run {
+    run_after(case, |_| {}, args)
+}
+
+/// Runs ketiq in a fresh case folder after `setup` has put its files there.
+fn run_after(case: &str, setup: impl FnOnce(&Path), args: &[&str]) -> Run {
     let dir = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("cli").join(case);
     let _ = std::fs::remove_dir_all(&dir);
     std::fs::create_dir_all(&dir).unwrap();
+    setup(&dir);
     let output = Command::new(env!("CARGO_BIN_EXE_ketiq"))
         .args(args)
         .current_dir(&dir)
@@ -301,14 +307,14 @@ fn catalogue_names_are_listed_and_built() {
     ));
     problems.extend(accepted("one_cell", &["gen", "--out", "views", &names[0]], &names[0]));
 
-    // build every cell and the estimate include
+    // build every cell and the targets include
     let all = run("every_cell", &["gen", "--out", "views"]);
     eprintln!("cli: every_cell: exit {:?}", all.code);
     if all.code != Some(0) {
         problems.push(format!("every_cell: exit {:?}: {}", all.code, all.stderr));
     }
     let written = all.written();
-    let mut expected: Vec<String> = vec!["views".into(), "views/slice_estimate.inc".into()];
+    let mut expected: Vec<String> = vec!["views".into(), "views/slice_targets.inc".into()];
     for name in &names {
         expected.extend(VIEWS.iter().map(|e| format!("views/{name}.{e}")));
     }
@@ -343,5 +349,141 @@ fn stray_and_repeated_options_are_refused() {
         &mos(&["--w", "3u"]).into_iter().chain(["--w", "2u"]).collect::<Vec<_>>(),
         &["--w"],
     ));
+    assert_none(problems);
+}
+
+/// Checks that a case fails with a ketiq message naming every fragment and leaves the case
+/// folder as `setup` made it.
+fn refused_after(case: &str, setup: impl Fn(&Path), args: &[&str], fragments: &[&str]) -> Vec<String> {
+    let reference = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("cli").join(format!("{case}_before"));
+    let _ = std::fs::remove_dir_all(&reference);
+    std::fs::create_dir_all(&reference).unwrap();
+    setup(&reference);
+    let before = Run { code: None, stdout: String::new(), stderr: String::new(), dir: reference }.written();
+
+    let result = run_after(case, setup, args);
+    let mut problems = Vec::new();
+    if result.code != Some(1) {
+        problems.push(format!("exit {:?}, expected 1", result.code));
+    }
+    for fragment in fragments {
+        if !result.stderr.contains(fragment) {
+            problems.push(format!("stderr does not name '{fragment}': {}", result.stderr.trim()));
+        }
+    }
+    let after = result.written();
+    if after != before {
+        problems.push(format!("left {after:?}, expected only {before:?}"));
+    }
+    eprintln!("cli: {case}: exit {:?}: {}", result.code, result.stderr.lines().next().unwrap_or(""));
+    problems.into_iter().map(|p| format!("{case}: {p}")).collect()
+}
+
+#[test]
+fn failed_writes_leave_no_partial_set() {
+    let mut problems = Vec::new();
+
+    // the third view cannot be written: the two before it must not stay
+    let blocked = |dir: &Path| std::fs::create_dir_all(dir.join("views/.inv.gds.partial")).unwrap();
+    problems.extend(refused_after("gds_blocked", blocked, &inverter(&[]), &["views/.inv.gds.partial"]));
+
+    // a folder stands where the last view goes
+    let lef_folder = |dir: &Path| std::fs::create_dir_all(dir.join("views/inv.lef")).unwrap();
+    problems.extend(refused_after("lef_is_a_folder", lef_folder, &inverter(&[]), &["views/inv.lef", "folder"]));
+
+    // the output folder is a file
+    let out_file = |dir: &Path| std::fs::write(dir.join("views"), "not a folder").unwrap();
+    problems.extend(refused_after("out_is_a_file", out_file, &inverter(&[]), &["views"]));
+    assert_none(problems);
+}
+
+#[test]
+fn sizes_out_of_range_and_empty_paths_are_refused() {
+    let mut problems = Vec::new();
+    problems.extend(refused("w_huge", &mos(&["--w", "1e20u"]), &[&rule("w", "library range")]));
+    problems.extend(refused("w_infinite", &mos(&["--w", "inf"]), &[&rule("w", "library range")]));
+    problems.extend(refused("l_infinite", &mos(&["--l", "-inf"]), &[&rule("l", "library range")]));
+    problems.extend(refused("wp_huge", &inverter(&["--wp", "1e20u"]), &[&rule("wp", "library range")]));
+    problems.extend(refused("empty_out", &["gen", "mos", "--out", "", "--flavour", "nmos", "--w", "2u", "--l", "1u"], &["--out", "empty"]));
+    problems.extend(refused("blank_out", &["gen", "--out", " "], &["--out", "empty"]));
+    problems.extend(refused("size_empty_out", &["size", "--out", ""], &["--out", "empty"]));
+    assert_none(problems);
+}
+
+#[test]
+fn help_prints_the_usage() {
+    for (case, args) in [("help", vec!["--help"]), ("gen_help", vec!["gen", "--help"]), ("size_help", vec!["size", "-h"])] {
+        let result = run(case, &args);
+        eprintln!("cli: {case}: exit {:?}", result.code);
+        assert_eq!(result.code, Some(0), "{case}: {}", result.stderr);
+        assert!(result.stdout.starts_with("usage:") && result.stdout.contains("ketiq size"), "{case}: {}", result.stdout);
+        assert!(result.written().is_empty(), "{case} wrote {:?}", result.written());
+    }
+}
+
+fn repository(path: &str) -> String {
+    Path::new(env!("CARGO_MANIFEST_DIR")).join(path).display().to_string()
+}
+
+#[test]
+fn bad_design_points_are_refused() {
+    let committed = std::fs::read_to_string(repository("data/design_point.toml")).unwrap();
+    let fit = repository("data/hv_fit.toml");
+    let cases = [
+        ("missing_key", committed.replace("v_hi = 1.80\n", ""), vec!["missing field `v_hi`", "point.toml"]),
+        ("v_hi_below_v_lo", committed.replace("v_hi = 1.80", "v_hi = 1.05"), vec!["must lie above v_lo", "point.toml"]),
+    ];
+    let mut problems = Vec::new();
+    for (case, text, fragments) in cases {
+        let setup = |dir: &Path| std::fs::write(dir.join("point.toml"), &text).unwrap();
+        let args = ["size", "--design", "point.toml", "--fit", &fit, "--out", "table.csv", "--runs", "runs"];
+        problems.extend(refused_after(case, setup, &args, &fragments));
+        let args = ["gen", "--design", "point.toml", "--out", "views"];
+        problems.extend(refused_after(&format!("{case}_gen"), setup, &args, &fragments));
+    }
+    let other_length = committed.replace("l_um = 1.0", "l_um = 2.0");
+    let setup = |dir: &Path| std::fs::write(dir.join("point.toml"), &other_length).unwrap();
+    let args = ["size", "--design", "point.toml", "--fit", &fit, "--out", "table.csv"];
+    problems.extend(refused_after("fit_at_another_length", setup, &args, &["fitted at L = 1 um", "2 um long"]));
+    assert_none(problems);
+}
+
+#[test]
+fn failed_simulations_name_the_slice_and_the_folder() {
+    let design = repository("data/design_point.toml");
+    let fit = repository("data/hv_fit.toml");
+    let cases = [
+        ("crashed", "exit 3", "ngspice exited with 3"),
+        ("silent", "exit 0", "printed nothing"),
+        ("missing_figure", "echo 'Circuit: slice'", "figure vt_v is missing"),
+        ("garbled_line", "echo 'vt_v = 1.45volts'", "garbled figure line"),
+        ("twice", "echo 'vt_v = 1.45'; echo 'vt_v = 1.46'", "printed twice"),
+    ];
+    let mut problems = Vec::new();
+    for (case, body, expected) in cases {
+        let setup = |dir: &Path| {
+            let script = dir.join("fake_ngspice");
+            std::fs::write(&script, format!("#!/bin/sh\n{body}\n")).unwrap();
+            use std::os::unix::fs::PermissionsExt;
+            std::fs::set_permissions(&script, std::fs::Permissions::from_mode(0o755)).unwrap();
+        };
+        let dir = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("cli").join(case);
+        let program = dir.join("fake_ngspice").display().to_string();
+        let args = [
+            "size", "--design", &design, "--fit", &fit, "--only", "32", "--out", "table.csv", "--runs", "runs", "--ngspice",
+            &program,
+        ];
+        let result = run_after(case, setup, &args);
+        eprintln!("cli: {case}: exit {:?}: {}", result.code, result.stderr.trim());
+        let fragments = [expected, "slice k = 32", "step 1", "runs/k32/step1"];
+        for fragment in fragments {
+            if !result.stderr.contains(fragment) {
+                problems.push(format!("{case}: stderr does not name '{fragment}': {}", result.stderr.trim()));
+            }
+        }
+        if result.code != Some(1) || result.dir.join("table.csv").exists() {
+            problems.push(format!("{case}: exit {:?}, table written: {}", result.code, result.dir.join("table.csv").exists()));
+        }
+    }
     assert_none(problems);
 }

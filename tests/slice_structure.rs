@@ -22,7 +22,7 @@ fn s2_drain_is_its_own_diffusion() {
 
 #[test]
 fn slice_ports_and_chain() {
-    let slice = catalogue::build("tiq_slice").unwrap();
+    let slice = catalogue::build("tiq_slice32").unwrap();
     assert_eq!(slice.port_names(), ["vin", "sel", "selb", "t", "vdd", "vss"]);
     let chain: Vec<(&str, Vec<&str>)> =
         slice.instances.iter().map(|i| (i.cell.name.as_str(), i.nets.iter().map(String::as_str).collect())).collect();
@@ -40,7 +40,7 @@ fn slice_ports_and_chain() {
 
 #[test]
 fn slice_rails_run_the_full_width() {
-    let slice = catalogue::build("tiq_slice").unwrap();
+    let slice = catalogue::build("tiq_slice32").unwrap();
     let width = slice.bbox().width();
     for rail in ["vdd", "vss"] {
         let pin = slice.pins.iter().find(|p| p.port == rail).unwrap();

@@ -1,6 +1,7 @@
 """Tests of the primitive decks on ideal cells"""
 
 import math
+import os
 import re
 import subprocess
 from pathlib import Path
@@ -25,13 +26,15 @@ def deck_lines(path, top=True):
             yield line
 
 
-def run_deck(name, cells, folder, params=""):
+def run_deck(name, cells, folder, params="", spiceinit=None):
     """Run a deck with the given cells and trailing .params; return (figures, problems)."""
     text = "\n".join([f"* {name} test", ".param vdd=3.3", cells, *deck_lines(HERE / f"{name}.sp"), params, ".end", ""])
     (folder / f"{name}.sp").write_text(text)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset numdgt=10\n")
+    start = spiceinit.read_text() if spiceinit else ""
+    (folder / ".spiceinit").write_text(start + "\nset num_threads=1\nset numdgt=10\n")
     print(f"run {name} in {folder}", flush=True)
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True, env=environment)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     problems = [match[0] for match in ERROR.finditer(log)] + [f"{match[1] or match[2]} failed" for match in FAILED.finditer(log)]
@@ -45,15 +48,22 @@ def run_deck(name, cells, folder, params=""):
     return figures, problems
 
 
-def estimate():
-    return float(re.search(r"vt_estimate\s*=\s*(\S+)", (HERE / "slice_estimate.inc").read_text())[1])
+def targets():
+    text = (HERE / "slice_targets.inc").read_text()
+    return {name: float(value) for name, value in re.findall(r"(\w+)=(\S+)", text)}
 
 
-# Slice
+# Slices
+
+SLICES = (1, 32, 63)
 
 
-def slice_cell(expression):
-    return "\n".join([".subckt tiq_slice vin sel selb t vdd vss", f"bt t vss v = {{{expression}}}", "rt t vss 1meg", ".ends"])
+def slice_cells(centres, width=0.01, rising=True):
+    lines = []
+    for k, centre in zip(SLICES, centres):
+        lines += [f".subckt tiq_slice{k} vin sel selb t vdd vss", f"bt t vss v = {{{logistic(centre, width, rising)}}}",
+                  "rt t vss 1meg", ".ends"]
+    return "\n".join(lines)
 
 
 def logistic(centre, width=0.01, rising=True):
@@ -61,34 +71,52 @@ def logistic(centre, width=0.01, rising=True):
     return f"3.3 / (1 + exp({sign}(v(vin) - {centre}) / {width}))"
 
 
-def test_slice_threshold(tmp_path):
-    figures, problems = run_deck("slice_vt", slice_cell(logistic(1.5)), tmp_path)
+def test_slice_thresholds(tmp_path):
+    centres = (1.1113, 1.4497, 1.7885)
+    figures, problems = run_deck("slice_vt", slice_cells(centres), tmp_path)
     assert not problems
-    assert figures["vt_v"] == pytest.approx(1.5, abs=0.25e-3)
-    assert figures["vt_error_mv"] == pytest.approx((figures["vt_v"] - estimate()) * 1000, abs=1e-3)
+    given = targets()
+    for k, centre in zip(SLICES, centres):
+        assert figures[f"vt{k}_v"] == pytest.approx(centre, abs=10e-6)
+        assert figures[f"vt{k}_error_mv"] == pytest.approx((figures[f"vt{k}_v"] - given[f"target{k}"]) * 1000, abs=1e-3)
+        assert figures[f"vt{k}_sized_mv"] == pytest.approx((figures[f"vt{k}_v"] - given[f"sized{k}"]) * 1000, abs=1e-3)
 
 
-def test_slice_threshold_follows_the_supply(tmp_path):
+def test_slice_thresholds_follow_the_supply(tmp_path):
     # The output swing stays 3.3 V while VDD/2 drops to 1.5 V
-    figures, problems = run_deck("slice_vt", slice_cell(logistic(1.5, 0.02)), tmp_path, ".param vdd=3.0")
+    figures, problems = run_deck("slice_vt", slice_cells((1.1, 1.5, 1.8), 0.02), tmp_path, ".param vdd=3.0")
     assert not problems
-    assert figures["vt_v"] == pytest.approx(1.5 + 0.02 * math.log(1.5 / 1.8), abs=0.25e-3)
+    assert figures["vt32_v"] == pytest.approx(1.5 + 0.02 * math.log(1.5 / 1.8), abs=10e-6)
 
 
 def test_slice_with_falling_output_fails(tmp_path):
-    _, problems = run_deck("slice_vt", slice_cell(logistic(1.5, rising=False)), tmp_path)
-    assert any("vt_coarse_v" in problem for problem in problems)
+    _, problems = run_deck("slice_vt", slice_cells((1.1, 1.5, 1.8), rising=False), tmp_path)
+    assert any("coarse1" in problem for problem in problems)
 
 
 @pytest.mark.parametrize("centre", [0.58, 2.42])
 def test_slice_crossing_outside_the_coarse_sweep_fails(tmp_path, centre):
-    _, problems = run_deck("slice_vt", slice_cell(logistic(centre, 0.002)), tmp_path)
-    assert any("vt_coarse_v" in problem for problem in problems)
+    _, problems = run_deck("slice_vt", slice_cells((1.1, centre, 1.8), 0.002), tmp_path)
+    assert any("coarse32" in problem for problem in problems)
 
 
 def test_slice_crossing_inside_the_coarse_sweep(tmp_path):
-    figures, problems = run_deck("slice_vt", slice_cell(logistic(2.39, 0.002)), tmp_path)
-    assert not problems and figures["vt_v"] == pytest.approx(2.39, abs=0.25e-3)
+    figures, problems = run_deck("slice_vt", slice_cells((1.1, 1.5, 2.39), 0.002), tmp_path)
+    assert not problems and figures["vt63_v"] == pytest.approx(2.39, abs=10e-6)
+
+
+def test_sized_thresholds_hold_on_the_schematic(tmp_path):
+    # The sizer's readings are a figure that signoff does not simulate: the bench must find
+    # them again on the generated netlists within 0.5 mV at tt.
+    views = HERE.parents[1] / "build" / "views"
+    cells = "\n".join([".lib cornerMOShv.lib mos_tt"] + [(views / f"tiq_slice{k}.spice").read_text() for k in SLICES])
+    spiceinit = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/ngspice/.spiceinit")
+    figures, problems = run_deck("slice_vt", cells, tmp_path, spiceinit=spiceinit)
+    assert not problems
+    for k in SLICES:
+        print(f"slice {k}: VT {figures[f'vt{k}_v']:.6f} V, {figures[f'vt{k}_sized_mv']:+.4f} mV from the sizer, "
+              f"{figures[f'vt{k}_error_mv']:+.4f} mV from its target")
+        assert abs(figures[f"vt{k}_sized_mv"]) <= 0.5
 
 
 # Selector

@@ -4,6 +4,7 @@ use std::fmt::Write;
 use std::sync::Arc;
 
 use crate::cell::Cell;
+use crate::error::{Error, Result};
 use crate::units::fmt_um;
 
 /// How devices are written.
@@ -29,6 +30,31 @@ pub fn netlist_as(top: &Arc<Cell>, form: Form) -> String {
         out.push_str(&subcircuit(&cell, form));
     }
     out
+}
+
+/// One netlist of several cells and everything under them, each subcircuit once. Two different
+/// subcircuits of one name are refused.
+pub fn library(title: &str, tops: &[Arc<Cell>], form: Form) -> Result<String> {
+    let mut out = String::new();
+    writeln!(out, "* {title}").unwrap();
+    let mut written: Vec<(String, String)> = Vec::new();
+    for top in tops {
+        for cell in top.hierarchy() {
+            let text = subcircuit(&cell, form);
+            match written.iter().find(|(name, _)| *name == cell.name) {
+                Some((_, first)) if *first != text => {
+                    return Err(Error::Design(format!("two different cells are named {}", cell.name)));
+                }
+                Some(_) => {}
+                None => {
+                    out.push('\n');
+                    out.push_str(&text);
+                    written.push((cell.name.clone(), text));
+                }
+            }
+        }
+    }
+    Ok(out)
 }
 
 pub fn subcircuit(cell: &Cell, form: Form) -> String {

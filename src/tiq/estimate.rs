@@ -47,6 +47,22 @@ impl SquareLaw {
         Ok(r * r)
     }
 
+    /// Gate length of the fit, from its `l_um` line.
+    pub fn fit_length(text: &str) -> Result<Nm> {
+        let value = text
+            .lines()
+            .take_while(|line| !line.trim_start().starts_with('['))
+            .filter_map(|line| line.split('#').next()?.split_once('='))
+            .find(|(key, _)| key.trim() == "l_um")
+            .map(|(_, value)| value.trim())
+            .ok_or_else(|| Error::Design("fit has no l_um".into()))?;
+        let um: f64 = value.parse().map_err(|_| Error::Design(format!("fit: l_um '{value}' is not a number")))?;
+        if !um.is_finite() || um <= 0.0 {
+            return Err(Error::Design(format!("fit: l_um '{value}' is not a length")));
+        }
+        Ok((um * 1000.0).round() as Nm)
+    }
+
     /// Reads `key = number` lines (vtn, vtp, kn, kp) before the first table; other keys and
     /// comments are passed over.
     pub fn parse(text: &str, vdd: f64) -> Result<SquareLaw> {
@@ -121,5 +137,10 @@ mod tests {
         assert!(SquareLaw::parse("vtn 0.6\n", 3.3).is_err());
         assert!(SquareLaw::parse("vtn = -0.6\nvtp = 0.7\nkn = 1e-5\nkp = 1e-5\n", 3.3).is_err());
         assert!(SquareLaw::parse("", 3.3).is_err());
+        assert_eq!(SquareLaw::fit_length(text).unwrap(), 1000);
+        assert_eq!(SquareLaw::fit_length("l_um = 1.5\n[w_2um]\nl_um = 2\n").unwrap(), 1500);
+        assert!(SquareLaw::fit_length("[w_2um]\nl_um = 2\n").is_err());
+        assert!(SquareLaw::fit_length("l_um = long\n").is_err());
+        assert!(SquareLaw::fit_length("l_um = -1\n").is_err());
     }
 }

@@ -1,4 +1,6 @@
 //! Comparator bank of the TIQ flash converter
 
+pub mod design;
 pub mod estimate;
+pub mod sizing;
 pub mod slice;
