@@ -31,13 +31,27 @@ pub struct Plan {
     pub slope: f64,
 }
 
-/// Fixes the finger counts of slice k before its search. The nmos keeps the smaller device's
-/// finger width in every slice and takes as many fingers as keep the pmos at or above the
-/// area floor; the pmos, whose threshold barely moves with its finger width, takes fingers of
-/// at most `finger_max` at the estimate and is the device that the search refines.
+/// Fixes the finger counts for a target from the square-law estimate. The nmos keeps the
+/// smaller device's finger width in every slice and takes as many fingers as keep the pmos at or
+/// above the area floor; the pmos takes fingers of at most `finger_max` at the estimate and is
+/// the device that the search refines.
 pub fn plan(design: &DesignPoint, law: &SquareLaw, target: f64) -> Result<Plan> {
     let ratio = law.beta_ratio_for(target)?;
     let widths = ratio * law.kp / law.kn;
+    let wn = design.small_w as f64 * widths.max(1.0);
+    let wp = wn / widths;
+    let vm = |wp: f64| law.vm(law.kn * wn, law.kp * wp);
+    let slope = (vm(wp + 1.0) - vm(wp - 1.0)) / 2.0;
+    plan_for(design, target, widths, slope * wp)
+}
+
+/// Fixes the finger counts for a width ratio Wn/Wp that puts the threshold at the target.
+/// `sensitivity` is the threshold change per unit of ln(Wp), which sets the slope at the width
+/// chosen.
+pub fn plan_for(design: &DesignPoint, target: f64, widths: f64, sensitivity: f64) -> Result<Plan> {
+    if !(widths.is_finite() && widths > 0.0 && sensitivity > 0.0) {
+        return Err(Error::Design(format!("no width ratio puts the threshold at {target:.6} V")));
+    }
     let finger_n = design.nmos_finger();
     let needed = (widths * design.small_w as f64 / finger_n as f64 - 1e-9).ceil();
     let fingers_n = (needed.max(design.small_fingers as f64)) as u32;
@@ -54,9 +68,7 @@ pub fn plan(design: &DesignPoint, law: &SquareLaw, target: f64) -> Result<Plan> 
             fmt_um(MIN_FINGER)
         )));
     }
-    let vm = |wp: f64| law.vm(law.kn * wn as f64, law.kp * wp);
-    let slope = (vm(wp_estimate + 1.0) - vm(wp_estimate - 1.0)) / 2.0;
-    Ok(Plan { wn, fingers_n, fingers_p, wp_estimate, slope })
+    Ok(Plan { wn, fingers_n, fingers_p, wp_estimate, slope: sensitivity / wp_estimate })
 }
 
 /// One simulated point: a legal width (index in grid steps of finger width) and its threshold.
@@ -88,16 +100,27 @@ pub struct Search {
 impl Search {
     /// Runs at most MAX_STEPS simulations and returns how the search ended and the steps taken.
     pub fn run(&self, measure: &mut dyn FnMut(i64) -> Result<f64>) -> Result<(SearchEnd, usize)> {
-        let target = self.target;
-        let mut readings: Vec<Reading> = Vec::new();
-        let mut next = self.start.clamp(self.lowest, self.highest);
-        for step in 1..=MAX_STEPS {
-            let vt = measure(next)?;
-            if !vt.is_finite() {
-                return Err(Error::Design(format!("step {step} read a threshold of {vt}")));
-            }
-            readings.push(Reading { index: next, vt });
+        self.run_from(Vec::new(), measure)
+    }
 
+    /// Runs the search from readings already taken at these finger counts.
+    pub fn run_from(&self, known: Vec<Reading>, measure: &mut dyn FnMut(i64) -> Result<f64>) -> Result<(SearchEnd, usize)> {
+        let target = self.target;
+        let mut readings = known;
+        let mut taken = 0;
+        let mut read = |index: i64, readings: &mut Vec<Reading>, taken: &mut usize| -> Result<()> {
+            *taken += 1;
+            let vt = measure(index)?;
+            if !vt.is_finite() {
+                return Err(Error::Design(format!("step {taken} read a threshold of {vt}")));
+            }
+            readings.push(Reading { index, vt });
+            Ok(())
+        };
+        if readings.is_empty() {
+            read(self.start.clamp(self.lowest, self.highest), &mut readings, &mut taken)?;
+        }
+        loop {
             // check the readings rise with the width
             let mut sorted = readings.clone();
             sorted.sort_by_key(|r| r.index);
@@ -114,10 +137,10 @@ impl Search {
             let above = sorted.iter().find(|r| r.vt >= target).copied();
             match (below, above) {
                 (Some(b), Some(a)) if a.index - b.index == 1 => {
-                    return Ok((SearchEnd::Bracket { below: b, above: a }, step));
+                    return Ok((SearchEnd::Bracket { below: b, above: a }, taken));
                 }
                 (Some(b), None) if b.index == self.highest => {
-                    return Ok((SearchEnd::PastWidest { readings }, step));
+                    return Ok((SearchEnd::PastWidest { readings }, taken));
                 }
                 (None, Some(a)) if a.index == self.lowest => {
                     return Err(Error::Design(format!(
@@ -127,6 +150,9 @@ impl Search {
                     )));
                 }
                 _ => {}
+            }
+            if taken == MAX_STEPS {
+                break;
             }
 
             // take a secant step, or the estimate's slope where the secant does not rise
@@ -142,11 +168,15 @@ impl Search {
             let raw = last.index as f64 + (target - last.vt) / slope;
             let mut proposal = raw.clamp(self.lowest as f64, self.highest as f64).round() as i64;
 
-            // bisect when the step rounds to a width tried or leaves the bracket
-            let tried = |i: i64| readings.iter().any(|r| r.index == i);
+            // Probe the neighbour when the step rounds onto an end of the bracket, because the
+            // crossing then lies within half a step of that end; bisect when it leaves the bracket.
             match (below, above) {
                 (Some(b), Some(a)) => {
-                    if proposal <= b.index || proposal >= a.index || tried(proposal) {
+                    if proposal == b.index {
+                        proposal = b.index + 1;
+                    } else if proposal == a.index {
+                        proposal = a.index - 1;
+                    } else if proposal < b.index || proposal > a.index {
                         proposal = (b.index + a.index).div_euclid(2);
                     }
                 }
@@ -154,7 +184,7 @@ impl Search {
                 (None, Some(a)) => proposal = proposal.min(a.index - 1),
                 (None, None) => unreachable!("every reading lies below or above the target"),
             }
-            next = proposal;
+            read(proposal, &mut readings, &mut taken)?;
         }
         Err(Error::Design(format!("no pair of adjacent legal widths brackets the target within {MAX_STEPS} steps")))
     }
@@ -190,9 +220,10 @@ impl SliceSize {
     }
 
     /// The residual must lie within half the local step, else the nearer width was not kept.
+    /// Half a microvolt is allowed for the rounding of targets that fall on half a microvolt.
     pub fn check_residual(&self) -> Result<()> {
         let half = microvolts(self.step) / 2.0;
-        if !(self.step > 0.0) || self.residual().abs() > half + 1e-9 {
+        if !(self.step > 0.0) || self.residual().abs() > half + 0.5e-6 + 1e-9 {
             return Err(Error::Design(format!(
                 "slice k = {}: residual {:+.3} mV lies past half its local step of {:.3} mV",
                 self.k,
@@ -205,7 +236,9 @@ impl SliceSize {
 }
 
 /// Sizes slice k; `measure` simulates the slice of the given comparator sizes at the given step
-/// number and returns its threshold.
+/// number and returns its threshold. One reading of the chain at the square-law estimate
+/// corrects the estimate before the finger counts are fixed, since the estimate errs by up to
+/// 13 % of pmos width across the range.
 pub fn size_slice(
     k: usize,
     design: &DesignPoint,
@@ -214,13 +247,31 @@ pub fn size_slice(
 ) -> Result<(SliceSize, usize)> {
     let target = design.target(k);
     let name = |e: Error| Error::Design(format!("slice k = {k} (target {target:.6} V): {e}"));
-    let plan = plan(design, law, target).map_err(name)?;
     let row = Row::default();
     let lowest = MIN_FINGER.div_euclid(GRID) + (MIN_FINGER % GRID != 0) as i64;
     let highest = row.max_finger() / GRID;
+
+    // read the chain at the estimate
+    let first = plan(design, law, target).map_err(name)?;
+    let first_index = ((first.wp_estimate / (first.fingers_p as Nm * GRID) as f64).round() as i64).clamp(lowest, highest);
+    let first_wp = first.fingers_p as Nm * first_index * GRID;
+    let mut steps = 1;
+    let first_vt = measure(first.wn, first.fingers_n, first_wp, first.fingers_p, steps).map_err(name)?;
+    if !first_vt.is_finite() {
+        return Err(name(Error::Design(format!("step 1 read a threshold of {first_vt}"))));
+    }
+
+    // fix the finger counts on the width that the reading points at
+    let sensitivity = first.slope * first.wp_estimate;
+    let corrected = first_wp as f64 * ((target - first_vt) / sensitivity).exp();
+    let plan = plan_for(design, target, first.wn as f64 / corrected, sensitivity).map_err(name)?;
+    let mut known = Vec::new();
+    if (plan.wn, plan.fingers_p) == (first.wn, first.fingers_p) {
+        known.push(Reading { index: first_index, vt: first_vt });
+    }
+
     let mut fingers_p = plan.fingers_p;
     let mut start = plan.wp_estimate;
-    let mut steps = 0;
     for raised in [false, true] {
         let per_index = (fingers_p as Nm * GRID) as f64;
         let search = Search {
@@ -228,13 +279,13 @@ pub fn size_slice(
             lowest,
             highest,
             start: (start / per_index).round() as i64,
-            slope: plan.slope * per_index,
+            slope: sensitivity / start * per_index,
         };
         let mut at_index = |index: i64| {
             steps += 1;
             measure(plan.wn, plan.fingers_n, fingers_p as Nm * index * GRID, fingers_p, steps)
         };
-        let (end, _) = search.run(&mut at_index).map_err(|e| name(e))?;
+        let (end, _) = search.run_from(std::mem::take(&mut known), &mut at_index).map_err(|e| name(e))?;
         match end {
             SearchEnd::Bracket { below, above } => {
                 let chosen = if target - below.vt <= above.vt - target { below } else { above };
@@ -560,37 +611,44 @@ mod tests {
         assert_eq!(size.wp, nearest);
     }
 
+    /// A synthetic slice whose threshold rises with the logarithm of the total pmos width, less
+    /// steeply than the square law, so that the first reading corrects the estimate too little.
+    fn logarithmic(target: f64, width: f64, sensitivity: f64) -> impl FnMut(Nm, u32, Nm, u32, usize) -> Result<f64> {
+        move |_, _, wp, _, _| Ok(target + sensitivity * (wp as f64 / width).ln())
+    }
+
     #[test]
     fn raises_the_finger_count_once() {
         let (design, law) = (design(), law());
         let k = 40;
         let target = design.target(k);
         let plan = plan(&design, &law, target).unwrap();
+        let sensitivity = plan.slope * plan.wp_estimate;
         let widest = (plan.fingers_p as Nm * Row::default().max_finger()) as f64;
 
-        // past nf x 2.08 um: one more finger, then the bracket
+        // past nf x 2.08 um after the first reading: one more finger, then the bracket
         let mut seen = Vec::new();
         let mut measure = |wn, fn_, wp, fp, step| {
             seen.push(fp);
-            linear(widest + 400.0, 0.03e-3, target)(wn, fn_, wp, fp, step)
+            logarithmic(target, widest + 400.0, sensitivity / 3.0)(wn, fn_, wp, fp, step)
         };
         let (size, steps) = size_slice(k, &design, &law, &mut measure).unwrap();
-        eprintln!("sizing: raised to {} pmos fingers in {steps} steps", size.fingers_p);
+        eprintln!("sizing: raised from {} to {} pmos fingers in {steps} steps", plan.fingers_p, size.fingers_p);
         assert_eq!(size.fingers_p, plan.fingers_p + 1);
-        assert!(seen.contains(&plan.fingers_p) && seen.contains(&(plan.fingers_p + 1)));
+        assert!(seen.iter().filter(|f| **f == plan.fingers_p).count() >= 2, "{seen:?}");
         assert!(size.residual().abs() <= size.step / 2.0 + 1e-9);
+        assert!(steps <= 1 + 2 * MAX_STEPS);
 
         // past the widest device of the raised count: fails, naming the slice
-        let beyond = ((plan.fingers_p + 1) as Nm * Row::default().max_finger()) as f64 + 2000.0;
         let mut count = 0;
         let mut measure = |wn, fn_, wp, fp, step| {
             count += 1;
-            linear(beyond, 0.03e-3, target)(wn, fn_, wp, fp, step)
+            logarithmic(target, 3.0 * widest, sensitivity / 100.0)(wn, fn_, wp, fp, step)
         };
         let error = size_slice(k, &design, &law, &mut measure).unwrap_err().to_string();
-        eprintln!("sizing: {error}");
+        eprintln!("sizing: {error} after {count} steps");
         assert!(error.contains("slice k = 40") && error.contains("past the widest pmos"), "{error}");
-        assert!(count <= 2 * MAX_STEPS);
+        assert!(count <= 1 + 2 * MAX_STEPS);
     }
 
     #[test]
@@ -609,7 +667,48 @@ mod tests {
         let error = size_slice(20, &design, &law, &mut measure).unwrap_err().to_string();
         eprintln!("sizing: {error}");
         assert!(error.contains("slice k = 20") && error.contains("within 8 steps"), "{error}");
-        assert_eq!(count, MAX_STEPS);
+        assert!(count > MAX_STEPS && count <= 1 + MAX_STEPS, "{count} simulations");
+    }
+
+    #[test]
+    fn a_secant_onto_a_bracket_end_probes_its_neighbour() {
+        // the secant lands within half a step of the bracket's near end, which it rounds onto;
+        // bisecting the whole bracket from its stale far end would run out of steps
+        let points = [(323.0, -23.0e-3), (360.9, 0.0), (365.0, 2.34e-3), (416.0, 31.4e-3)];
+        let curve = |i: i64| {
+            let x = i as f64;
+            let pair = points.windows(2).find(|w| x <= w[1].0).unwrap_or(&points[2..4]);
+            let (a, b) = (pair[0], pair[1]);
+            a.1 + (x - a.0) * (b.1 - a.1) / (b.0 - a.0)
+        };
+        let search = Search { target: 0.0, lowest: 60, highest: 416, start: 323, slope: 0.548e-3 };
+        let mut tried = Vec::new();
+        let (end, steps) = search
+            .run(&mut |i| {
+                tried.push(i);
+                Ok(curve(i))
+            })
+            .unwrap();
+        eprintln!("sizing: bracket end trap tried {tried:?}");
+        assert_eq!(&tried[..3], [323, 365, 361]);
+        let SearchEnd::Bracket { below, above } = end else { panic!("{end:?}") };
+        assert_eq!((below.index, above.index), (360, 361));
+        assert_eq!(steps, 4);
+    }
+
+    #[test]
+    fn a_target_on_a_half_microvolt_keeps_the_nearer_width() {
+        // odd slices have targets on half a microvolt: -0.386 mV and +0.385 mV either side
+        let target = 1.5484375;
+        let search = Search { target, lowest: 60, highest: 416, start: 331, slope: 0.77e-3 };
+        let vt = |i: i64| microvolts(1.548052 + (i - 332) as f64 * 0.771e-3);
+        let (end, _) = search.run(&mut |i| Ok(vt(i))).unwrap();
+        let SearchEnd::Bracket { below, above } = end else { panic!("{end:?}") };
+        let design = design();
+        let chosen = if target - below.vt <= above.vt - target { below } else { above };
+        let size = SliceSize { k: 41, target, wn: 4500, fingers_n: 3, wp: 11655, fingers_p: 7, vt: chosen.vt, step: above.vt - below.vt };
+        assert!((size.target - design.target(41)).abs() < 1e-12);
+        size.check_residual().unwrap();
     }
 
     #[test]

@@ -1,6 +1,6 @@
 # Ketiq
 
-Ketiq is a Rust library and command of typed layout primitives for the thick-oxide devices of IHP SG13G2 (sg13_hv_nmos and sg13_hv_pmos at 3.3 V). You describe a primitive once, and Ketiq emits its SPICE subcircuit, its GDS and its LEF from that one description, so the three views are drawn from the same numbers. The first release proves the primitives on `tiq_bank`, the 63-inverter comparator bank of a power- and resolution-adaptive TIQ flash ADC for self-powered sensor nodes. Today it builds the MOS device, the inverter, the switch pair and one comparator slice of that bank.
+Ketiq is a Rust library and command of typed layout primitives for the thick-oxide devices of IHP SG13G2 (sg13_hv_nmos and sg13_hv_pmos at 3.3 V). You describe a primitive once, and Ketiq emits its SPICE subcircuit, its GDS and its LEF from that one description, so the three views are drawn from the same numbers. The first release proves the primitives on `tiq_bank`, the 63-inverter comparator bank of a power- and resolution-adaptive TIQ flash ADC for self-powered sensor nodes. Today it builds the MOS device, the inverter, the switch pair, the threshold sizing of the bank's 63 comparators and three of its slices.
 
 ## Getting started
 
@@ -17,7 +17,7 @@ make
 make test
 ```
 
-`make` builds `target/release/ketiq` and writes the views of every cell into `build/views`. `make test` builds, then runs `cargo test --release`, the bench tests (`python -m pytest -q bench`) and the sign-off. It fails unless the sign-off verdict is `SIGNOFF PASS`. `.ci/run` does the same in a virtual environment under `build/venv`, prints `signoff/pending`, and prints the minutes of each stage.
+`make` builds `target/release/ketiq` and writes the views of every cell into `build/views`. `make test` builds, then runs `cargo test --release`, the bench tests (`python -m pytest -v bench`), the sizing of every comparator afresh into `build/size` and the sign-off, which compares that table with the committed one. It fails unless the sign-off verdict is `SIGNOFF PASS`. `.ci/run` does the same in a virtual environment under `build/venv`, prints `signoff/pending`, and prints the minutes of each stage.
 
 The machine must provide the tools below. They are not part of the repository and no registry serves them.
 
@@ -41,7 +41,7 @@ The make targets take these variables:
 
 ## Cells
 
-`target/release/ketiq list` names the cells of the catalogue, and `target/release/ketiq gen --out build/views` writes `CELL.spice`, `CELL.cdl`, `CELL.gds` and `CELL.lef` for each of them, together with `slice_estimate.inc` (the square-law threshold estimate of the slice). Widths are the total over all fingers, and every lone device has its own body tie.
+`target/release/ketiq list` names the cells of the catalogue, and `target/release/ketiq gen --out build/views` writes `CELL.spice`, `CELL.cdl`, `CELL.gds` and `CELL.lef` for each of them, together with `slice_targets.inc` (the targets and sized thresholds of the signed-off slices, which the slice bench reads). Widths are the total over all fingers, and every lone device has its own body tie.
 
 | Cell | What it is |
 | --- | --- |
@@ -49,11 +49,18 @@ The make targets take these variables:
 | `hvn_w4p4_l0p45_f2` | sg13_hv_nmos, W = 4.4 um, L = 0.45 um, two fingers |
 | `hvp_w3_l1_f1` | sg13_hv_pmos, W = 3 um, L = 1 um, one finger |
 | `hvp_w6_l0p4_f3` | sg13_hv_pmos, W = 6 um, L = 0.4 um, three fingers |
-| `tiq_booster` | booster inverter of the slice (nmos 0.5 um / 0.45 um, pmos 0.7 um / 0.4 um) |
-| `tiq_comp32` | comparator inverter of slice k = 32, threshold near 1.45 V (nmos 4.5 um / 1 um in three fingers, pmos 8.16 um / 1 um in four) |
-| `tiq_selector` | mode selector of the slice: S1, a transmission gate from `vin` to the comparator, and S2, a single nmos that parks the comparator input at `vss` |
+| `tiq_booster` | booster inverter of every slice, from the design point |
+| `tiq_selector` | mode selector of every slice: S1, a transmission gate from `vin` to the comparator, and S2, a single nmos that parks the comparator input at `vss` |
 | `sw_gate_pair` | two transmission gates of different sizes on one common node |
-| `tiq_slice` | comparator slice k = 32: the selector, the comparator and a chain of three boosters, with ports `vin sel selb t vdd vss` |
+| `tiq_slice1`, `tiq_slice32`, `tiq_slice63` | comparator slices at both ends and the middle of the range: the selector, the comparator `tiq_comp<k>` sized by the table, and the booster chain, with ports `vin sel selb t vdd vss` |
+
+`ketiq gen tiq_slice<k>` (and `tiq_comp<k>`) builds any slice of the sizing table, and `ketiq slices --out FILE` writes one netlist of all 63 slices, each subcircuit once, for the studies. Both take `--design` and `--sizing` to build from other files than the committed ones.
+
+## Sizing
+
+`data/design_point.toml` holds what every slice shares: the range V_lo to V_hi, the comparator length L_c, the smaller device that sets the area floor and the nmos finger width, the booster and the switches. `target/release/ketiq size` sizes the 63 comparators from it and from the square-law fit `data/hv_fit.toml`, which must be taken at L_c, and writes `data/tiq_sizing.csv`. Each slice is simulated whole in ngspice at tt, one process with one thread per step, in its own folder under `build/size` (`--runs`). `--jobs N` sizes N slices at a time (default 2) and `--only 1,32,63` sizes only the slices listed. The header of the table names the command and the design point it came from, and each row gives the widths and fingers of both devices, the threshold read on the chain, its residual against the target and the local step of one legal width. The rule and the search are described in `doc/tiq_bank.rst`.
+
+A full rebuild costs about 0.7 CPU-min, so CI rebuilds the whole table (`make sizing`, into `build/size/tiq_sizing.csv`) and signoff's `[[rebuilt]]` compares it with the committed file, text for text. After a change of the design point, the fit or the slice, run `make sizing SIZING=data/tiq_sizing.csv` and commit the table with the change.
 
 You can also write the views of a single device or inverter of your own:
 
@@ -66,7 +73,7 @@ Sizes take a unit (`2.2u`, `450n`) or are given in nanometres, and a size that b
 
 ## Sign-off
 
-`signoff` is a tool that the project needs and that is installed on the machine, not kept in this repository. `signoff run signoff/primitives.toml` must be run from the root of the repository after the views are built, and `make signoff` does both. It checks the LEF, LVS, extraction and DRC of every cell, and runs the benches of `bench/prim` against the limits in `signoff/primitives.toml` at its corners (tt, and ss and ff at -40 C and 85 C). Its output is saved in `build/signoff.out` and its logs in `build/signoff/primitives`.
+`signoff` is a tool that the project needs and that is installed on the machine, not kept in this repository. `signoff run signoff/primitives.toml` must be run from the root of the repository after the views are built, and `make signoff` does both. It checks the LEF, LVS, extraction and DRC of every cell, runs the benches of `bench/prim` against the limits in `signoff/primitives.toml` at its corners (tt, and ss and ff at -40 C and 85 C), and compares the rebuilt sizing table and slice targets with the committed ones. Its output is saved in `build/signoff.out` and its logs in `build/signoff/primitives`.
 
 The last line of the output is the verdict. Only a last line that begins `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`, `PARTIAL`, `FAIL` and `ERROR` are not, and `make signoff` fails on each of them.
 
@@ -74,17 +81,18 @@ Every figure, cell and planted fault that is not met or not built yet stands in 
 
 ## Python packages
 
-The bench scripts drive ngspice in batch mode and read its output themselves, so they import only numpy and pytest, pinned in `requirements.txt`. PyPI also serves spicelib (1.6.4 installs here on Python 3.11), but no script imports it yet, so it is not installed.
+The bench scripts drive ngspice in batch mode and read its output themselves, so they import only numpy, matplotlib (for the study plots) and pytest, pinned in `requirements.txt`. PyPI also serves spicelib (1.6.4 installs here on Python 3.11), but no script imports it yet, so it is not installed.
 
 ## Repository layout
 
 | Path | Contents |
 | --- | --- |
-| `Cargo.toml`, `src/` | the library and the `ketiq` command (`src/bin/ketiq.rs`), with the primitives in `src/prim`, the slice in `src/tiq` and the KLayout LVS runner in `src/klvs.rs` |
+| `Cargo.toml`, `src/` | the library and the `ketiq` command (`src/bin/ketiq.rs`), with the primitives in `src/prim`, the design point, sizing and slice in `src/tiq`, the ngspice runner in `src/sim` and the KLayout LVS runner in `src/klvs.rs` |
 | `tests/` | Rust tests, with the LVS cases and log fixtures they read |
 | `bench/prim/` | ngspice benches of the primitives, used by the sign-off, and their pytest tests |
 | `bench/fit/` | `fit_hv.py`, the square-law fit of the hv devices, and its tests |
-| `data/` | `hv_fit.toml`, the committed fit that the threshold estimate uses |
+| `bench/study/` | the studies of the bank, on the generator's netlists, with their tests |
+| `data/` | `hv_fit.toml`, the committed fit that the threshold estimate uses, `design_point.toml` and the generated sizing table `tiq_sizing.csv` |
 | `signoff/` | the sign-off configuration, the limits of `tiq_bank` and the pending list |
 | `doc/` | the primitives' user guide, notes on the bank, studies and the design review table |
 | `.ci/run` | the CI entry point |
