@@ -9,7 +9,7 @@ BINARY := target/release/ketiq
 VIEWS := build/views
 SIZING := build/size/tiq_sizing.csv
 
-.PHONY: all test rust-test bench-test sizing signoff clean FORCE
+.PHONY: all test rust-test bench-test sizing check-point signoff clean FORCE
 .NOTPARALLEL:
 
 all: $(VIEWS)/.built
@@ -26,7 +26,7 @@ $(VIEWS)/.built: $(BINARY)
 	$(BINARY) gen --out $(VIEWS)
 	touch $@
 
-test: all rust-test bench-test sizing signoff
+test: all rust-test bench-test sizing check-point signoff
 
 # Size every slice afresh into build/size, for signoff to compare with the
 # committed table. `make sizing SIZING=data/tiq_sizing.csv` rewrites the committed one.
@@ -45,6 +45,13 @@ bench-test: all
 # Judge the verdict on the last line alone, because the lines above it name
 # checks that passed. Signoff follows the verdict with a tally on the same line
 # (SIGNOFF PASS primitives: 7 passed), so only the words after the verdict may differ.
+# Hold the committed design point and sizing table to the range study's rule on the
+# schematic: worst |INL| and |DNL| at most 0.40 LSB and the 6-bit current at most 12 mA at the
+# five corners.
+check-point: all
+	@echo "== design point"
+	$(PYTHON) bench/study/range/range_study.py --check --out build/check_point --jobs $(JOBS)
+
 signoff: all sizing
 	@echo "== signoff"
 	$(SIGNOFF) run signoff/primitives.toml -j $(JOBS) 2>&1 | tee build/signoff.out

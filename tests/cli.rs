@@ -430,8 +430,8 @@ fn bad_design_points_are_refused() {
     let committed = std::fs::read_to_string(repository("data/design_point.toml")).unwrap();
     let fit = repository("data/hv_fit.toml");
     let cases = [
-        ("missing_key", committed.replace("v_hi = 1.80\n", ""), vec!["missing field `v_hi`", "point.toml"]),
-        ("v_hi_below_v_lo", committed.replace("v_hi = 1.80", "v_hi = 1.05"), vec!["must lie above v_lo", "point.toml"]),
+        ("missing_key", committed.replace("v_hi = 1.90\n", ""), vec!["missing field `v_hi`", "point.toml"]),
+        ("v_hi_below_v_lo", committed.replace("v_hi = 1.90", "v_hi = 0.95"), vec!["must lie above v_lo", "point.toml"]),
     ];
     let mut problems = Vec::new();
     for (case, text, fragments) in cases {
@@ -441,10 +441,10 @@ fn bad_design_points_are_refused() {
         let args = ["gen", "--design", "point.toml", "--out", "views"];
         problems.extend(refused_after(&format!("{case}_gen"), setup, &args, &fragments));
     }
-    let other_length = committed.replace("l_um = 1.0", "l_um = 2.0");
+    let other_length = committed.replace("l_um = 1.5", "l_um = 2.0");
     let setup = |dir: &Path| std::fs::write(dir.join("point.toml"), &other_length).unwrap();
     let args = ["size", "--design", "point.toml", "--fit", &fit, "--out", "table.csv"];
-    problems.extend(refused_after("fit_at_another_length", setup, &args, &["fitted at L = 1 um", "2 um long"]));
+    problems.extend(refused_after("fit_at_another_length", setup, &args, &["fitted at L = 1.5 um", "2 um long"]));
     assert_none(problems);
 }
 

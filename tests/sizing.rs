@@ -33,7 +33,7 @@ fn mid_slice_sizes_as_committed() {
     let committed = parse_table(&std::fs::read_to_string(repository("data/tiq_sizing.csv")).unwrap(), &design).unwrap();
     let row = sized[0];
     assert_eq!(row.k, 32);
-    assert!(row.fingers_p > 4, "the finger rule leaves the estimate room: {row:?}");
+    assert!(row.wp < row.fingers_p as i64 * 2080, "the finger rule leaves the search room below the widest finger: {row:?}");
     assert!(row.residual().abs() <= row.step / 2.0 + 1e-9);
     assert_eq!(Some(&row), committed.iter().find(|r| r.k == 32), "the rerun differs from data/tiq_sizing.csv");
 }

@@ -174,3 +174,56 @@ def test_real_nmos_sweep(tmp_path):
     fit = fit_hv.fit_device("nmos", 10, tmp_path / "run")
     print(f"nmos W=10u L=1u: vt {fit['vt']:.4f} V, k' {fit['k'] * 1e6:.2f} uA/V^2")
     assert 0.4 < fit["vt"] < 0.9 and 50e-6 < fit["k"] < 250e-6 and fit["worst"] < 0.05
+
+
+# Gate length option
+
+
+def fake_fits(calls):
+    def fit_device(flavour, width_um, folder, length_um=fit_hv.LENGTH_UM):
+        calls.append((flavour, width_um, length_um))
+        vt = 0.64 if flavour == "nmos" else 0.57
+        return {"vt": vt, "k": 1.2e-4 if flavour == "nmos" else 2.5e-5, "worst": 0.01}
+    return fit_device
+
+
+def test_deck_takes_the_length():
+    assert "l=0.5u" in fit_hv.sweep_deck("nmos", 10, 0.5)
+    assert "l=2.0u" in fit_hv.sweep_deck("pmos", 10, 2.0)
+
+
+def test_length_option_reaches_every_sweep_and_the_file(tmp_path, monkeypatch):
+    calls = []
+    monkeypatch.setattr(fit_hv, "fit_device", fake_fits(calls))
+    out = tmp_path / "fit.toml"
+    fit_hv.main(["--out", str(out), "--build", str(tmp_path / "runs"), "--length", "1.5"])
+    assert {length for _, _, length in calls} == {1.5} and len(calls) == 4
+    assert "l_um = 1.5\n" in out.read_text()
+
+
+def test_length_defaults_to_one_micron(tmp_path, monkeypatch):
+    calls = []
+    monkeypatch.setattr(fit_hv, "fit_device", fake_fits(calls))
+    out = tmp_path / "fit.toml"
+    fit_hv.main(["--out", str(out), "--build", str(tmp_path / "runs")])
+    assert {length for _, _, length in calls} == {1.0}
+    assert "l_um = 1\n" in out.read_text()
+
+
+@pytest.mark.parametrize("length", ["0", "-1", "1.502", "wide", "nan"])
+def test_bad_length_is_refused(tmp_path, length):
+    with pytest.raises(SystemExit):
+        fit_hv.main(["--out", str(tmp_path / "fit.toml"), "--length", length])
+    assert not (tmp_path / "fit.toml").exists()
+
+
+def test_real_fit_at_half_a_micron(tmp_path):
+    assert os.environ.get("PDK_ROOT"), "PDK_ROOT must point at the kit"
+    out = tmp_path / "fit.toml"
+    fits = fit_hv.make_fit(out, tmp_path / "runs", 0.5)
+    text = out.read_text()
+    assert "l_um = 0.5\n" in text
+    long = fit_hv.fit_device("nmos", 10, tmp_path / "long", 2.0)
+    short = fits[("nmos", 10.0)]
+    print(f"nmos k' {short['k'] * 1e6:.2f} uA/V^2 at 0.5 um, {long['k'] * 1e6:.2f} uA/V^2 at 2 um")
+    assert 0.4 < short["vt"] < 0.9 and short["k"] != pytest.approx(long["k"], rel=1e-3)

@@ -263,7 +263,7 @@ mod tests {
     #[test]
     fn reads_the_committed_point() {
         let point = DesignPoint::committed().unwrap();
-        assert_eq!((point.l_c, point.small_w, point.small_fingers, point.nmos_finger()), (1000, 4500, 3, 1500));
+        assert_eq!((point.l_c, point.small_w, point.small_fingers, point.nmos_finger()), (1500, 3000, 2, 1500));
         assert!((point.target(32) - (point.v_lo + point.v_hi) / 2.0).abs() < 1e-12);
         assert!((point.target(1) - point.v_lo - point.lsb()).abs() < 1e-12);
         assert_eq!(point.boosters, 3);
@@ -277,22 +277,22 @@ mod tests {
     #[test]
     fn refuses_bad_points() {
         let cases = [
-            (edited("v_hi = 1.80", "v_hi = 1.00"), "must lie above v_lo"),
-            (edited("v_hi = 1.80", "v_hi = 1.10"), "must lie above v_lo"),
-            (edited("v_hi = 1.80", "v_hi = 3.5"), "below vdd"),
-            (edited("v_hi = 1.80\n", ""), "missing field `v_hi`"),
-            (edited("l_um = 1.0\n", ""), "missing field `l_um`"),
-            (edited("l_um = 1.0", "l_um = 1.0\nlength = 2"), "unknown field `length`"),
-            (edited("l_um = 1.0", "l_um = 1.002"), "grid"),
-            (edited("l_um = 1.0", "l_um = 0.3"), "Gat.a3"),
-            (edited("l_um = 1.0", "l_um = inf"), "library range"),
-            (edited("small_fingers = 3", "small_fingers = 2"), "row height"),
-            (edited("small_fingers = 3", "small_fingers = 0"), "fingers >= 1"),
-            (edited("small_w_um = 4.5", "small_w_um = 4.505"), "off the 5 nm grid"),
+            (edited("v_hi = 1.90", "v_hi = 1.00"), "must lie above v_lo"),
+            (edited("v_hi = 1.90", "v_hi = 0.95"), "must lie above v_lo"),
+            (edited("v_hi = 1.90", "v_hi = 3.5"), "below vdd"),
+            (edited("v_hi = 1.90\n", ""), "missing field `v_hi`"),
+            (edited("l_um = 1.5\n", ""), "missing field `l_um`"),
+            (edited("l_um = 1.5", "l_um = 1.0\nlength = 2"), "unknown field `length`"),
+            (edited("l_um = 1.5", "l_um = 1.502"), "grid"),
+            (edited("l_um = 1.5", "l_um = 0.3"), "Gat.a3"),
+            (edited("l_um = 1.5", "l_um = inf"), "library range"),
+            (edited("small_fingers = 2", "small_fingers = 1"), "row height"),
+            (edited("small_fingers = 2", "small_fingers = 0"), "fingers >= 1"),
+            (edited("small_w_um = 3.0", "small_w_um = 3.005"), "off the 5 nm grid"),
             (edited("finger_max_um = 1.85", "finger_max_um = 2.1"), "row height"),
             (edited("count = 3", "count = 4"), "odd chain"),
             (edited("s1_l_um = 0.45", "s1_l_um = 0.4"), "selector"),
-            (edited("v_lo = 1.10", "v_lo = \"low\""), "invalid type"),
+            (edited("v_lo = 1.00", "v_lo = \"low\""), "invalid type"),
             ("v_lo = [".to_string(), ""),
         ];
         for (text, expected) in cases {

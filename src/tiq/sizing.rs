@@ -586,9 +586,11 @@ mod tests {
             assert!(plan.wp_estimate / plan.fingers_p as f64 <= design.finger_max as f64 + 1e-6);
             assert!(plan.slope > 0.0);
         }
-        // mid-range: 4.5 um of nmos in 3 fingers, and the pmos of the estimate in 5 fingers (design review W5)
+        // mid-range: the smaller device as the nmos, and room for the estimate's error in the pmos fingers
+        // (design review W5)
         let mid = plan(&design, &law, design.target(32)).unwrap();
-        assert_eq!((mid.wn, mid.fingers_n, mid.fingers_p), (4500, 3, 5));
+        assert_eq!((mid.wn, mid.fingers_n), (design.small_w, design.small_fingers));
+        assert!(mid.fingers_p as f64 * Row::default().max_finger() as f64 >= mid.wp_estimate * 1.1);
         eprintln!("sizing: k = 32 plan {mid:?}");
     }
 
@@ -630,7 +632,7 @@ mod tests {
         let mut seen = Vec::new();
         let mut measure = |wn, fn_, wp, fp, step| {
             seen.push(fp);
-            logarithmic(target, widest + 400.0, sensitivity / 3.0)(wn, fn_, wp, fp, step)
+            logarithmic(target, widest + 400.0, sensitivity / 6.0)(wn, fn_, wp, fp, step)
         };
         let (size, steps) = size_slice(k, &design, &law, &mut measure).unwrap();
         eprintln!("sizing: raised from {} to {} pmos fingers in {steps} steps", plan.fingers_p, size.fingers_p);
@@ -699,12 +701,13 @@ mod tests {
     #[test]
     fn a_target_on_a_half_microvolt_keeps_the_nearer_width() {
         // odd slices have targets on half a microvolt: -0.386 mV and +0.385 mV either side
-        let target = 1.5484375;
+        let design = design();
+        let target = design.target(41);
+        assert!(((target * 1e6).fract() - 0.5).abs() < 1e-6, "slice 41's target lies on half a microvolt");
         let search = Search { target, lowest: 60, highest: 416, start: 331, slope: 0.77e-3 };
-        let vt = |i: i64| microvolts(1.548052 + (i - 332) as f64 * 0.771e-3);
+        let vt = |i: i64| microvolts(target - 0.3855e-3 + (i - 332) as f64 * 0.771e-3);
         let (end, _) = search.run(&mut |i| Ok(vt(i))).unwrap();
         let SearchEnd::Bracket { below, above } = end else { panic!("{end:?}") };
-        let design = design();
         let chosen = if target - below.vt <= above.vt - target { below } else { above };
         let size = SliceSize { k: 41, target, wn: 4500, fingers_n: 3, wp: 11655, fingers_p: 7, vt: chosen.vt, step: above.vt - below.vt };
         assert!((size.target - design.target(41)).abs() < 1e-12);
@@ -771,8 +774,8 @@ mod tests {
             (text.replace("12.000", "12.0001"), "whole nanometres"),
             (text.replace("+0.100", "+0.200"), "residual"),
             (text.lines().take(2).collect::<Vec<_>>().join("\n"), "no slice"),
-            (text.replace("1,1.1", "1,1.2"), "target"),
-            (format!("{text}1,1.110938,12.000,8,6.000,4,1.111038,+0.100,0.500\n"), "follows"),
+            (text.replace(&format!("1,{:.6}", microvolts(design.target(1))), "1,1.300000"), "target"),
+            (format!("{text}{}", text.lines().nth(2).unwrap()), "follows"),
             (text.replace(",0.500", ",0.500,7"), "fields"),
             (String::new(), "no header"),
         ];

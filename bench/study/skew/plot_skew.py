@@ -6,12 +6,16 @@ import csv
 import sys
 from pathlib import Path
 
-import matplotlib.pyplot as plt
+import matplotlib
 import numpy as np
 
-import chain
-import squarelaw
-from linearity import LIMIT_LSB, linearity
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+import bank  # noqa: E402
+import squarelaw  # noqa: E402
+from linearity import LIMIT_LSB, linearity  # noqa: E402
 
 CLAIM_RATIO = 1.1 / 0.9
 
@@ -25,8 +29,7 @@ def read_summary(folder):
 
 
 def read_thresholds(folder, name):
-    rows = (Path(folder) / name / "vt.csv").read_text().splitlines()[1:]
-    return np.array([float(row.split(",")[1]) for row in rows])
+    return bank.read_thresholds(Path(folder) / name / "vt.csv")
 
 
 def label(row):
@@ -37,12 +40,12 @@ def label(row):
 def plot_inl(summary, folder, path):
     figure, axes = plt.subplots(1, 2, figsize=(11, 4.2), sharey=True)
     panels = [("signoff and skew corners at 3.3 V", ("signoff", "skew")), ("supply corners", ("supply", "high"))]
-    k = np.arange(1, chain.COUNT + 1)
+    k = np.arange(1, bank.COUNT + 1)
     for axis, (title, groups) in zip(axes, panels):
         for row in summary:
             if row["group"] not in groups:
                 continue
-            inl = linearity(read_thresholds(folder, row["corner"]), count=chain.COUNT).inl
+            inl = linearity(read_thresholds(folder, row["corner"]), count=bank.COUNT).inl
             style = "-" if row["group"] in ("signoff", "supply") else "--"
             axis.plot(k, inl, style, linewidth=1.2, label=label(row))
         for limit in (-LIMIT_LSB, LIMIT_LSB):
@@ -57,13 +60,13 @@ def plot_inl(summary, folder, path):
     plt.close(figure)
 
 
-def plot_square_law(summary, reference_sizes, path):
-    bank = chain.read_sizes(reference_sizes)
+def plot_square_law(summary, sizing_path, path):
+    targets = bank.read_sizing(sizing_path).targets
     tt = next(row for row in summary if row["corner"] == "tt_27")
-    sizing = (chain.VDD, float(tt["vtn_v"]), float(tt["vtp_v"]))
+    sizing = (bank.VDD, float(tt["vtn_v"]), float(tt["vtp_v"]))
     change = np.linspace(0.8, 1.3, 101)
-    model = [linearity(squarelaw.moved_thresholds(bank.targets, sizing, sizing, c)).inl_worst().value for c in change]
-    claim = linearity(squarelaw.moved_thresholds(bank.targets, (3.3, 0.7, 0.7), (3.3, 0.7, 0.7), CLAIM_RATIO))
+    model = [linearity(squarelaw.moved_thresholds(targets, sizing, sizing, c)).inl_worst().value for c in change]
+    claim = linearity(squarelaw.moved_thresholds(targets, (3.3, 0.7, 0.7), (3.3, 0.7, 0.7), CLAIM_RATIO))
 
     figure, axis = plt.subplots(figsize=(6.4, 4.4))
     axis.plot(change, model, color="gray", label="square law, tt thresholds")
@@ -107,7 +110,8 @@ def plot_alternatives(banks, path):
 def main():
     parser = argparse.ArgumentParser(description="Figures of the skew study.")
     parser.add_argument("--corners", default="build/skew/corners")
-    parser.add_argument("--sizes", default="build/skew/size/sizes.csv")
+    parser.add_argument("--sizing", help="sizing table of the bank (default: sizing.csv in the corners folder)")
+    parser.add_argument("--label", default="committed design point", help="name of the bank in the comparison")
     parser.add_argument("--alternative", action="append", default=[], metavar="LABEL=FOLDER",
                         help="corners folder of another bank, repeatable")
     parser.add_argument("--out", default="build/skew/fig")
@@ -122,12 +126,12 @@ def main():
     print(f"wrote {out / 'skew_inl.png'}", flush=True)
 
     # Draw worst INL against the fitted beta ratio
-    plot_square_law(summary, arguments.sizes, out / "skew_square_law.png")
+    plot_square_law(summary, arguments.sizing or Path(arguments.corners) / "sizing.csv", out / "skew_square_law.png")
     print(f"wrote {out / 'skew_square_law.png'}", flush=True)
 
     # Compare banks when alternatives are given
     if arguments.alternative:
-        banks = [("L_c 1 um, 1.10 to 1.80 V", summary)]
+        banks = [(arguments.label, summary)]
         for item in arguments.alternative:
             name, _, folder = item.partition("=")
             if not folder:

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "fit"))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "fit"))
 from fit_hv import FitError, fit_square_law  # noqa: E402
 
 

@@ -38,6 +38,9 @@ class Linearity:
     def inl_worst(self):
         return _greatest_magnitude(self.inl)
 
+    def dnl_worst(self):
+        return _greatest_magnitude(self.dnl)
+
     def passes(self, limit=LIMIT_LSB):
         return bool(np.all(np.abs(self.dnl) <= limit) and np.all(np.abs(self.inl) <= limit))
 

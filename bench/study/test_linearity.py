@@ -77,6 +77,13 @@ def test_worst_magnitude_in_both_orders(inl, index):
     assert result.inl_worst().value == pytest.approx(-0.4)
 
 
+@pytest.mark.parametrize("steps, index", [([1.0, 0.6, 1.3, 1.1], 2), ([1.0, 1.3, 0.6, 1.1], 3)])
+def test_worst_dnl_in_both_orders(steps, index):
+    result = linearity(np.concatenate([[0.0], np.cumsum(steps)]))
+    assert result.dnl_worst().index == index
+    assert result.dnl_worst().value == pytest.approx(0.6 / 1.0 - 1.0)
+
+
 @pytest.mark.parametrize(
     "thresholds",
     [
