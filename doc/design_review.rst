@@ -4,9 +4,11 @@ Design review
 This table tracks every fault found in the plan of Ketiq and in its designs, with the case
 that shows it, what was done about it, and the test or run that covers it. Findings R1 to R10
 come from the first review of the plan; findings S1 and S2 from a second reading of the plan
-and the specification; findings K1 onwards were found while building the first cells, and
-findings A1 to A4 by a fresh review of the row frame, the two netlist forms and the slice,
-which changed the plan's architecture. A row
+and the specification; findings W1 to W5 from the review of the work plan for the sizer, the
+bank schematic and the studies; findings K1 onwards were found while building the first cells;
+findings A1 to A4 by a fresh review of the row frame, the two netlist forms and the slice, which
+changed the plan's architecture; findings V1 to V5 by a fresh review of the sizer's finger rule;
+and findings X1 onwards by a fresh review of the range study's amended rule. A row
 whose part is not built yet names the part that will cover it, and that part stands on
 ``signoff/pending``.
 
@@ -19,6 +21,14 @@ Runs named below:
 * ``chain-2f``: an ngspice DC sweep of the whole chain with the comparator's nmos in two
   2.25 um fingers and its pmos at 8.16 um, at tt (scratch deck ``build/fit/chain/refine.sp``,
   not kept in the repository).
+* ``size``: ``ketiq size`` of the committed design point, which wrote ``data/tiq_sizing.csv``
+  (63 slices, worst residual -0.380 mV at k = 38 against its half step of 0.405 mV).
+* ``size-time``: three runs of ``ketiq size`` for 63 slices on two cores (``taskset -c 6,7``,
+  ``--jobs 2``) at the earlier design point, 20.9 s to 21.3 s each and 41 CPU-s, each table equal
+  to the committed one of that time.
+* ``range``: ``bench/study/range/range_study.py`` (run folder ``build/range``) and its crossings
+  (``build/range/crossings``), reported in *Range and comparator length*.
+* ``review-sizing``: the fresh review's decks in ``build/review_sizing`` (scratch, not kept).
 
 .. list-table::
    :header-rows: 1
@@ -56,8 +66,12 @@ Runs named below:
      - The search runs on legal widths only, brackets the target between adjacent legal widths
        and keeps the nearer one, bisects when a step rounds to nothing, fails naming the slice
        after 8 steps, and writes the residual into the table.
-     - Not built yet: ``ketiq size`` (``ketiq:sizing``) will carry the unit test with a
-       synthetic slope of 0.23 mV/nm and runs on k = 1, 32 and 63.
+     - ``tiq::sizing`` unit tests: ``converges_on_a_synthetic_slope`` (0.23 mV/nm, off-grid
+       target, nearer width), ``fails_after_eight_steps_without_a_bracket``,
+       ``a_secant_onto_a_bracket_end_probes_its_neighbour``, ``refuses_a_residual_past_half_a_step``.
+       ``tests/sizing.rs`` sizes k = 32 with ngspice and finds the committed row again. Run
+       ``size`` wrote all 63 rows, and CI rebuilds the table and signoff's ``[[rebuilt]]``
+       compares it with the committed one.
    * - R4
      - major
      - A transfer window fixed at V_lo - 4 LSB to V_hi + 4 LSB cuts off real thresholds at
@@ -130,13 +144,52 @@ Runs named below:
        bow past 0.5 LSB of INL at sf and fs.
      - The case does not hold as stated: in a 63-chain bank sized at tt (L_c 1 um, 1.10 V to
        1.80 V), sf and fs at 27 C move bn/bp by only -5.6 % and +6.0 % and keep INL within
-       0.153 LSB. Skew combined with temperature comes close, though: fs -40 C reaches
-       -0.489 LSB and sf 85 C +0.435 LSB, while every corner at 3.3 V passes
-       (``doc/study_skew_corners.rst``, run folder ``build/skew/corners``). Transfer, step and
-       wake therefore run at sf and fs at -40 C and 85 C against the binding limits, and the
-       range study runs transfer there before sizing is fixed. The rule is written into the
-       bank's description.
-     - ``ketiq:crossings`` on ``signoff/pending``; the range study (``ketiq:study:range``).
+       0.153 LSB. Skew combined with temperature does bend the thresholds past the limit: on the
+       generated slices at L_c 1 um, 1.10 V to 1.80 V, fs -40 C reaches -0.620 LSB and ff -40 C
+       -0.535 LSB (*Skew corners and threshold bending*, run folder ``build/skew/corners``).
+       Transfer therefore runs at every process at -40 C and 85 C with three supplies, and step
+       and wake at the slow ones, against the binding limits.
+     - Run ``range``, crossings: four of 26 miss at the committed point, each on
+       ``signoff/pending`` (``ketiq:crossings:*``) with its figure.
+   * - W1
+     - critical
+     - The CI budget counted only DC sweeps; benches, mismatch, the fault, a second pre-extraction
+       pass and a full sizer rebuild would pass 60 min on two cores.
+     - ``make presim`` stays outside CI; the sizer's table is rebuilt whole only if that costs at
+       most 3 CPU-min. A full rebuild costs about 0.7 CPU-min (run ``size-time``), so CI rebuilds
+       all 63 rows.
+     - ``.ci/run`` prints the minutes of each stage, sizing and the design point check included.
+       The bank's benches are not built yet (``tiq_bank:spec:*``).
+   * - W2
+     - major
+     - ``signoff sim --schematic`` exits 1 on a missed row even when it is pending, and a
+       width-only pmos_widened patch crashes the build.
+     - pmos_widened is a signoff ``[[fault]]`` that adds a finger where needed.
+     - Not built yet (``ketiq:fault:pmos_widened``).
+   * - W3
+     - major
+     - A rule of 0.30 LSB forced L_c above 2 um, and a speed study checking only 0.5 LSB would
+       leave no room for extraction.
+     - The range study writes the trade curve and a provisional point at 0.40 LSB, and the
+       committed point must keep 0.40 LSB at the five corners on the schematic.
+     - Run ``range`` (trade table and plot); ``make check-point`` holds the committed point and
+       table to the rule on every CI run.
+   * - W4
+     - major
+     - The crossings list passed everything while lone chains already failed at 3.0 V and 3.6 V.
+     - Transfer at ss, ff, sf and fs at -40 C and 85 C with 3.0 V, 3.3 V and 3.6 V, and sf and fs at
+       27 C; step and wake at the slow ones at 3.0 V.
+     - Run ``range``, crossings: ss 85 C 3.0 V (+0.520 LSB), sf 85 C 3.0 V (+0.598), ff -40 C 3.6 V
+       (-0.692) and fs -40 C 3.6 V (-0.753) miss and stand on ``signoff/pending``. Step and wake
+       wait for the bank (``ketiq:crossings:bank``).
+   * - W5
+     - major
+     - Finger counts fixed from the square-law estimate left no bracket at k = 32 (8.16 um in 4
+       fingers could not reach the target).
+     - Fingers of at most 1.85 um at the estimate, which one chain reading corrects first, and
+       one more pmos finger where the target still lies past the widest legal width.
+     - ``tiq::sizing::tests::raises_the_finger_count_once`` (raise, then converge; past the
+       raised count, fail naming the slice) and ``tests/sizing.rs`` (k = 32 with ngspice).
    * - K1
      - major
      - The kit's KLayout LVS deck reads only MOS lines (``M1 d g s b sg13_hv_nmos``); a call
@@ -211,3 +264,44 @@ Runs named below:
      - The column is budgeted by its widest slice; the ragged space beside narrower slices
        takes the decoder and the output routing, or the largest devices are folded.
      - Not built yet: the bank's area row (``ketiq:stretch:area``).
+   * - V1
+     - critical
+     - The table of the design point of the time (L_c 1 um, 1.10 V to 1.80 V) failed INL at
+       ff -40 C on the schematic (-0.512 LSB), and nothing checked a corner other than tt.
+     - The range study picked a new point, and a check on every CI run holds the committed point
+       and table to the rule at the five corners.
+     - ``make check-point`` (``range_study.py --check``), with
+       ``test_check_names_each_shortfall`` for each limit just past and a figure missing.
+   * - V2
+     - minor
+     - A pmos finger-count change still steps the corner DNL by up to 0.127 LSB (ff -40 C, k = 29
+       to 30), because the pmos transconductance per square rises 1.2 % to 1.8 % from 1.95 um
+       to 1.45 um fingers (run ``review-sizing``).
+     - Stated in the Sizing section of *The comparator bank*; bounded by the design point check.
+       A pmos of fixed finger width with one trim device would remove it and was not built.
+     - Run ``range``: worst DNL 0.137 LSB at the committed point, within the 0.40 LSB rule.
+   * - V3
+     - minor
+     - The 10 um fit misjudged the pmos by -13 % to +3 % across the range, so finger counts and
+       the area floor were set on a biased estimate, and k = 63 took 17 pmos fingers.
+     - One chain reading at the estimate corrects it before the counts are fixed. The 1.85 um
+       cap is kept at the corrected estimate; a larger cap would save fingers at the top of the
+       range and is left to the layout's area work (``ketiq:stretch:area``).
+     - Run ``size``; the floor holds in the committed table (narrowest pmos 3.05 um against
+       3 um).
+   * - V4
+     - minor
+     - Odd slices have targets on half a microvolt, so the rounded residual could exceed half the
+       rounded step and a correct width was refused (0.026 % per slice); and a secant that rounded
+       onto a bracket end bisected the whole bracket and could run out of steps.
+     - Half a microvolt is allowed for the target's rounding, and a secant onto a bracket end
+       probes that end's neighbour.
+     - ``a_target_on_a_half_microvolt_keeps_the_nearer_width`` and
+       ``a_secant_onto_a_bracket_end_probes_its_neighbour``, each of which fails when its fix is
+       taken out again (tried once for each).
+   * - V5
+     - minor
+     - The records did not match what was built: no row for the finger rule, A1 and ``ketiq:sizing``
+       still "not built", W5 cited but not in this table.
+     - This table, the Sizing section and ``signoff/pending`` brought up to date.
+     - This table.

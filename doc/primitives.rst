@@ -106,20 +106,34 @@ the sign-off run ``signoff run signoff/primitives.toml`` on the layouts extracte
      - ss 85 C
      - ff -40 C
      - ff 85 C
-   * - slice threshold, V (tiq_slice)
+   * - threshold of slice 1 against its target of 1.014063 V, mV (tiq_slice1)
+     - -1 to 1, at tt
+     - -0.188
+     -
+     -
+     -
+     -
+   * - threshold of slice 32 against its target of 1.450000 V, mV (tiq_slice32)
+     - -1 to 1, at tt
+     - +0.294
+     -
+     -
+     -
+     -
+   * - threshold of slice 63 against its target of 1.885938 V, mV (tiq_slice63)
+     - -1 to 1, at tt
+     - +0.499
+     -
+     -
+     -
+     -
+   * - threshold of slice 32, V (tiq_slice32)
      - 1.38 to 1.52
-     - 1.4388
-     - 1.4173
-     - 1.4648
-     - 1.3993
-     - 1.4528
-   * - threshold against its square-law estimate of 1.4474 V, mV (tiq_slice)
-     - -11 to 11, at tt
-     - -8.65
-     -
-     -
-     -
-     -
+     - 1.4503
+     - 1.4466
+     - 1.4689
+     - 1.4256
+     - 1.4537
    * - S1 on-resistance, worst over vin 1.0 V to 1.9 V, ohm (tiq_selector)
      - at most 3000
      - 1964
@@ -149,8 +163,18 @@ the sign-off run ``signoff run signoff/primitives.toml`` on the layouts extracte
      - 900
      - 561
 
-The threshold limit is 5 % either side of 1.45 V, the TIQ offset spread over process and
-temperature that the paper reports in section 2. The on-resistance limit keeps S1's time
-constant with the comparator's 80 fF gate under 0.25 ns. The slice threshold sits 8.65 mV
-below its estimate because the nmos fingers are 1.5 um wide and the fit is taken at 10 um,
-where the threshold voltage is higher.
+The slices are built from the design point and the sizing table (``data/tiq_sizing.csv``), and
+each is held at tt within 1 mV of its target, under 0.1 LSB of the 14.06 mV LSB: half a legal
+width step of sizing residual (at most 0.41 mV) with room for what extraction moves. The window
+of slice 32 is 5 % either side of 1.45 V, the TIQ offset spread over process and temperature
+that the paper reports in section 2. The on-resistance limit keeps S1's time constant with the
+comparator's 80 fF gate under 0.25 ns.
+
+The sizer's own reading of each threshold is a figure that signoff does not simulate, so it was
+compared with the slice bench at tt. On the schematic (``signoff sim signoff/primitives.toml
+slice_vt --schematic --corner tt``, run folder ``build/signoff/primitives.sim.slice_vt``) the
+bench reads the sizer's values exactly: 1.013825 V, 1.450236 V and 1.886265 V, 0.000 mV apart,
+against the 0.5 mV allowed. The bench test ``test_sized_thresholds_hold_on_the_schematic`` repeats
+this comparison on every run. On the extracted slices of the sign-off run the thresholds sit
++0.050 mV (slice 1), +0.058 mV (slice 32) and +0.171 mV (slice 63) above the sizer's readings.
+Which part of the extracted wiring moves them was not separated.

@@ -700,18 +700,16 @@ mod tests {
 
     #[test]
     fn a_target_on_a_half_microvolt_keeps_the_nearer_width() {
-        // odd slices have targets on half a microvolt: -0.386 mV and +0.385 mV either side
+        // odd slices have targets on half a microvolt; at a tie either width is the nearer one, and
+        // the printed residual of the lower one is half a microvolt past half the printed step
         let design = design();
         let target = design.target(41);
         assert!(((target * 1e6).fract() - 0.5).abs() < 1e-6, "slice 41's target lies on half a microvolt");
-        let search = Search { target, lowest: 60, highest: 416, start: 331, slope: 0.77e-3 };
-        let vt = |i: i64| microvolts(target - 0.3855e-3 + (i - 332) as f64 * 0.771e-3);
-        let (end, _) = search.run(&mut |i| Ok(vt(i))).unwrap();
-        let SearchEnd::Bracket { below, above } = end else { panic!("{end:?}") };
-        let chosen = if target - below.vt <= above.vt - target { below } else { above };
-        let size = SliceSize { k: 41, target, wn: 4500, fingers_n: 3, wp: 11655, fingers_p: 7, vt: chosen.vt, step: above.vt - below.vt };
-        assert!((size.target - design.target(41)).abs() < 1e-12);
-        size.check_residual().unwrap();
+        for vt in [microvolts(target - 0.3855e-3), microvolts(target + 0.3855e-3)] {
+            let size = SliceSize { k: 41, target, wn: 3000, fingers_n: 2, wp: 11655, fingers_p: 7, vt, step: 0.771e-3 };
+            eprintln!("sizing: tie at {vt:.6} V, residual {:+.3} mV", size.residual() * 1e3);
+            size.check_residual().unwrap();
+        }
     }
 
     #[test]
