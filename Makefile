@@ -45,9 +45,8 @@ bench-test: all
 # Judge the verdict on the last line alone, because the lines above it name
 # checks that passed. Signoff follows the verdict with a tally on the same line
 # (SIGNOFF PASS primitives: 7 passed), so only the words after the verdict may differ.
-# Hold the committed design point and sizing table to the range study's rule on the
-# schematic: worst |INL| and |DNL| at most 0.40 LSB and the 6-bit current at most 12 mA at the
-# five corners.
+# Hold the committed design point and sizing table to worst |INL| and |DNL| of at most
+# 0.40 LSB at the five corners on the schematic; the 6-bit current is printed beside them.
 check-point: all
 	@echo "== design point"
 	$(PYTHON) bench/study/range/range_study.py --check --out build/check_point --jobs $(JOBS)

@@ -29,6 +29,8 @@ Runs named below:
 * ``range``: ``bench/study/range/range_study.py`` (run folder ``build/range``) and its crossings
   (``build/range/crossings``), reported in *Range and comparator length*.
 * ``review-sizing``: the fresh review's decks in ``build/review_sizing`` (scratch, not kept).
+* ``review-range``: the second fresh review's scripts in ``build/review_range``, among them a
+  stand-in step bench on the study's slices (scratch, not kept).
 
 .. list-table::
    :header-rows: 1
@@ -305,3 +307,48 @@ Runs named below:
        still "not built", W5 cited but not in this table.
      - This table, the Sizing section and ``signoff/pending`` brought up to date.
      - This table.
+   * - X1
+     - critical
+     - The range study's rule judges linearity and the 6-bit current, a stretch row, but not the
+       binding step row. On a stand-in step bench (run ``review-range``) the chosen point steps
+       in 14.13 ns at ss 85 C before extraction, and every candidate within 12 mA misses 10 ns
+       there; L_c 1 um at 1.20 V to 1.70 V meets it (9.26 ns) at 13.5 mA. A CI check that also
+       held the current would stop the speed study from committing such a point.
+     - The design point check gates only the 0.40 LSB of W3 and prints the current. The study's
+       Speed section gives the figures, and the step row's pending reason names them. The step
+       bench and the speed study that settle the trade are the next work (``tiq_bank:spec:t_step``).
+     - ``test_check_of_the_committed_point_reports_the_current_without_judging_it``;
+       ``tiq_bank:spec:t_step`` on ``signoff/pending``.
+   * - X2
+     - major
+     - At 1.5 um the widest range, which the rule's tie-break takes, is the worst of the four by INL
+       (-0.386 against -0.285 to -0.356 LSB), step (14.13 ns against 11.70 to 12.32 ns), crossings
+       (four misses against one or two) and slice width (45.06 um against 31.9 um at 1.15 V to
+       1.75 V, so the column passes 20 000 um2); it gains only the LSB.
+     - No change of the rule here: the plan takes the widest range for the LSB that mismatch
+       needs, and the mismatch study has not run. The costs are stated in the study, for the
+       speed and mismatch studies to weigh.
+     - Study *Range and comparator length*, sections Speed and Crossings;
+       ``ketiq:stretch:area``.
+   * - X3
+     - minor
+     - The chosen point keeps 0.014 LSB to the rule, less than the sizing residual's own
+       -0.027 LSB at k = 36; scaling the comparators to 0.85 of their area takes ff -40 C to
+       -0.443 LSB.
+     - None in the rule: re-sizing that breaks 0.40 LSB is what the design point check exists to
+       catch, and the studies that re-size must keep it.
+     - ``make check-point``.
+   * - X4
+     - minor
+     - The plan's offset-target variant of the range study was not run; a first-order estimate
+       gives 0.337 LSB at the chosen point and 0.300 LSB at L_c 1 um, 1.20 V to 1.70 V.
+     - Not run in this work; the estimate is in the study, and the variant belongs with the
+       speed study's moves along the curve.
+     - None yet.
+   * - X5
+     - minor
+     - The design point check costs 188 CPU-s of ngspice in every CI run, outside the plan's
+       budget table.
+     - Counted: ``.ci/run`` prints it as its own stage (1.8 min on two cores in the last
+       clean-clone run), against the 60 min limit.
+     - ``.ci/run`` stage minutes.

@@ -138,13 +138,50 @@ ff 85 °C    15.664  −0.075 (37)   +0.052 (16)   −0.018 (62)   +0.151 (32)
 ==========  ======  ============  ============  ============  ============
 
 The worst INL of −0.386 LSB at ff −40 °C leaves 0.014 LSB to the rule, and the narrower ranges at
-1.5 µm leave more (−0.313 LSB at 1.10 V to 1.80 V). ``range_study.py --check`` holds the committed
-point and its table to the rule on every run of CI (``make check-point``), so a later change of
-the design point that breaks it fails there.
+1.5 µm leave more (−0.313 LSB at 1.10 V to 1.80 V). The sizing residual alone contributes
+−0.027 LSB of it at k = 36, and scaling every comparator to 0.85 times its area without
+re-sizing takes ff −40 °C to −0.443 LSB (design review X3), so the booster, mismatch and speed
+studies, which re-size the bank, can each take the point past 0.40 LSB. ``range_study.py
+--check`` holds the committed point and its table to 0.40 LSB at the five corners on every run of
+CI (``make check-point``) and prints its 6-bit current beside them. The current is not judged
+there, because its row is a stretch row.
 
 The point is provisional. The speed study moves along the trade curve above: a shorter comparator
 is faster and a narrower range keeps INL margin, at the cost of current and LSB. The mismatch study
 must confirm that 1.5 µm devices of 4.5 µm² keep the codes at an LSB of 14 mV.
+
+Speed
+-----
+
+The study reads no step time, but the binding step row (at most 10 ns) decides where the point
+can finally sit. A fresh review (design review X1) ran a stand-in of the step bench on the study's
+own slices: an ideal source through 100 Ω with 100 ps edges, 20 fF on every output, a full-scale
+step from half an LSB below VT_1 to half an LSB above VT_63 of the same corner, without the
+decoder and extraction (scratch runs in ``build/review_range``, not kept in the repository).
+The chosen point takes 14.13 ns to step up at ss 85 °C, and 11.2 ns to 11.5 ns at tt, ss −40 °C and
+ff 85 °C. Slice 63 is the last to settle, because its comparator sits behind S1 at the top of the
+range, where S1 is weakest (2.9 kΩ at 1.9 V, ss 85 °C), and a wider S1 alone does not help
+(11.43 ns at 6 µm). Every candidate within the 12 mA misses 10 ns at ss 85 °C:
+
+=======  ============  ============  ============  ============
+L_c µm   1.00–1.90 V   1.10–1.80 V   1.15–1.75 V   1.20–1.70 V
+=======  ============  ============  ============  ============
+1.5      14.13 ns      12.32 ns      11.83 ns      11.70 ns
+2.0      16.44 ns      not run       not run       not run
+=======  ============  ============  ============  ============
+
+At L_c = 1 µm, 1.20 V to 1.70 V steps in 9.26 ns at ss 85 °C and keeps the rule's INL (−0.373 LSB),
+but draws 13.5 mA at ff −40 °C, and an extra point at L_c 1.25 µm, 1.15 V to 1.75 V, gave
+−0.476 LSB, 8.2 mA and 10.61 ns. No point of this study meets 0.40 LSB, 12 mA and 10 ns together,
+which is the trade that the speed study must settle with the comparator area and the switch. At
+1.5 µm the widest range is also the slowest, the worst by INL and crossings, and the widest slice
+(slice 63 is 45.06 µm wide, against 31.9 µm at 1.15 V to 1.75 V, which takes the column past the
+20 000 µm² area target before the ring and decoder). It gains only the LSB, which the mismatch
+study must weigh (design review X2).
+
+The plan's variant with targets offset at tt by half the sum of the two extreme bows at each code
+was not run. A first-order estimate from the corner bows (design review X4) puts the chosen
+point's worst INL at 0.337 LSB and that of L_c 1 µm at 1.20 V to 1.70 V at 0.300 LSB with it.
 
 Crossings
 ---------

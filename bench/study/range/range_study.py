@@ -223,7 +223,7 @@ def shortfalls(worst, limit=KEEP_LIMIT_LSB, current_limit=CURRENT_LIMIT_MA):
         found.append(f"worst INL {worst.inl:+.4f} LSB ({worst.inl_corner}, k = {worst.inl_k}) past {limit} LSB")
     if not abs(worst.dnl) <= limit:
         found.append(f"worst DNL {worst.dnl:+.4f} LSB ({worst.dnl_corner}, k = {worst.dnl_k}) past {limit} LSB")
-    if not worst.current_ma <= current_limit:
+    if current_limit is not None and not worst.current_ma <= current_limit:
         found.append(f"6-bit current {worst.current_ma:.3f} mA ({worst.current_corner}) past {current_limit:g} mA")
     return found
 
@@ -401,7 +401,8 @@ def run_crossings(arguments):
 
 
 def run_check(arguments):
-    """Hold the committed design point and its sizing table to the rule on the schematic."""
+    """Hold the committed design point and its sizing table to 0.40 LSB on the schematic. The
+    6-bit current is reported, not judged, because its row is a stretch row that gates nothing."""
     started = time.monotonic()
     folder = Path(arguments.out)
     shutil.rmtree(folder, ignore_errors=True)
@@ -431,11 +432,12 @@ def run_check(arguments):
     print_readings(readings)
     for corner, mean in zip(CORNERS, means):
         print(f"{corner.label:<16}6-bit current {mean:.3f} mA", flush=True)
-    found = shortfalls(worst)
-    verdict = "misses the rule" if found else "holds the rule"
+    found = shortfalls(worst, current_limit=None)
+    verdict = f"misses {KEEP_LIMIT_LSB} LSB" if found else f"holds {KEEP_LIMIT_LSB} LSB"
+    stretch = "within" if worst.current_ma <= CURRENT_LIMIT_MA else "past"
     print(f"\ndesign point {verdict}: worst INL {worst.inl:+.4f} LSB ({worst.inl_corner}), worst DNL {worst.dnl:+.4f} LSB "
-          f"({worst.dnl_corner}), 6-bit current {worst.current_ma:.3f} mA ({worst.current_corner}), "
-          f"in {time.monotonic() - started:.0f} s", flush=True)
+          f"({worst.dnl_corner}), 6-bit current {worst.current_ma:.3f} mA ({worst.current_corner}, {stretch} the "
+          f"{CURRENT_LIMIT_MA:g} mA stretch row), in {time.monotonic() - started:.0f} s", flush=True)
     for line in found:
         print(f"  {line}", flush=True)
     return 1 if found else 0
@@ -455,7 +457,7 @@ def main(argv=None):
     parser.add_argument("--sizing", help="sizing table of --point, to skip ketiq size")
     parser.add_argument("--crossings-out", help="run folder of --crossings (default: OUT/crossings)")
     parser.add_argument("--check", action="store_true",
-                        help="hold the design point and --sizing (default data/tiq_sizing.csv) to the rule, in OUT")
+                        help="hold the design point and --sizing (default data/tiq_sizing.csv) to 0.40 LSB, in OUT")
     arguments = parser.parse_args(argv)
     if not 1 <= arguments.jobs <= WORKERS:
         parser.error(f"--jobs must lie between 1 and {WORKERS}")

@@ -111,6 +111,11 @@ def test_check_names_each_shortfall(inl, dnl, current, expected):
     assert [line.split(" ")[0] + " " + line.split(" ")[1] for line in found] == expected
 
 
+def test_check_of_the_committed_point_reports_the_current_without_judging_it():
+    assert range_study.shortfalls(worst(1.00, 1.90, 1.5, -0.39, current=13.0), current_limit=None) == []
+    assert range_study.shortfalls(worst(1.00, 1.90, 1.5, -0.4001, current=13.0), current_limit=None) != []
+
+
 def test_no_kept_candidate_fails():
     with pytest.raises(NoCandidate):
         range_study.pick([worst(1.10, 1.80, 1.0, 0.41), worst(1.10, 1.80, 2.0, 0.2, dnl=-0.5)])

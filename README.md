@@ -17,7 +17,7 @@ make
 make test
 ```
 
-`make` builds `target/release/ketiq` and writes the views of every cell into `build/views`. `make test` builds, then runs `cargo test --release`, the bench tests (`python -m pytest -v bench`), the sizing of every comparator afresh into `build/size` and the sign-off, which compares that table with the committed one. It fails unless the sign-off verdict is `SIGNOFF PASS`. `.ci/run` does the same in a virtual environment under `build/venv`, prints `signoff/pending`, and prints the minutes of each stage.
+`make` builds `target/release/ketiq` and writes the views of every cell into `build/views`. `make test` builds, then runs `cargo test --release`, the bench tests (`python -m pytest -v bench`), the sizing of every comparator afresh into `build/size`, the design point check (`make check-point`: worst INL and DNL of the committed point at most 0.40 LSB at the five corners on the schematic) and the sign-off, which compares the rebuilt table with the committed one. It fails unless the sign-off verdict is `SIGNOFF PASS`. `.ci/run` does the same in a virtual environment under `build/venv`, prints `signoff/pending`, and prints the minutes of each stage.
 
 The machine must provide the tools below. They are not part of the repository and no registry serves them.
 
