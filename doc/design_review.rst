@@ -24,8 +24,8 @@ Runs named below:
 * ``size``: ``ketiq size`` of the committed design point, which wrote ``data/tiq_sizing.csv``
   (63 slices, worst residual -0.380 mV at k = 38 against its half step of 0.405 mV).
 * ``size-time``: three runs of ``ketiq size`` for 63 slices on two cores (``taskset -c 6,7``,
-  ``--jobs 2``) at the earlier design point, 20.9 s to 21.3 s each and 41 CPU-s, each table equal
-  to the committed one of that time.
+  ``--jobs 2``) at the committed design point, 23.6 s to 25.2 s each and 47 to 50 CPU-s, each
+  table equal to the committed one.
 * ``range``: ``bench/study/range/range_study.py`` (run folder ``build/range``) and its crossings
   (``build/range/crossings``), reported in *Range and comparator length*.
 * ``review-sizing``: the fresh review's decks in ``build/review_sizing`` (scratch, not kept).
@@ -158,7 +158,7 @@ Runs named below:
      - The CI budget counted only DC sweeps; benches, mismatch, the fault, a second pre-extraction
        pass and a full sizer rebuild would pass 60 min on two cores.
      - ``make presim`` stays outside CI; the sizer's table is rebuilt whole only if that costs at
-       most 3 CPU-min. A full rebuild costs about 0.7 CPU-min (run ``size-time``), so CI rebuilds
+       most 3 CPU-min. A full rebuild costs about 0.8 CPU-min (run ``size-time``), so CI rebuilds
        all 63 rows.
      - ``.ci/run`` prints the minutes of each stage, sizing and the design point check included.
        The bank's benches are not built yet (``tiq_bank:spec:*``).

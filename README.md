@@ -60,7 +60,7 @@ The make targets take these variables:
 
 `data/design_point.toml` holds what every slice shares: the range V_lo to V_hi, the comparator length L_c, the smaller device that sets the area floor and the nmos finger width, the booster and the switches. `target/release/ketiq size` sizes the 63 comparators from it and from the square-law fit `data/hv_fit.toml`, which must be taken at L_c, and writes `data/tiq_sizing.csv`. Each slice is simulated whole in ngspice at tt, one process with one thread per step, in its own folder under `build/size` (`--runs`). `--jobs N` sizes N slices at a time (default 2) and `--only 1,32,63` sizes only the slices listed. The header of the table names the command and the design point it came from, and each row gives the widths and fingers of both devices, the threshold read on the chain, its residual against the target and the local step of one legal width. The rule and the search are described in `doc/tiq_bank.rst`.
 
-A full rebuild costs about 0.7 CPU-min, so CI rebuilds the whole table (`make sizing`, into `build/size/tiq_sizing.csv`) and signoff's `[[rebuilt]]` compares it with the committed file, text for text. After a change of the design point, the fit or the slice, run `make sizing SIZING=data/tiq_sizing.csv` and commit the table with the change.
+A full rebuild costs about 0.8 CPU-min (24 s on two cores), so CI rebuilds the whole table (`make sizing`, into `build/size/tiq_sizing.csv`) and signoff's `[[rebuilt]]` compares it with the committed file, text for text. After a change of the design point, the fit or the slice, run `make sizing SIZING=data/tiq_sizing.csv` and commit the table with the change.
 
 You can also write the views of a single device or inverter of your own:
 
