@@ -10,7 +10,7 @@ use crate::prim::{Mos, Switch, SwitchPair};
 use crate::tech::sg13g2::Flavour;
 use crate::tiq::design::DesignPoint;
 use crate::tiq::sizing::{microvolts, parse_table, SliceSize};
-use crate::tiq::slice::SliceNames;
+use crate::tiq::slice::{SliceDesign, SliceNames};
 
 /// The committed sizing table.
 pub const SIZING: &str = include_str!("../data/tiq_sizing.csv");
@@ -55,9 +55,7 @@ pub struct Catalogue {
 
 impl Catalogue {
     pub fn committed() -> Result<Catalogue> {
-        let design = DesignPoint::committed()?;
-        let sizing = parse_table(SIZING, &design).map_err(|e| e.within_file(SIZING_PATH))?;
-        Ok(Catalogue { design, sizing })
+        Catalogue::from_files(None, None)
     }
 
     /// The committed files, or others in their place.
@@ -91,10 +89,13 @@ impl Catalogue {
             .ok_or_else(|| Error::Design(format!("the sizing table holds no slice k = {k}")))
     }
 
-    pub fn slice(&self, k: usize) -> Result<Cell> {
+    fn slice_design(&self, k: usize) -> Result<SliceDesign> {
         let size = self.size(k)?;
-        let design = self.design.slice(size.wn, size.fingers_n, size.wp, size.fingers_p)?;
-        design.cell(&SliceNames::for_slice(k), &Row::default())
+        self.design.slice(size.wn, size.fingers_n, size.wp, size.fingers_p)
+    }
+
+    pub fn slice(&self, k: usize) -> Result<Cell> {
+        self.slice_design(k)?.cell(&SliceNames::for_slice(k), &Row::default())
     }
 
     pub fn build(&self, name: &str) -> Result<Arc<Cell>> {
@@ -110,11 +111,7 @@ impl Catalogue {
             "tiq_selector" => self.design.selector.cell(name, &row)?,
             "sw_gate_pair" => gate_pair()?.cell(name, &row)?,
             _ if numbered("tiq_slice").is_some() => self.slice(numbered("tiq_slice").unwrap())?,
-            _ if numbered("tiq_comp").is_some() => {
-                let size = self.size(numbered("tiq_comp").unwrap())?;
-                let design = self.design.slice(size.wn, size.fingers_n, size.wp, size.fingers_p)?;
-                design.comparator.cell(name, &row)?
-            }
+            _ if numbered("tiq_comp").is_some() => self.slice_design(numbered("tiq_comp").unwrap())?.comparator.cell(name, &row)?,
             _ => return Err(Error::Design(format!("no cell named {name} in the catalogue (ketiq list names them)"))),
         };
         Ok(Arc::new(cell))

@@ -199,6 +199,13 @@ fn write_set(folder: &Path, files: &[(String, Vec<u8>)]) -> Result<()> {
     Ok(())
 }
 
+/// Writes one file through a partial file beside it.
+fn write_file(path: &Path, text: String) -> Result<()> {
+    let name = path.file_name().ok_or_else(|| Error::Design(format!("{}: not a file name", path.display())))?;
+    let folder = path.parent().filter(|p| !p.as_os_str().is_empty()).unwrap_or(Path::new("."));
+    write_set(folder, &[(name.to_string_lossy().into_owned(), text.into_bytes())])
+}
+
 /// The four views of a cell, made before anything is written.
 fn views(cell: &Arc<Cell>) -> Result<Vec<(String, Vec<u8>)>> {
     cell.check()?;
@@ -363,10 +370,7 @@ fn size(args: &[String]) -> Result<()> {
             .to_string(),
         "and step_mv is the threshold change between the two legal pmos widths that bracket the target".to_string(),
     ];
-    let text = table_text(&rows, &comments);
-    let name = out.file_name().ok_or_else(|| Error::Design(format!("{}: not a file name", out.display())))?;
-    let folder = out.parent().filter(|p| !p.as_os_str().is_empty()).unwrap_or(Path::new("."));
-    write_set(folder, &[(name.to_string_lossy().into_owned(), text.into_bytes())])?;
+    write_file(&out, table_text(&rows, &comments))?;
     let worst = rows.iter().max_by(|a, b| a.residual().abs().total_cmp(&b.residual().abs())).unwrap();
     println!(
         "size: {} slices in {:.1} s, worst residual {:+.3} mV at k {} (its half step {:.3} mV); wrote {}",
@@ -393,10 +397,7 @@ fn slices(args: &[String]) -> Result<()> {
         o.get("design").unwrap_or(DESIGN),
         o.get("sizing").unwrap_or(SIZING)
     );
-    let text = spice::library(&title, &cells, spice::Form::Simulation)?;
-    let name = out.file_name().ok_or_else(|| Error::Design(format!("{}: not a file name", out.display())))?;
-    let folder = out.parent().filter(|p| !p.as_os_str().is_empty()).unwrap_or(Path::new("."));
-    write_set(folder, &[(name.to_string_lossy().into_owned(), text.into_bytes())])?;
+    write_file(&out, spice::library(&title, &cells, spice::Form::Simulation)?)?;
     println!("ketiq: wrote {} slices into {}", cells.len(), out.display());
     Ok(())
 }

@@ -161,6 +161,14 @@ def worst_of(candidate, readings):
                  dnl.result.dnl_worst().value, dnl.corner.name, dnl.result.dnl_worst().index)
 
 
+def with_current(worst, supplies):
+    """Add the highest mean current over the corners, with its corner, and the tt figure."""
+    means = [mean for mean, _ in supplies]
+    highest = max(range(len(CORNERS)), key=lambda index: means[index])
+    worst.current_ma, worst.current_corner, worst.current_tt_ma = means[highest], CORNERS[highest].name, means[0]
+    return worst
+
+
 def pick(worsts, limit=KEEP_LIMIT_LSB):
     """Shortest L_c among the kept candidates, then the widest range, then the least worst figure."""
     kept = [worst for worst in worsts if worst.kept(limit)]
@@ -311,10 +319,7 @@ def run_study(arguments):
             continue
         readings = [Reading(corner, linearity(values, bank.COUNT)) for corner, values in zip(CORNERS, measured[candidate])]
         summary += [reading.row(candidate) for reading in readings]
-        worst = worst_of(candidate, readings)
-        means = [mean for mean, _ in currents[candidate]]
-        highest = max(range(len(CORNERS)), key=lambda index: means[index])
-        worst.current_ma, worst.current_corner, worst.current_tt_ma = means[highest], CORNERS[highest].name, means[0]
+        worst = with_current(worst_of(candidate, readings), currents[candidate])
         worsts.append(worst)
         worst_rows.append(worst_row(worst, designs[candidate]))
         print(f"\n{candidate.name}: worst INL {worst.inl:+.3f} LSB ({worst.inl_corner}, k = {worst.inl_k}), "
@@ -424,10 +429,8 @@ def run_check(arguments):
         raise bank.SimulationError(errors[0])
 
     # Judge the worst figures against the rule
-    worst = worst_of(candidate, readings)
+    worst = with_current(worst_of(candidate, readings), supplies)
     means = [mean for mean, _ in supplies]
-    highest = max(range(len(CORNERS)), key=lambda index: means[index])
-    worst.current_ma, worst.current_corner, worst.current_tt_ma = means[highest], CORNERS[highest].name, means[0]
     print()
     print_readings(readings)
     for corner, mean in zip(CORNERS, means):

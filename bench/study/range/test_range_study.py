@@ -116,6 +116,16 @@ def test_check_of_the_committed_point_reports_the_current_without_judging_it():
     assert range_study.shortfalls(worst(1.00, 1.90, 1.5, -0.4001, current=13.0), current_limit=None) != []
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_highest_current_over_the_corners(order):
+    supplies = [(3.6, 4.0), (3.5, 4.1), (2.8, 3.2), (5.0, 6.2), (3.8, 4.5)]
+    if order < 0:
+        supplies = [supplies[0], *supplies[1:][::-1]]
+    result = range_study.with_current(worst(1.00, 1.90, 1.5, -0.3), supplies)
+    expected_corner = range_study.CORNERS[3 if order > 0 else 2].name
+    assert (result.current_ma, result.current_corner, result.current_tt_ma) == (5.0, expected_corner, 3.6)
+
+
 def test_no_kept_candidate_fails():
     with pytest.raises(NoCandidate):
         range_study.pick([worst(1.10, 1.80, 1.0, 0.41), worst(1.10, 1.80, 2.0, 0.2, dnl=-0.5)])
