@@ -9,7 +9,7 @@ BINARY := target/release/ketiq
 VIEWS := build/views
 SIZING := build/size/tiq_sizing.csv
 
-.PHONY: all test rust-test bench-test sizing check-point signoff clean FORCE
+.PHONY: all test rust-test bench-test sizing check-point signoff signoff-bank views presim crossings clean FORCE
 .NOTPARALLEL:
 
 all: $(VIEWS)/.built
@@ -26,7 +26,7 @@ $(VIEWS)/.built: $(BINARY)
 	$(BINARY) gen --out $(VIEWS)
 	touch $@
 
-test: all rust-test bench-test sizing check-point signoff
+test: all rust-test bench-test sizing check-point signoff signoff-bank
 
 # Size every slice afresh into build/size, for signoff to compare with the
 # committed table. `make sizing SIZING=data/tiq_sizing.csv` rewrites the committed one.
@@ -59,6 +59,43 @@ signoff: all sizing
 		"SIGNOFF PASS" | "SIGNOFF PASS "*) ;; \
 		*) echo "make: not signed off, the last line of build/signoff.out is '$$verdict'"; exit 1 ;; \
 	esac
+
+# The bank has no layout yet, so its run may end OPEN while every open row is pending; FAIL
+# and ERROR stop the build. The minutes of the run are printed with its verdict.
+signoff-bank: all
+	@echo "== signoff bank"
+	@started=$$(date +%s); \
+	$(SIGNOFF) run signoff/tiq_bank.toml -j $(JOBS) 2>&1 | tee build/signoff_bank.out; \
+	verdict="$$(tail -n 1 build/signoff_bank.out)"; \
+	echo "make: signoff run signoff/tiq_bank.toml took $$(( ($$(date +%s) - started) / 60 )) min $$(( ($$(date +%s) - started) % 60 )) s"; \
+	case "$$verdict" in \
+		"SIGNOFF PASS" | "SIGNOFF PASS "* | "SIGNOFF OPEN" | "SIGNOFF OPEN "*) ;; \
+		*) echo "make: the bank failed its sign-off, the last line of build/signoff_bank.out is '$$verdict'"; exit 1 ;; \
+	esac
+
+# Copy the generated files that are committed over their committed copies, after a change of
+# the design point, the sizing table or the generator.
+views: all
+	cp $(VIEWS)/tiq_bank.spice views/tiq_bank.spice
+	cp $(VIEWS)/slice_targets.inc bench/prim/slice_targets.inc
+	cp $(VIEWS)/design.inc bench/tiq_bank/design.inc
+
+# Run every bench of the bank on its schematic at every corner, outside CI, and write the
+# datasheet's pre-extraction figures from signoff's values. signoff sim exits 1 on a missed row
+# even when the row is pending, so the figures are written first and the target fails after.
+PRESIM_BENCHES := transfer supply parked modes
+PRESIM := build/presim
+presim: all
+	@echo "== presim"
+	@status=0; \
+	$(SIGNOFF) sim signoff/tiq_bank.toml $(PRESIM_BENCHES) --schematic --samples 0 -j $(JOBS) --out $(PRESIM) || status=$$?; \
+	$(PYTHON) bench/post/presim.py --values $(PRESIM)/spec/values.csv --out doc/tiq_bank_presim.rst --plot doc/tiq_bank_presim_linearity.png || status=1; \
+	exit $$status
+
+# Run the bank's transfer at the crossings of process, temperature and supply, outside CI.
+crossings: all
+	@echo "== crossings"
+	$(SIGNOFF) sim bench/tiq_bank/crossings.toml transfer --schematic --samples 0 -j $(JOBS) --out build/crossings_bank
 
 clean:
 	rm -rf build

@@ -8,7 +8,8 @@ and the specification; findings W1 to W5 from the review of the work plan for th
 bank schematic and the studies; findings K1 onwards were found while building the first cells;
 findings A1 to A4 by a fresh review of the row frame, the two netlist forms and the slice, which
 changed the plan's architecture; findings V1 to V5 by a fresh review of the sizer's finger rule;
-and findings X1 onwards by a fresh review of the range study's amended rule. A row
+findings X1 onwards by a fresh review of the range study's amended rule; and findings B1 to B5 by
+a fresh review of the bank schematic, the decoder, the bank's benches and their sign-off. A row
 whose part is not built yet names the part that will cover it, and that part stands on
 ``signoff/pending``.
 
@@ -31,6 +32,23 @@ Runs named below:
 * ``review-sizing``: the fresh review's decks in ``build/review_sizing`` (scratch, not kept).
 * ``review-range``: the second fresh review's scripts in ``build/review_range``, among them a
   stand-in step bench on the study's slices (scratch, not kept).
+* ``bank-signoff``: ``signoff run signoff/tiq_bank.toml -j 2`` on the bank's schematic (18.1 min
+  of wall time, 958 s of it in the rows with the 40 mismatch samples and 125 s in the fault), in
+  which every DC row was met on the schematic at the five corners, the mismatch row found 40 of 40
+  samples free of missing codes, and the pmos_widened fault failed ``dnl6_max/schematic`` at all
+  five corners (1.34 to 1.43 LSB).
+* ``presim``: ``make presim`` (folder ``build/presim``), the datasheet's table before extraction.
+* ``crossings``: ``make crossings`` (folder ``build/crossings_bank``), the bank's transfer at 28
+  conditions of process, temperature and supply.
+* ``patched-bank``: ``signoff run signoff/tiq_bank.toml --only spec`` in a scratch copy of the
+  project with ``faults/pmos_widened.patch`` applied to the tree and the views rebuilt, which
+  failed ``dnl6_max/schematic``, ``dnl6_min/schematic`` and ``inl6_max/schematic`` outside the
+  pending list and ended ``SIGNOFF FAIL``; ``make presim`` in the same copy missed the same three
+  rows and exited non-zero.
+* ``bench-time``: one run of each bench at tt on one core, ``signoff sim ... --corner tt -j 1``
+  on an idle machine: transfer 34.5 s, supply 21.0 s, parked 3.1 s, modes 26.4 s and the
+  decoder's edges 27.1 s (extracted).
+* ``review-bank``: the third fresh review's decks in ``build/review_bank`` (scratch, not kept).
 
 .. list-table::
    :header-rows: 1
@@ -80,8 +98,9 @@ Runs named below:
        ff 85 C and at sf 85 C, where they read as missing codes.
      - A coarse sweep of the same run sets the fine window from its own VT_1 and VT_63; an end
        outside the coarse sweep is a window error, never a missing code.
-     - Not built yet: the transfer bench of the bank (``tiq_bank:spec:*``). The slice threshold
-       bench ``bench/prim/slice_vt.sp`` already refines around its own coarse crossing.
+     - ``bench/tiq_bank/test_transfer.py`` (window errors at 0.58 V and 2.45 V, an end that never
+       crosses or falls, an end below the other) and run ``crossings``: sf 85 C at 3.0 V, ff 85 C
+       at 3.0 V and tt at 3.6 V each print 63 crossings.
    * - R5
      - major
      - The speed study drove the comparator gate with an ideal step; with the step bench's
@@ -113,8 +132,9 @@ Runs named below:
        which the tool's manual does not promise.
      - Kept, because ``signoff sim --schematic`` exits 1 when a row is missed or not measured,
        and guarded by a test.
-     - Not built yet: ``make presim`` with the pmos_widened patch (``ketiq:bench:presim``,
-       ``ketiq:fault:pmos_widened``).
+     - Run ``patched-bank``: on the patched tree ``make presim`` missed ``dnl6_max``,
+       ``dnl6_min`` and ``inl6_max`` by name and exited non-zero; run ``presim`` on the clean tree
+       met every DC row.
    * - R9
      - minor
      - 63 slices of 8 um by 35 um with a strip of vin and group lines beside them, the ring and
@@ -160,14 +180,18 @@ Runs named below:
      - ``make presim`` stays outside CI; the sizer's table is rebuilt whole only if that costs at
        most 3 CPU-min. A full rebuild costs about 0.8 CPU-min (run ``size-time``), so CI rebuilds
        all 63 rows.
-     - ``.ci/run`` prints the minutes of each stage, sizing and the design point check included.
-       The bank's benches are not built yet (``tiq_bank:spec:*``).
+     - ``.ci/run`` prints the minutes of each stage, the bank's sign-off included (run
+       ``bank-signoff``: 18.1 min on two cores). Run ``bench-time`` gives 85 CPU-s for one corner
+       of the four DC benches, so the bank's run costs about 33 CPU-min of ngspice, most of it in
+       the 40 mismatch samples (see B3).
    * - W2
      - major
      - ``signoff sim --schematic`` exits 1 on a missed row even when it is pending, and a
        width-only pmos_widened patch crashes the build.
      - pmos_widened is a signoff ``[[fault]]`` that adds a finger where needed.
-     - Not built yet (``ketiq:fault:pmos_widened``).
+     - Run ``bank-signoff``: signoff plants the patch while the layout is missing, the build
+       succeeds, and ``dnl6_max/schematic`` fails at the five corners, so no stand-in test is
+       needed. ``make presim`` stays outside CI.
    * - W3
      - major
      - A rule of 0.30 LSB forced L_c above 2 um, and a speed study checking only 0.5 LSB would
@@ -352,3 +376,49 @@ Runs named below:
      - Counted: ``.ci/run`` prints it as its own stage (1.8 min on two cores in the last
        clean-clone run), against the 60 min limit.
      - ``.ci/run`` stage minutes.
+   * - B1
+     - major
+     - The pending list kept ``tiq_bank:spec:modes`` and ``tiq_bank:faults:*`` although nothing
+       failed under them once the modes rows and the caught fault existed, so the bank's sign-off
+       ended FAIL instead of OPEN.
+     - Both rows are removed, with ``ketiq:bank:schematic`` and ``ketiq:fault:pmos_widened``, and
+       ``ketiq:bench:presim`` is narrowed to step and wake.
+     - ``make signoff-bank`` in CI, which fails on FAIL and ERROR.
+   * - B2
+     - major
+     - The locked row ``tiq_bank:spec:*`` also covered the ``ROW/schematic`` items, so a DNL, modes
+       or parked-current regression of the schematic (for example an output inverted by a fourth
+       booster) would have ended OPEN and passed CI.
+     - The wildcard is narrowed to one row per layout item (``dnl6_max`` and the others, each
+       "not built yet: the bank's layout"), plus ``t_step`` and ``t_wake``; the ``/schematic``
+       items stand on no row, so they gate.
+     - Run ``patched-bank`` ended ``SIGNOFF FAIL`` with the three ``/schematic`` misses outside the
+       pending list.
+   * - B3
+     - major
+     - The bank's benches cost more than the plan's timed runs: a transfer run takes 34.5 s to
+       40 s on one core against 29 s, so the schematic alone costs about 33 CPU-min per CI run,
+       and the extracted bank, scaled as the plan scales, about 61 CPU-min.
+     - No change yet: the times are recorded (run ``bench-time``). The kit's KLU solver gave
+       31.3 s against 35.2 s with equal thresholds in the review, but the kit's own start-up file
+       warns that KLU does not yet work for every simulation, so it is not adopted without a
+       comparison at every corner. The budget is checked again once the extracted bank exists.
+     - ``.ci/run`` stage minutes; a timed extracted transfer run when the layout exists.
+   * - B4
+     - minor
+     - The transfer bench measured with ``cross=1``, so an output of the wrong polarity read as
+       a normal threshold and passed the linearity rows.
+     - The bench measures only a rising crossing of an output that starts below VDD/2; a falling
+       output reads as never crossing, a missing code, and a falling end as a window error.
+     - ``bench/tiq_bank/test_transfer.py``: ``test_falling_output_is_a_missing_code`` and
+       ``test_falling_end_is_a_window_error``.
+   * - B5
+     - minor
+     - Each complement line is driven from its true line, so on a wake S1 of a slice closes
+       0.15 ns (tt) to 0.2 ns (ss 85 C) before S2 opens, and vin sees S1 and S2 in series to vss
+       for that time; with vin through 100 ohm the review saw a dip to 0.36 V and valid outputs
+       9.0 ns after the edge, against 8.9 ns with the order reversed.
+     - None in this work: the cost is about 0.15 ns of a 20 ns wake limit. A break-before-make
+       decoder (each line gated by the other) is left to the wake study, which measures it with
+       the source resistance in place. The overlap is stated in the datasheet.
+     - The wake bench, not built yet (``tiq_bank:spec:t_wake``).

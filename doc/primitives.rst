@@ -162,6 +162,24 @@ the sign-off run ``signoff run signoff/primitives.toml`` on the layouts extracte
      - 450
      - 900
      - 561
+   * - slowest group line edge, 10 % to 90 %, ns (tiq_decoder)
+     - at most 2
+     - 0.246
+     - 0.246
+     - 0.316
+     - 0.190
+     - 0.261
+   * - en to the midpoint of the last line, ns (tiq_decoder)
+     - at most 2
+     - 0.492
+     - 0.501
+     - 0.623
+     - 0.390
+     - 0.494
+
+The decoder's bench (``bench/prim/decoder_edges.sp``) loads each group line of
+``tiq_decoder`` with the selectors of its group, 7 on A, 8 on B, 16 on C and 32 on D, and steps
+en with 100 ps edges while r1 and r0 are high, so every line switches in both directions.
 
 The slices are built from the design point and the sizing table (``data/tiq_sizing.csv``), and
 each is held at tt within 1 mV of its target, under 0.1 LSB of the 14.06 mV LSB: half a legal

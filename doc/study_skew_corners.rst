@@ -284,9 +284,9 @@ column of this run and ``build/skew/variant_one_finger`` for the one-finger colu
   python3 - build/skew/corners <<'EOF'
   import sys
   from pathlib import Path
-  sys.path.insert(0, "bench/study")
+  sys.path[:0] = ["bench/study", "bench"]
   import bank
-  from linearity import linearity
+  from post.linearity import linearity
 
   folder = Path(sys.argv[1])
   tt = linearity(bank.read_thresholds(folder / "tt_27" / "vt.csv")).inl

@@ -4,9 +4,10 @@ The comparator bank
 ``tiq_bank`` is the comparator bank of a threshold-inverter-quantisation (TIQ) flash converter
 with power and resolution control, after *A Power and Resolution Adaptive Flash
 Analog-to-Digital Converter*, sections 2 and 3. It holds 63 slices and ends at the
-thermometer outputs. The sizing of all 63 comparators and the slices 1, 32 and 63 are built
-today; the parts below that are not built yet stand on ``signoff/pending``, and this page states
-the rules they are built to.
+thermometer outputs. The sizing of all 63 comparators, the slices 1, 32 and 63 as layout, the
+resolution decoder and the bank's schematic with its DC testbenches are built today; the figures
+are in *tiq_bank datasheet*. The parts below that are not built yet stand on
+``signoff/pending``, and this page states the rules they are built to.
 
 Slice
 -----
@@ -114,13 +115,61 @@ is low. The decoder drives a true and a complement line for each group.
      - 32
      - en and r1 and r0
 
+The decoder ``tiq_decoder`` is one row cell of static CMOS gates: an inverter, an OAI21, a NAND2
+and a NAND3 give the complement of each group's enable, and two drivers per group follow, one for
+the true line and one, driven by the true line, for the complement. Each column of the cell holds
+one nmos and one pmos on a shared gate strip, and the nets are joined by Metal2 tracks over the
+Metal1 strips, so the netlist comes from the same calls that draw the devices. In the bank's
+schematic every slice takes the lines of its group, and its ports follow the decoder's by name.
+
 A wrong decoder passes every linearity, speed and current row, because those rows run in
 6-bit mode or read only the 6-bit and 4-bit currents, and LVS compares the layout with the
-same wrong netlist. The bank therefore carries a gating mode check on its extracted netlist:
-for each r1 r0 setting with en high, vin is swept over the range, and every active output
-t_k must cross within one LSB of its own 6-bit threshold VT_k while every parked output stays
-below 0.1 VDD. The check is the row ``modes`` of the bank's configuration
-(``tiq_bank:spec:modes`` until it is built).
+same wrong netlist. The bank therefore carries a gating mode check of its own: for each r1 r0
+setting with en high, vin is swept from 0.6 V to 2.4 V in 5 mV steps, and every active output
+t_k must cross within one LSB of its own 6-bit threshold VT_k of the same run (row
+``modes_active``) while every parked output stays below 0.1 VDD (row ``modes_parked``). The
+decoder's own truth table is checked on its schematic for all eight input settings
+(``bench/prim/test_decoder.py``).
+
+Testbenches
+-----------
+
+The bank's benches are plain ngspice decks in ``bench/tiq_bank``, which ``signoff run
+signoff/tiq_bank.toml`` runs at the five corners; the post scripts in ``bench/post`` compute the
+linearity (``linearity.py``) and the mode check (``modes.py``). A threshold is read only where an
+output rises through VDD/2, so an output of the wrong polarity counts as a missing code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - What it runs
+     - Figures
+     - One run at tt on one core
+   * - transfer
+     - 6-bit mode, coarse sweep 0.6 V to 2.4 V in 5 mV, then 0.5 mV from VT_1 - 4 LSB to
+       VT_63 + 4 LSB of the same run
+     - vt1 ... vt63, then DNL and INL extremes, LSB and missing codes
+     - 34.5 s
+   * - supply
+     - vin swept from V_lo to V_hi in 2 mV steps in 6-bit and 4-bit mode
+     - i6_ma, i4_ma, i4_ratio_pct, i6_peak_ma
+     - 21.0 s
+   * - parked
+     - en low, vin at 0 V, mid-range and VDD with each r1 r0 setting
+     - i_parked_ua
+     - 3.1 s
+   * - modes
+     - each r1 r0 setting with en high, 0.6 V to 2.4 V in 5 mV steps
+     - vt_error_lsb, parked_max_v
+     - 26.4 s
+
+The times are run ``bench-time`` of *Design review*: one corner of the four DC benches costs
+85 CPU-s, against about 3.8 CPU-min that the plan allows for one corner of every bench with the
+step and wake transients. One ``signoff run signoff/tiq_bank.toml`` on the schematic runs the
+four benches at five corners, the transfer bench for 40 mismatch samples at tt and the
+pmos_widened fault at five corners, about 33 CPU-min of ngspice, and took 18.1 min on two
+cores (run ``bank-signoff``).
 
 Corners beyond the five
 -----------------------
@@ -134,5 +183,8 @@ of ss, ff, sf and fs at -40 C and 85 C with VDD at 3.0 V, 3.3 V and 3.6 V, and a
 27 C, and the step and wake benches run at ss, sf and fs at -40 C and 85 C with VDD at 3.0 V, all
 judged against the binding limits. On the schematic of the committed design point, four of the 26
 transfer crossings miss by INL, each away from 3.3 V (*Range and comparator length*, section
-Crossings), and each stands on ``signoff/pending`` under ``ketiq:crossings`` with its figure until
-it is mended. Step and wake are not run there yet.
+Crossings). The bank's own transfer bench gives the same four misses on its schematic (``make
+crossings``, run ``crossings`` of *Design review*): +0.527 LSB at ss 85 C and +0.597 LSB at
+sf 85 C with 3.0 V, -0.689 LSB at ff -40 C and -0.750 LSB at fs -40 C with 3.6 V. Each stands on
+``signoff/pending`` under ``ketiq:crossings`` with its figure until it is mended. Step and wake
+are not run there yet.

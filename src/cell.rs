@@ -123,23 +123,42 @@ impl Cell {
         name
     }
 
-    /// Places a child cell; `nets` follow the child's port order.
-    pub fn place(&mut self, name: &str, cell: Arc<Cell>, transform: Transform, nets: &[&str]) -> Result<()> {
-        if nets.len() != cell.ports.len() {
-            return Err(Error::Design(format!(
-                "instance {name} of {} in {}: {} nets for {} ports",
-                cell.name,
-                self.name,
-                nets.len(),
-                cell.ports.len()
-            )));
+    /// Places a child cell. Each connection ties a child port to a parent net, in any order,
+    /// and every port of the child is connected exactly once.
+    pub fn place(
+        &mut self,
+        name: &str,
+        cell: Arc<Cell>,
+        transform: Transform,
+        connections: &[(&str, &str)],
+    ) -> Result<()> {
+        let fault = |text: String| Error::Design(format!("{}: instance {name} of {}: {text}", self.name, cell.name));
+
+        // sort the nets into the child's port order
+        let mut slots: Vec<Option<&str>> = vec![None; cell.ports.len()];
+        for &(port, net) in connections {
+            let index = cell
+                .ports
+                .iter()
+                .position(|p| p.name == port)
+                .ok_or_else(|| fault(format!("no port '{port}'")))?;
+            if slots[index].replace(net).is_some() {
+                return Err(fault(format!("port '{port}' is connected twice")));
+            }
         }
-        self.instances.push(Instance {
-            name: name.to_string(),
-            cell,
-            transform,
-            nets: nets.iter().map(|n| n.to_string()).collect(),
-        });
+
+        // refuse a port left open
+        let nets = cell
+            .ports
+            .iter()
+            .zip(slots)
+            .map(|(port, net)| {
+                net.map(str::to_string)
+                    .ok_or_else(|| fault(format!("port '{}' is not connected", port.name)))
+            })
+            .collect::<Result<Vec<String>>>()?;
+
+        self.instances.push(Instance { name: name.to_string(), cell, transform, nets });
         Ok(())
     }
 
@@ -292,8 +311,10 @@ mod tests {
         let mut parent = Cell::new("pair");
         parent.port("vdd", Direction::Inout, PortUse::Power);
         let shift = first.bbox().width();
-        parent.place("one", first, Transform::default(), &["x", "y", "vdd", "vss"]).unwrap();
-        parent.place("two", second, Transform::translate(shift, 0), &["y", "z", "vdd", "vss"]).unwrap();
+        let one = [("in", "x"), ("out", "y"), ("vdd", "vdd"), ("vss", "vss")];
+        let two = [("in", "y"), ("out", "z"), ("vdd", "vdd"), ("vss", "vss")];
+        parent.place("one", first, Transform::default(), &one).unwrap();
+        parent.place("two", second, Transform::translate(shift, 0), &two).unwrap();
         parent.pin("vdd", Layer::Metal1, Rect::new(0, 7500, 100, 8000));
         Arc::new(parent)
     }

@@ -307,14 +307,14 @@ fn catalogue_names_are_listed_and_built() {
     ));
     problems.extend(accepted("one_cell", &["gen", "--out", "views", &names[0]], &names[0]));
 
-    // build every cell and the targets include
+    // build every cell, the bank schematic and the bench includes
     let all = run("every_cell", &["gen", "--out", "views"]);
     eprintln!("cli: every_cell: exit {:?}", all.code);
     if all.code != Some(0) {
         problems.push(format!("every_cell: exit {:?}: {}", all.code, all.stderr));
     }
     let written = all.written();
-    let mut expected: Vec<String> = vec!["views".into(), "views/slice_targets.inc".into()];
+    let mut expected: Vec<String> = ["views", "views/design.inc", "views/slice_targets.inc", "views/tiq_bank.spice"].map(String::from).to_vec();
     for name in &names {
         expected.extend(VIEWS.iter().map(|e| format!("views/{name}.{e}")));
     }

@@ -1,6 +1,10 @@
 // Structure of the comparator slice
 
+use std::sync::Arc;
+
 use ketiq::catalogue;
+use ketiq::cell::Cell;
+use ketiq::emit::{gds, spice};
 use ketiq::tech::sg13g2::{Flavour, Layer};
 
 #[test]
@@ -46,4 +50,33 @@ fn slice_rails_run_the_full_width() {
         let pin = slice.pins.iter().find(|p| p.port == rail).unwrap();
         assert_eq!((pin.layer, pin.rect.x0, pin.rect.x1), (Layer::Metal1, 0, width), "{rail}");
     }
+}
+
+fn gds_bytes(cell: &Arc<Cell>) -> Vec<u8> {
+    let mut bytes = Vec::new();
+    gds::library(cell).unwrap().write(&mut bytes).unwrap();
+    bytes
+}
+
+#[test]
+fn slice_connections_in_any_order_give_the_same_views() {
+    let slice = catalogue::build("tiq_slice32").unwrap();
+
+    // place every instance again with its connections reversed
+    let mut shuffled = Cell { instances: Vec::new(), ..(*slice).clone() };
+    for instance in &slice.instances {
+        let ports = instance.cell.port_names();
+        let mut connections: Vec<(&str, &str)> =
+            ports.iter().copied().zip(instance.nets.iter().map(String::as_str)).collect();
+        connections.reverse();
+        shuffled.place(&instance.name, instance.cell.clone(), instance.transform, &connections).unwrap();
+    }
+    let shuffled = Arc::new(shuffled);
+    eprintln!("slice: {} instances placed in reversed port order", shuffled.instances.len());
+
+    // compare the views
+    assert_eq!(spice::netlist(&shuffled), spice::netlist(&slice));
+    let (normal, reordered) = (gds_bytes(&slice), gds_bytes(&shuffled));
+    assert!(!normal.is_empty());
+    assert!(normal == reordered, "GDS differs after reordering the connections");
 }

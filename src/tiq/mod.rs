@@ -1,5 +1,7 @@
 //! Comparator bank of the TIQ flash converter
 
+pub mod bank;
+pub mod decoder;
 pub mod design;
 pub mod estimate;
 pub mod sizing;

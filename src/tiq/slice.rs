@@ -51,7 +51,7 @@ fn child_pin(cell: &Cell, transform: &Transform, port: &str) -> Result<Rect> {
 
 impl SliceDesign {
     pub fn validate(&self, row: &Row) -> Result<()> {
-        if self.boosters % 2 == 0 {
+        if self.boosters.is_multiple_of(2) {
             return Err(Error::rule(
                 "boosters",
                 "odd chain",
@@ -93,17 +93,29 @@ impl SliceDesign {
         let mut x = 0;
         let at = |x: Nm| Transform::translate(x, 0);
         let selector_at = at(x);
-        cell.place("sel", selector.clone(), selector_at, &["vin", "vss", "g", "sel", "selb", "selb", "vdd", "vss"])?;
+        let selector_nets = [
+            ("in_a", "vin"),
+            ("in_b", "vss"),
+            ("common", "g"),
+            ("on_a", "sel"),
+            ("off_a", "selb"),
+            ("on_b", "selb"),
+            ("vdd", "vdd"),
+            ("vss", "vss"),
+        ];
+        cell.place("sel", selector.clone(), selector_at, &selector_nets)?;
         x += selector.bbox().width();
         let comparator_at = at(x);
-        cell.place("comp", comparator.clone(), comparator_at, &["g", "a", "vdd", "vss"])?;
+        let comparator_nets = [("in", "g"), ("out", "a"), ("vdd", "vdd"), ("vss", "vss")];
+        cell.place("comp", comparator.clone(), comparator_at, &comparator_nets)?;
         x += comparator.bbox().width();
         let mut stages = vec![(comparator.clone(), comparator_at)];
         let mut previous = "a".to_string();
         for i in 1..=self.boosters {
             let next = if i == self.boosters { "t".to_string() } else { format!("b{i}") };
             let transform = at(x);
-            cell.place(&format!("boost{i}"), booster.clone(), transform, &[&previous, &next, "vdd", "vss"])?;
+            let booster_nets = [("in", previous.as_str()), ("out", next.as_str()), ("vdd", "vdd"), ("vss", "vss")];
+            cell.place(&format!("boost{i}"), booster.clone(), transform, &booster_nets)?;
             stages.push((booster.clone(), transform));
             x += booster.bbox().width();
             previous = next;

@@ -12,10 +12,11 @@ from dataclasses import dataclass
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 import bank  # noqa: E402
 import generator  # noqa: E402
 from bank import Corner  # noqa: E402
-from linearity import linearity  # noqa: E402
+from post.linearity import linearity  # noqa: E402
 
 RANGES_V = ((1.00, 1.90), (1.10, 1.80), (1.15, 1.75), (1.20, 1.70))
 LENGTHS_UM = (0.5, 1.0, 1.5, 2.0)

@@ -9,7 +9,7 @@ import pytest
 import generator
 import range_study
 from bank import Corner
-from linearity import linearity
+from post.linearity import linearity
 from range_study import Candidate, NoCandidate, Reading, Worst
 
 ROOT = Path(__file__).resolve().parents[3]

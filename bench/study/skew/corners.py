@@ -8,11 +8,12 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 import bank  # noqa: E402
 import generator  # noqa: E402
 import squarelaw  # noqa: E402
 from bank import Corner  # noqa: E402
-from linearity import LIMIT_LSB, linearity  # noqa: E402
+from post.linearity import LIMIT_LSB, linearity  # noqa: E402
 
 SKEW = (Corner("sf", 27), Corner("fs", 27), Corner("sf", -40), Corner("sf", 85), Corner("fs", -40), Corner("fs", 85))
 SUPPLY = (Corner("ff", 85, 3.0), Corner("ss", -40, 3.0), Corner("sf", 85, 3.0), Corner("fs", -40, 3.0))

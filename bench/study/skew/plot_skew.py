@@ -13,9 +13,10 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 import bank  # noqa: E402
 import squarelaw  # noqa: E402
-from linearity import LIMIT_LSB, linearity  # noqa: E402
+from post.linearity import LIMIT_LSB, linearity  # noqa: E402
 
 CLAIM_RATIO = 1.1 / 0.9
 

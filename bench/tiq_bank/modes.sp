@@ -1,0 +1,51 @@
+Bank outputs in every resolution mode
+.csparam high={vdd}
+
+vsupply vdd 0 {vdd}
+vin vin 0 1.45
+ven en 0 {vdd}
+vr1 r1 0 {vdd}
+vr0 r0 0 {vdd}
+xbank vin en r1 r0
++ t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16
++ t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32
++ t33 t34 t35 t36 t37 t38 t39 t40 t41 t42 t43 t44 t45 t46 t47 t48
++ t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 t63
++ vdd 0 tiq_bank
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* Write v(vdd) beside the outputs, so that modes.py reads VDD/2 from the same run.
+set outputs = ( v(vdd)
++ v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12)
++ v(t13) v(t14) v(t15) v(t16) v(t17) v(t18) v(t19) v(t20) v(t21) v(t22) v(t23) v(t24)
++ v(t25) v(t26) v(t27) v(t28) v(t29) v(t30) v(t31) v(t32) v(t33) v(t34) v(t35) v(t36)
++ v(t37) v(t38) v(t39) v(t40) v(t41) v(t42) v(t43) v(t44) v(t45) v(t46) v(t47) v(t48)
++ v(t49) v(t50) v(t51) v(t52) v(t53) v(t54) v(t55) v(t56) v(t57) v(t58) v(t59) v(t60)
++ v(t61) v(t62) v(t63) )
+
+* 6-bit mode
+dc vin 0.6 2.4 5m
+wrdata modes6.txt $outputs
+
+* 5-bit mode
+alter vr0 0
+dc vin 0.6 2.4 5m
+wrdata modes5.txt $outputs
+
+* 4-bit mode
+alter vr1 0
+alter vr0 $&high
+dc vin 0.6 2.4 5m
+wrdata modes4.txt $outputs
+
+* 3-bit mode
+alter vr0 0
+dc vin 0.6 2.4 5m
+wrdata modes3.txt $outputs
+.endc
+
+.end

@@ -1,0 +1,155 @@
+tiq_bank datasheet
+==================
+
+``tiq_bank`` is the comparator bank of a 6-bit threshold-inverter-quantisation (TIQ) flash
+converter for IHP SG13G2 thick-oxide devices at 3.3 V, after *A Power and Resolution Adaptive
+Flash Analog-to-Digital Converter*, sections 2 and 3. It holds 63 slices, each a mode selector,
+one comparator inverter sized to its own threshold and three identical booster inverters, and a
+resolution decoder that enables the slices in four nested groups. The bank ends at the
+thermometer outputs ``t1`` to ``t63``: ``t_k`` is high when vin lies above the threshold VT_k of
+slice k. The committed design point spans 1.00 V to 1.90 V (an LSB of 14.06 mV in 6-bit mode)
+with comparators 1.5 um long.
+
+The bank is built today as a schematic, ``views/tiq_bank.spice``. Its layout is not drawn yet,
+so every figure below is taken on the schematic before extraction.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - vin
+     - input
+     - analog input, nominal range 1.00 V to 1.90 V
+   * - en
+     - input
+     - high to run, low to park every slice
+   * - r1, r0
+     - input
+     - resolution select, 3 + 2 r1 + r0 bits
+   * - t1 ... t63
+     - output
+     - thermometer outputs, t_k high when vin is above VT_k; a parked output reads low
+   * - vdd, vss
+     - supply
+     - 3.3 V and ground
+
+The SPICE port order is ``vin en r1 r0 t1 ... t63 vdd vss``.
+
+Modes
+-----
+
+In b-bit mode the active slices are those with k mod 2^(6-b) = 0, which is a uniform b-bit
+converter on the same thresholds. An encoder reads only the active outputs of its mode.
+
+.. list-table::
+   :header-rows: 1
+
+   * - en
+     - r1 r0
+     - Bits
+     - Active slices
+     - Count
+     - LSB
+   * - 0
+     - any
+     - none
+     - none, every slice parked
+     - 0
+     - \-
+   * - 1
+     - 0 0
+     - 3
+     - k mod 8 = 0 (group A)
+     - 7
+     - 112.5 mV
+   * - 1
+     - 0 1
+     - 4
+     - k mod 4 = 0 (groups A and B)
+     - 15
+     - 56.25 mV
+   * - 1
+     - 1 0
+     - 5
+     - k even (groups A, B and C)
+     - 31
+     - 28.13 mV
+   * - 1
+     - 1 1
+     - 6
+     - every slice
+     - 63
+     - 14.06 mV
+
+A parked slice has its comparator input at vss, its comparator output at vdd and its output low,
+so every node sits at a rail and only leakage flows.
+
+Resolution decoder
+------------------
+
+The decoder ``tiq_decoder`` is one row cell of static CMOS gates drawn from the library's hv
+devices, all 0.45 um long. Each group has a gate (an inverter for A, an OAI21 for B, a NAND2 for
+C and a NAND3 for D, with 2 um devices), a driver for the true line and a driver for the
+complement line, which the true line drives. Each driver is an nmos of three 2 um fingers and a
+pmos of six. The cell is 596 um2. Because the complement follows the true line, a waking slice
+has S1 closed about 0.15 ns to 0.2 ns before S2 opens, and for that time vin sees S1 and S2 in
+series to vss (design review B5).
+
+With every line loaded by the switches of its group (32 slices on D) and en stepped with 100 ps
+edges, the extracted decoder gives these figures (run ``prim-rc``, ``decoder_edges`` bench):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt 27 C
+     - ss -40 C
+     - ss 85 C
+     - ff -40 C
+     - ff 85 C
+   * - slowest line edge, 10 % to 90 %
+     - at most 2 ns
+     - 0.25 ns
+     - 0.25 ns
+     - 0.32 ns
+     - 0.19 ns
+     - 0.26 ns
+   * - en to the midpoint of the last line
+     - at most 2 ns
+     - 0.49 ns
+     - 0.50 ns
+     - 0.62 ns
+     - 0.39 ns
+     - 0.49 ns
+
+Figures before extraction
+-------------------------
+
+The table below holds every DC row of the specification at the five corners on the bank's
+schematic, together with the figures that gate nothing. It was written by ``make presim``, which
+runs ``signoff sim signoff/tiq_bank.toml transfer supply parked modes --schematic --samples 0``
+into ``build/presim``, and its header names the commit it ran on. The step and wake rows are not
+measured yet, because their benches are not built.
+
+.. include:: tiq_bank_presim.rst
+
+The largest INL magnitude, -0.393 LSB, lies at ff -40 C near code 36, where the thresholds
+bow down. ss 85 C bows the other way (+0.328 LSB at code 32). The steps of 0.037 LSB in the DNL
+are the 0.5 mV reading grid of the transfer bench, within which the outputs swing rail to rail.
+
+.. figure:: tiq_bank_presim_linearity.png
+
+   DNL and INL against code at ff -40 C, the corner of the largest INL, on the schematic before
+   extraction (``make presim``).
+
+The mismatch row, with the 40 fixed-seed samples of ``signoff run signoff/tiq_bank.toml`` at
+tt, found all 40 samples free of missing codes on the schematic. The transfer at 3.0 V and 3.6 V and at the sf and
+fs corners is summarised in *The comparator bank*, section Corners beyond the five: four of the
+28 conditions miss by INL, each away from 3.3 V. The 5-, 4- and 3-bit linearity in their own LSB
+and the current against vin are not reported yet.

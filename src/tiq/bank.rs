@@ -1,0 +1,52 @@
+//! Comparator bank schematic
+
+use std::sync::Arc;
+
+use crate::cell::{Cell, Direction, PortUse};
+use crate::error::{Error, Result};
+use crate::geom::Transform;
+use crate::tiq::decoder::{self, group_of};
+use crate::tiq::design::COUNT;
+
+/// True and complement line of each group, A to D.
+pub const LINES: [(&str, &str); 4] = [("a", "ab"), ("b", "bb"), ("c", "cb"), ("d", "db")];
+
+/// Ports in SPICE order: vin en r1 r0 t1 ... t63 vdd vss.
+pub fn ports() -> Vec<String> {
+    let mut names: Vec<String> = ["vin", "en", "r1", "r0"].map(String::from).to_vec();
+    names.extend((1..=COUNT).map(|k| format!("t{k}")));
+    names.extend(["vdd", "vss"].map(String::from));
+    names
+}
+
+/// The bank as a schematic: the decoder and the 63 slices, each slice on its group's lines.
+/// `slices` holds slice 1 to 63 in order.
+pub fn schematic(name: &str, decoder: Arc<Cell>, slices: &[Arc<Cell>]) -> Result<Cell> {
+    if slices.len() != COUNT {
+        return Err(Error::Design(format!("{name}: {} slices given, the bank holds {COUNT}", slices.len())));
+    }
+    let mut cell = Cell::new(name);
+    for port in ports() {
+        let (direction, usage) = match port.as_str() {
+            "vdd" => (Direction::Inout, PortUse::Power),
+            "vss" => (Direction::Inout, PortUse::Ground),
+            p if p.starts_with('t') => (Direction::Output, PortUse::Signal),
+            _ => (Direction::Input, PortUse::Signal),
+        };
+        cell.port(&port, direction, usage);
+    }
+
+    // decoder ports keep their own names in the bank
+    let decoder_nets: Vec<(&str, &str)> = decoder::PORTS.iter().map(|p| (*p, *p)).collect();
+    cell.place("dec", decoder, Transform::default(), &decoder_nets)?;
+
+    for (index, slice) in slices.iter().enumerate() {
+        let k = index + 1;
+        let (sel, selb) = LINES[group_of(k)];
+        let t = format!("t{k}");
+        let connections =
+            [("vin", "vin"), ("sel", sel), ("selb", selb), ("t", t.as_str()), ("vdd", "vdd"), ("vss", "vss")];
+        cell.place(&format!("s{k}"), slice.clone(), Transform::default(), &connections)?;
+    }
+    Ok(cell)
+}

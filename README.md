@@ -1,6 +1,6 @@
 # Ketiq
 
-Ketiq is a Rust library and command of typed layout primitives for the thick-oxide devices of IHP SG13G2 (sg13_hv_nmos and sg13_hv_pmos at 3.3 V). You describe a primitive once, and Ketiq emits its SPICE subcircuit, its GDS and its LEF from that one description, so the three views are drawn from the same numbers. The first release proves the primitives on `tiq_bank`, the 63-inverter comparator bank of a power- and resolution-adaptive TIQ flash ADC for self-powered sensor nodes. Today it builds the MOS device, the inverter, the switch pair, the threshold sizing of the bank's 63 comparators and three of its slices.
+Ketiq is a Rust library and command of typed layout primitives for the thick-oxide devices of IHP SG13G2 (sg13_hv_nmos and sg13_hv_pmos at 3.3 V). You describe a primitive once, and Ketiq emits its SPICE subcircuit, its GDS and its LEF from that one description, so the three views are drawn from the same numbers. The first release proves the primitives on `tiq_bank`, the 63-inverter comparator bank of a power- and resolution-adaptive TIQ flash ADC for self-powered sensor nodes. Today it builds the MOS device, the inverter, the switch pair, the threshold sizing of the bank's 63 comparators, three of its slices, the resolution decoder and the bank's schematic with its DC testbenches.
 
 ## Getting started
 
@@ -17,7 +17,7 @@ make
 make test
 ```
 
-`make` builds `target/release/ketiq` and writes the views of every cell into `build/views`. `make test` builds, then runs `cargo test --release`, the bench tests (`python -m pytest -v bench`), the sizing of every comparator afresh into `build/size`, the design point check (`make check-point`: worst INL and DNL of the committed point at most 0.40 LSB at the five corners on the schematic) and the sign-off, which compares the rebuilt table with the committed one. It fails unless the sign-off verdict is `SIGNOFF PASS`. `.ci/run` does the same in a virtual environment under `build/venv`, prints `signoff/pending`, and prints the minutes of each stage.
+`make` builds `target/release/ketiq` and writes the views of every cell into `build/views`. `make test` builds, then runs `cargo test --release`, the bench tests (`python -m pytest -v bench`), the sizing of every comparator afresh into `build/size`, the design point check (`make check-point`: worst INL and DNL of the committed point at most 0.40 LSB at the five corners on the schematic) and the two sign-off runs. The primitives' run compares the rebuilt table with the committed one and must end `SIGNOFF PASS`; the bank's run (`make signoff-bank`) may end `SIGNOFF OPEN` while its layout is missing, and fails on `FAIL` or `ERROR`. `.ci/run` does the same in a virtual environment under `build/venv`, prints `signoff/pending`, and prints the minutes of each stage.
 
 The machine must provide the tools below. They are not part of the repository and no registry serves them.
 
@@ -52,7 +52,12 @@ The make targets take these variables:
 | `tiq_booster` | booster inverter of every slice, from the design point |
 | `tiq_selector` | mode selector of every slice: S1, a transmission gate from `vin` to the comparator, and S2, a single nmos that parks the comparator input at `vss` |
 | `sw_gate_pair` | two transmission gates of different sizes on one common node |
+| `tiq_decoder` | resolution decoder: from `en`, `r1` and `r0` it drives a true and a complement line for each of the four slice groups (`a ab b bb c cb d db`) |
 | `tiq_slice1`, `tiq_slice32`, `tiq_slice63` | comparator slices at both ends and the middle of the range: the selector, the comparator `tiq_comp<k>` sized by the table, and the booster chain, with ports `vin sel selb t vdd vss` |
+
+`ketiq gen` also writes `tiq_bank.spice`, the schematic of the whole bank (the decoder and the 63 slices of the sizing table, ports `vin en r1 r0 t1 ... t63 vdd vss`), and `design.inc`, the range that the bank's benches read. The bank has no layout yet, so it has no GDS or LEF. `views/tiq_bank.spice`, `bench/tiq_bank/design.inc` and `bench/prim/slice_targets.inc` are committed copies of generated files; the sign-off compares each with the one just built, and `make views` copies the built ones over them after a change of the design point, the sizing table or the generator.
+
+Instances connect by port name: a misspelled, missing or doubled port of the subcell is refused with the instance and the port named.
 
 `ketiq gen tiq_slice<k>` (and `tiq_comp<k>`) builds any slice of the sizing table, and `ketiq slices --out FILE` writes one netlist of all 63 slices, each subcircuit once, for the studies. Both take `--design` and `--sizing` to build from other files than the committed ones.
 
@@ -77,6 +82,12 @@ Sizes take a unit (`2.2u`, `450n`) or are given in nanometres, and a size that b
 
 The last line of the output is the verdict. Only a last line that begins `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`, `PARTIAL`, `FAIL` and `ERROR` are not, and `make signoff` fails on each of them.
 
+`signoff run signoff/tiq_bank.toml` runs the bank's benches in `bench/tiq_bank` (transfer, supply, parked and modes) at the five corners, the 40 mismatch samples of the transfer bench at tt, and the planted fault `faults/pmos_widened.patch`, which must make `dnl6_max` fail. Until the bank's layout exists, each row is held to the schematic and stands in `signoff/pending`. `make signoff-bank` runs it and prints its minutes; it takes about 18 min on two cores.
+
+`make presim` runs every bench of the bank on its schematic at the five corners with `signoff sim --schematic --samples 0` (folder `build/presim`) and writes the datasheet's pre-extraction table `doc/tiq_bank_presim.rst` and plot. It runs outside CI and exits 1 when a row is missed, pending or not.
+
+You can run a bench of the bank by hand with the models and the netlist in front of it, as `bench/deckrun.py` does for the tests: the deck's title line, then `.lib cornerMOShv.lib mos_tt`, `.include build/views/tiq_bank.spice`, `.param vdd=3.3` and the rest of the deck, in a folder that holds the kit's `.spiceinit`.
+
 Every figure, cell and planted fault that is not met or not built yet stands in `signoff/pending`, one row each. A row must be removed once nothing under it fails.
 
 ## Python packages
@@ -90,9 +101,12 @@ The bench scripts drive ngspice in batch mode and read its output themselves, so
 | `Cargo.toml`, `src/` | the library and the `ketiq` command (`src/bin/ketiq.rs`), with the primitives in `src/prim`, the design point, sizing and slice in `src/tiq`, the ngspice runner in `src/sim` and the KLayout LVS runner in `src/klvs.rs` |
 | `tests/` | Rust tests, with the LVS cases and log fixtures they read |
 | `bench/prim/` | ngspice benches of the primitives, used by the sign-off, and their pytest tests |
+| `bench/tiq_bank/`, `bench/post/` | the bank's benches and their post scripts (`linearity.py`, `modes.py`, and `presim.py` for the datasheet), with their tests |
+| `views/` | the bank's committed schematic |
+| `faults/` | planted faults that the sign-off applies to a copy of the project |
 | `bench/fit/` | `fit_hv.py`, the square-law fit of the hv devices, and its tests |
 | `bench/study/` | the studies of the bank, on the generator's netlists, with their tests |
 | `data/` | `hv_fit.toml`, the committed fit that the threshold estimate uses, `design_point.toml` and the generated sizing table `tiq_sizing.csv` |
 | `signoff/` | the sign-off configuration, the limits of `tiq_bank` and the pending list |
-| `doc/` | the primitives' user guide, notes on the bank, studies and the design review table |
+| `doc/` | the primitives' user guide, notes on the bank, the bank's datasheet, studies and the design review table |
 | `.ci/run` | the CI entry point |
