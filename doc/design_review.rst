@@ -181,7 +181,8 @@ Runs named below:
        most 3 CPU-min. A full rebuild costs about 0.8 CPU-min (run ``size-time``), so CI rebuilds
        all 63 rows.
      - ``.ci/run`` prints the minutes of each stage, the bank's sign-off included (run
-       ``bank-signoff``: 18.1 min on two cores). Run ``bench-time`` gives 85 CPU-s for one corner
+       ``bank-signoff``: 18.1 min on two cores; 17.8 min of a 23.7 min ``.ci/run`` on a clean
+       clone of commit 06a88f2). Run ``bench-time`` gives 85 CPU-s for one corner
        of the four DC benches, so the bank's run costs about 33 CPU-min of ngspice, most of it in
        the 40 mismatch samples (see B3).
    * - W2

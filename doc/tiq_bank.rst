@@ -169,7 +169,8 @@ The times are run ``bench-time`` of *Design review*: one corner of the four DC b
 step and wake transients. One ``signoff run signoff/tiq_bank.toml`` on the schematic runs the
 four benches at five corners, the transfer bench for 40 mismatch samples at tt and the
 pmos_widened fault at five corners, about 33 CPU-min of ngspice, and took 18.1 min on two
-cores (run ``bank-signoff``).
+cores (run ``bank-signoff``). In CI it is the stage ``signoff bank``, 17.8 min of a 23.7 min
+``.ci/run`` on a clean clone.
 
 Corners beyond the five
 -----------------------
