@@ -195,9 +195,10 @@ def main(arguments):
         print(f"linearity: {error}", file=sys.stderr)
         return 1
 
-    # Round the figures, so that a flat bank reads 0 and never -1e-16
     if note:
         print(f"linearity: {note}", file=sys.stderr)
+
+    # Round the figures, so that a flat bank reads 0 and never -1e-16
     for name, value in figures.items():
         print(f"{name} = {value:d}" if isinstance(value, int) else f"{name} = {round(value, 6) + 0.0:.6f}")
     return 0

@@ -13,12 +13,6 @@ use crate::units::{fmt_um, Nm};
 /// Ports in SPICE order: the controls, then a true and a complement line for each group.
 pub const PORTS: [&str; 13] = ["en", "r1", "r0", "a", "ab", "b", "bb", "c", "cb", "d", "db", "vdd", "vss"];
 
-/// Group enables, as the decoder drives them: A = en, B = en·(r1 + r0), C = en·r1 and
-/// D = en·r1·r0.
-pub fn groups(en: bool, r1: bool, r0: bool) -> [bool; 4] {
-    [en, en && (r1 || r0), en && r1, en && r1 && r0]
-}
-
 /// Gate of the group that slice k belongs to: 0 for A up to 3 for D.
 pub fn group_of(k: usize) -> usize {
     if k % 8 == 0 {
@@ -335,6 +329,11 @@ fn route(cell: &mut Cell, lanes: &[Lane], row: &Row) -> Result<()> {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    /// Group enables of the plan: A = en, B = en·(r1 + r0), C = en·r1 and D = en·r1·r0.
+    fn groups(en: bool, r1: bool, r0: bool) -> [bool; 4] {
+        [en, en && (r1 || r0), en && r1, en && r1 && r0]
+    }
 
     #[test]
     fn groups_follow_the_plan() {
