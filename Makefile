@@ -5,6 +5,9 @@ CARGO ?= cargo
 SIGNOFF ?= signoff
 JOBS ?= 2
 
+# signoff runs the post scripts as python3, which must be the one that holds requirements.txt
+export PATH := $(CURDIR)/build/venv/bin:$(PATH)
+
 BINARY := target/release/ketiq
 VIEWS := build/views
 SIZING := build/size/tiq_sizing.csv
@@ -83,7 +86,7 @@ views: all
 # Run every bench of the bank on its schematic at every corner, outside CI, and write the
 # datasheet's pre-extraction figures from signoff's values. signoff sim exits 1 on a missed row
 # even when the row is pending, so the figures are written first and the target fails after.
-PRESIM_BENCHES := transfer supply parked modes
+PRESIM_BENCHES := transfer supply parked modes step wake
 PRESIM := build/presim
 presim: all
 	@echo "== presim"
@@ -92,10 +95,14 @@ presim: all
 	$(PYTHON) bench/post/presim.py --values $(PRESIM)/spec/values.csv --out doc/tiq_bank_presim.rst --plot doc/tiq_bank_presim_linearity.png || status=1; \
 	exit $$status
 
-# Run the bank's transfer at the crossings of process, temperature and supply, outside CI.
+# Run the bank's transfer at the crossings of process, temperature and supply, and its step and
+# wake-up at the slow ones with 3.0 V, outside CI.
 crossings: all
 	@echo "== crossings"
-	$(SIGNOFF) sim bench/tiq_bank/crossings.toml transfer --schematic --samples 0 -j $(JOBS) --out build/crossings_bank
+	@status=0; \
+	$(SIGNOFF) sim bench/tiq_bank/crossings.toml transfer --schematic --samples 0 -j $(JOBS) --out build/crossings_bank || status=$$?; \
+	$(SIGNOFF) sim bench/tiq_bank/crossings_slow.toml step wake --schematic --samples 0 -j $(JOBS) --out build/crossings_slow || status=$$?; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -8,8 +8,10 @@ and the specification; findings W1 to W5 from the review of the work plan for th
 bank schematic and the studies; findings K1 onwards were found while building the first cells;
 findings A1 to A4 by a fresh review of the row frame, the two netlist forms and the slice, which
 changed the plan's architecture; findings V1 to V5 by a fresh review of the sizer's finger rule;
-findings X1 onwards by a fresh review of the range study's amended rule; and findings B1 to B5 by
-a fresh review of the bank schematic, the decoder, the bank's benches and their sign-off. A row
+findings X1 onwards by a fresh review of the range study's amended rule; findings B1 to B5 by
+a fresh review of the bank schematic, the decoder, the bank's benches and their sign-off; and
+findings Y1 to Y5 while the step and wake benches and the booster, mismatch and speed studies
+were built (no fresh review was held for these). A row
 whose part is not built yet names the part that will cover it, and that part stands on
 ``signoff/pending``.
 
@@ -49,6 +51,17 @@ Runs named below:
   on an idle machine: transfer 34.5 s, supply 21.0 s, parked 3.1 s, modes 26.4 s and the
   decoder's edges 27.1 s (extracted).
 * ``review-bank``: the third fresh review's decks in ``build/review_bank`` (scratch, not kept).
+* ``speed``: ``bench/study/speed/speed_study.py`` and ``summary.py`` (run folder ``build/speed``),
+  reported in *Speed of the bank*.
+* ``booster``: ``bench/study/booster/booster_study.py`` (run folder ``build/booster``), reported in
+  *Booster study*.
+* ``mismatch``: ``bench/study/mismatch/mismatch_study.py`` (run folder ``build/mismatch``),
+  reported in *Mismatch study*.
+* ``bench-time-2``: one ngspice run of each of the six benches at tt on one core, from the decks
+  of run ``presim`` (``build/bench_time2``), with other runs on the machine.
+* ``bank-signoff-2``: ``make signoff-bank JOBS=3`` on the committed point, which ended ``SIGNOFF
+  OPEN`` after 16.7 min with the mismatch row at 0.975 (39 of 40 samples) and the pmos_widened
+  fault caught.
 
 .. list-table::
    :header-rows: 1
@@ -108,8 +121,8 @@ Runs named below:
        took 13.7 ns at ss 85 C.
      - Study 4 uses the step bench's own input network and full-scale steps, and sets L_c, the
        gate width, the mismatch area and the current as one trade.
-     - Not built yet: study 4 and the step bench (``tiq_bank:spec:*``). See K4 for the switch
-       size of the first slice.
+     - Run ``speed``: the chosen point's full-scale step up at ss 85 C on its schematic, before
+       layout, takes 8.91 ns (run ``presim``); the step bench is ``bench/tiq_bank/step.sp``.
    * - R6
      - major
      - A 1 um S2 has three contacts on its g side, so removing one contact leaves the path, and
@@ -184,7 +197,10 @@ Runs named below:
        ``bank-signoff``: 18.1 min on two cores; 17.8 min of a 23.7 min ``.ci/run`` on a clean
        clone of commit 06a88f2). Run ``bench-time`` gives 85 CPU-s for one corner
        of the four DC benches, so the bank's run costs about 33 CPU-min of ngspice, most of it in
-       the 40 mismatch samples (see B3).
+       the 40 mismatch samples (see B3). The step and wake benches share one transient each
+       (382 ns and 385 ns); run ``bench-time-2`` gives 214 CPU-s for one corner of all six benches
+       at the committed point, and the bank's sign-off with them took 16.7 min with three jobs (run
+       ``bank-signoff-2``).
    * - W2
      - major
      - ``signoff sim --schematic`` exits 1 on a missed row even when it is pending, and a
@@ -199,16 +215,18 @@ Runs named below:
        leave no room for extraction.
      - The range study writes the trade curve and a provisional point at 0.40 LSB, and the
        committed point must keep 0.40 LSB at the five corners on the schematic.
-     - Run ``range`` (trade table and plot); ``make check-point`` holds the committed point and
-       table to the rule on every CI run.
+     - Run ``range`` (trade table and plot) and run ``speed``, whose committed point keeps
+       -0.385 LSB of INL and -0.170 LSB of DNL at the five corners (run ``presim``); ``make
+       check-point`` holds the committed point and table to the rule on every CI run.
    * - W4
      - major
      - The crossings list passed everything while lone chains already failed at 3.0 V and 3.6 V.
      - Transfer at ss, ff, sf and fs at -40 C and 85 C with 3.0 V, 3.3 V and 3.6 V, and sf and fs at
        27 C; step and wake at the slow ones at 3.0 V.
-     - Run ``range``, crossings: ss 85 C 3.0 V (+0.520 LSB), sf 85 C 3.0 V (+0.598), ff -40 C 3.6 V
-       (-0.692) and fs -40 C 3.6 V (-0.753) miss and stand on ``signoff/pending``. Step and wake
-       wait for the bank (``ketiq:crossings:bank``).
+     - Run ``crossings`` on the committed point: ss 85 C 3.0 V (+0.589 LSB), sf 85 C 3.0 V
+       (+0.654), ff -40 C 3.6 V (-0.723) and fs -40 C 3.6 V (-0.781) miss and stand on
+       ``signoff/pending``. Step and wake meet their limits at the six slow crossings and tt with
+       3.0 V (worst 9.74 ns and 10.75 ns at ss 85 C 3.0 V, ``build/crossings_slow``).
    * - W5
      - major
      - Finger counts fixed from the square-law estimate left no bracket at k = 32 (8.16 um in 4
@@ -249,8 +267,8 @@ Runs named below:
        reaches 2.91 kohm at ss 85 C (vin 1.9 V), within 3 % of the library's own 3 kohm limit;
        the speed study may call for a wider gate, and a switch of the pair is drawn with one
        finger only.
-     - Open: switches of more than one finger are to be built with the speed study, which will
-       set S1's width.
+     - ``SwitchPair`` takes a finger count per device; the speed study sets S1 at 6 um per device
+       in three fingers, whose on-resistance the row ``s1_ron`` now judges.
      - Row ``s1_ron`` of ``signoff/primitives.toml`` (run ``prim-rc``); study 4
        (``tiq_bank:spec:*``).
    * - A1
@@ -422,4 +440,46 @@ Runs named below:
      - None in this work: the cost is about 0.15 ns of a 20 ns wake limit. A break-before-make
        decoder (each line gated by the other) is left to the wake study, which measures it with
        the source resistance in place. The overlap is stated in the datasheet.
-     - The wake bench, not built yet (``tiq_bank:spec:t_wake``).
+     - The wake bench (``bench/tiq_bank/wake.sp``) includes the overlap, with vin through
+       100 ohm: the wake takes at most 9.81 ns at ss 85 C (run ``presim``), so the
+       break-before-make decoder is not built.
+   * - Y1
+     - major
+     - Matching and speed pull the comparator area apart. At an LSB of 10.9 mV (1.10 V to 1.80 V,
+       L_c 1.5 um) only 4.5 um2 keeps 36 of 40 samples free of missing codes, while the step needs
+       3 um2 or less there to stay under 10 ns.
+     - The point keeps the widest range (LSB 14.1 mV) and gets its speed from L_c 1.25 um, a
+       smaller device of 2.5 um2 and S1 of 6 um in three fingers.
+     - Runs ``speed`` and ``mismatch``; the mismatch row of every ``signoff run`` of the bank
+       (run ``bank-signoff-2``: 39 of 40 samples free of missing codes at the committed point).
+   * - Y2
+     - major
+     - The finger width of the smaller device moves the corner bows: at 1.10 V to 1.80 V, 1.5 um
+       and 3 um2, two nmos fingers of 1 um give -0.552 LSB of INL at ff -40 C against -0.355 LSB
+       with one finger of 2 um.
+     - The committed point draws the smaller device in one finger of 2 um.
+     - Run ``speed``; ``make check-point``.
+   * - Y3
+     - minor
+     - sigma(VT_k) peaks near k = 25, where both comparator devices sit near the area floor, and
+       is about half as large at the ends of the range.
+     - None in this work: a floor set for each slice from its Pelgrom sum would spend area only
+       there, which changes the sizer's rule and is left for a later design point.
+     - Run ``mismatch`` (the plot of sigma(VT_k) against k).
+   * - Y4
+     - major
+     - signoff runs a post script as ``python3`` from PATH, and ``settle.py`` needs spicelib, so
+       a run outside the project's virtual environment leaves t_step and t_wake not measured.
+     - The Makefile puts ``build/venv/bin`` first on PATH, as ``.ci/run`` does, and
+       ``point.simulate`` runs the posts on its own interpreter.
+     - ``make presim`` (run ``presim``); ``.ci/run``.
+   * - Y5
+     - minor
+     - The study helper ``point.py`` reused a folder's sizing after its design point changed,
+       swept every candidate's supply over the committed range, let signoff use every core, and
+       skipped a missing log or a garbled figure.
+     - It now sizes again when the design point differs, runs the supply deck beside the
+       candidate's own range, passes ``-j 1``, and fails on a missing log or garbled figure. The
+       speed study's currents were read before the range fix, so they are the mean over 1.00 V
+       to 1.90 V for every candidate, as its report says.
+     - ``bench/study/test_point.py``.

@@ -85,8 +85,10 @@ pSD and ThickGateOx run as bands over the full width, so row cells abut and mirr
 An inverter (``in out vdd vss``) takes its input on a Metal1 strip at its left edge and drives
 its output on the middle track. A switch pair (``in_a in_b common on_a off_a on_b off_b vdd
 vss``, with only the controls its switches have) puts side A at the left and side B at the
-right, each a transmission gate or a single device of one finger, with the common node on the
-middle track. A side's nmos closes when its ``on_`` input is high, its pmos when its ``off_``
+right, each a transmission gate or a single device, with the common node on the middle track.
+A switch may take several fingers. Its common columns then run to the middle track and its input
+columns join on Metal1 buses along the rails, so a finger of 2 um adds 0.83 um to the cell's
+width, and both halves of a gate keep one finger count because they share their columns. A side's nmos closes when its ``on_`` input is high, its pmos when its ``off_``
 input is low.
 
 Characterisation
@@ -108,39 +110,39 @@ the sign-off run ``signoff run signoff/primitives.toml`` on the layouts extracte
      - ff 85 C
    * - threshold of slice 1 against its target of 1.014063 V, mV (tiq_slice1)
      - -1 to 1, at tt
-     - -0.188
+     - -0.109
      -
      -
      -
      -
    * - threshold of slice 32 against its target of 1.450000 V, mV (tiq_slice32)
      - -1 to 1, at tt
-     - +0.294
+     - +0.426
      -
      -
      -
      -
-   * - threshold of slice 63 against its target of 1.885938 V, mV (tiq_slice63)
+   * - threshold of slice 63 against its target of 1.885937 V, mV (tiq_slice63)
      - -1 to 1, at tt
-     - +0.499
+     - +0.119
      -
      -
      -
      -
    * - threshold of slice 32, V (tiq_slice32)
      - 1.38 to 1.52
-     - 1.4503
-     - 1.4466
+     - 1.4504
+     - 1.4469
      - 1.4689
-     - 1.4256
-     - 1.4537
+     - 1.4265
+     - 1.4542
    * - S1 on-resistance, worst over vin 1.0 V to 1.9 V, ohm (tiq_selector)
      - at most 3000
-     - 1964
-     - 1808
-     - 2912
-     - 1220
-     - 2002
+     - 657
+     - 604
+     - 972
+     - 409
+     - 669
    * - booster threshold, V (tiq_booster)
      - 1.40 to 1.50
      - 1.4524
@@ -164,18 +166,18 @@ the sign-off run ``signoff run signoff/primitives.toml`` on the layouts extracte
      - 561
    * - slowest group line edge, 10 % to 90 %, ns (tiq_decoder)
      - at most 2
-     - 0.246
-     - 0.246
-     - 0.316
-     - 0.190
-     - 0.261
+     - 0.444
+     - 0.442
+     - 0.567
+     - 0.348
+     - 0.460
    * - en to the midpoint of the last line, ns (tiq_decoder)
      - at most 2
-     - 0.492
-     - 0.501
-     - 0.623
-     - 0.390
-     - 0.494
+     - 0.717
+     - 0.723
+     - 0.901
+     - 0.575
+     - 0.729
 
 The decoder's bench (``bench/prim/decoder_edges.sp``) loads each group line of
 ``tiq_decoder`` with the selectors of its group, 7 on A, 8 on B, 16 on C and 32 on D, and steps
@@ -186,13 +188,15 @@ each is held at tt within 1 mV of its target, under 0.1 LSB of the 14.06 mV LSB:
 width step of sizing residual (at most 0.41 mV) with room for what extraction moves. The window
 of slice 32 is 5 % either side of 1.45 V, the TIQ offset spread over process and temperature
 that the paper reports in section 2. The on-resistance limit keeps S1's time constant with the
-comparator's 80 fF gate under 0.25 ns.
+comparator's 80 fF gate under 0.25 ns. The committed S1, 6 um per device in three fingers,
+reaches 972 ohm at ss 85 C.
 
 The sizer's own reading of each threshold is a figure that signoff does not simulate, so it was
 compared with the slice bench at tt. On the schematic (``signoff sim signoff/primitives.toml
 slice_vt --schematic --corner tt``, run folder ``build/signoff/primitives.sim.slice_vt``) the
-bench reads the sizer's values exactly: 1.013825 V, 1.450236 V and 1.886265 V, 0.000 mV apart,
-against the 0.5 mV allowed. The bench test ``test_sized_thresholds_hold_on_the_schematic`` repeats
-this comparison on every run. On the extracted slices of the sign-off run the thresholds sit
-+0.050 mV (slice 1), +0.058 mV (slice 32) and +0.171 mV (slice 63) above the sizer's readings.
+bench read the sizer's values of the range study's point exactly, 0.000 mV apart against the
+0.5 mV allowed, and the bench test ``test_sized_thresholds_hold_on_the_schematic`` repeats this
+comparison on every run. On the extracted slices of the sign-off run of the committed point
+(L_c 1.25 um, S1 in three fingers) the thresholds sit +0.049 mV (slice 1), +0.100 mV (slice 32)
+and +0.181 mV (slice 63) above the sizer's readings.
 Which part of the extracted wiring moves them was not separated.

@@ -146,7 +146,9 @@ studies, which re-size the bank, can each take the point past 0.40 LSB. ``range_
 CI (``make check-point``) and prints its 6-bit current beside them. The current is not judged
 there, because its row is a stretch row.
 
-The point is provisional. The speed study moves along the trade curve above: a shorter comparator
+The point was provisional, and *Speed of the bank* has since replaced it with L_c 1.25 um at the
+same range, a smaller device of 2 um in one finger and S1 of 6 um in three fingers, so the
+tables below describe the study's own pick. The speed study moves along the trade curve above: a shorter comparator
 is faster and a narrower range keeps INL margin, at the cost of current and LSB. The mismatch study
 must confirm that 1.5 µm devices of 4.5 µm² keep the codes at an LSB of 14 mV.
 

@@ -61,8 +61,8 @@ falls as its finger narrows. The finger counts are therefore fixed by a rule bef
 * Every comparator nmos has the smaller device's finger width (small_w / small_fingers of the
   design point), in every slice, and takes as many fingers as keep the pmos at or above the area
   floor small_w at the corrected estimate. The search can end a little below the floor (1 % in a
-  table sized at L_c = 1 um), and the committed table's narrowest pmos is 3.05 um against its
-  3 um floor. Neighbouring slices keep one nmos finger
+  table sized at L_c = 1 um), and the committed table's narrowest pmos is 1.98 um against its
+  2 um floor. Neighbouring slices keep one nmos finger
   width, and a slice whose nmos fingers differ is refused.
 * The pmos is the device that the search refines. It takes fingers of at most finger_max
   (1.85 um) at the estimate, which leaves room below 2.08 um for the estimate's error.
@@ -150,27 +150,40 @@ output rises through VDD/2, so an output of the wrong polarity counts as a missi
      - 6-bit mode, coarse sweep 0.6 V to 2.4 V in 5 mV, then 0.5 mV from VT_1 - 4 LSB to
        VT_63 + 4 LSB of the same run
      - vt1 ... vt63, then DNL and INL extremes, LSB and missing codes
-     - 34.5 s
+     - 38.4 s
    * - supply
      - vin swept from V_lo to V_hi in 2 mV steps in 6-bit and 4-bit mode
      - i6_ma, i4_ma, i4_ratio_pct, i6_peak_ma
-     - 21.0 s
+     - 23.1 s
    * - parked
      - en low, vin at 0 V, mid-range and VDD with each r1 r0 setting
      - i_parked_ua
-     - 3.1 s
+     - 2.5 s
    * - modes
      - each r1 r0 setting with en high, 0.6 V to 2.4 V in 5 mV steps
      - vt_error_lsb, parked_max_v
-     - 26.4 s
+     - 29.7 s
+   * - step
+     - pre-pass 0.6 V to 2.4 V in 2 mV, then one 382 ns transient (100 ps step) of eight steps
+       from an ideal source through 100 ohm, 20 fF on every output: full scale up and down, and
+       one code up and down at k = 2, 32 and 62, each held 40 ns
+     - vt1 ... vt63, then t_<case>_ns of each step and t_valid_ns, the worst
+     - 55.8 s
+   * - wake
+     - pre-pass as for step, then one 385 ns transient: en rising in 6-bit mode, and r1 r0 going
+       from 3-bit to 6-bit mode with en high, each with vin at the centre of code 2, 32 and 62
+     - vt1 ... vt63, then t_<case>_ns of each wake-up and t_valid_ns, the worst
+     - 64.3 s
 
-The times are run ``bench-time`` of *Design review*: one corner of the four DC benches costs
-85 CPU-s, against about 3.8 CPU-min that the plan allows for one corner of every bench with the
-step and wake transients. One ``signoff run signoff/tiq_bank.toml`` on the schematic runs the
-four benches at five corners, the transfer bench for 40 mismatch samples at tt and the
-pmos_widened fault at five corners, about 33 CPU-min of ngspice, and took 18.1 min on two
-cores (run ``bank-signoff``). In CI it is the stage ``signoff bank``, 17.8 min of a 23.7 min
-``.ci/run`` on a clean clone.
+The times are run ``bench-time-2`` of *Design review*, taken with other runs on the machine: one
+corner of the six benches costs 214 CPU-s, against about 3.8 CPU-min that the plan allows. One
+``signoff run signoff/tiq_bank.toml`` on the schematic runs the six benches at five corners
+(17.8 CPU-min), the transfer bench for 40 mismatch samples at tt (25.6 CPU-min) and the
+pmos_widened fault at five corners (3.2 CPU-min), about 47 CPU-min of ngspice, and took
+16.7 min with three jobs (run ``bank-signoff-2``). On the extracted bank the plan expects about
+1.4 times the schematic's run time, about 65 CPU-min or 33 min on two cores, so CI with the
+layout checks (at most 10 min) and its other stages (about 6 min) comes to about 49 min of the
+60 min allowed.
 
 Corners beyond the five
 -----------------------

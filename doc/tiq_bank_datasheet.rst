@@ -8,7 +8,8 @@ one comparator inverter sized to its own threshold and three identical booster i
 resolution decoder that enables the slices in four nested groups. The bank ends at the
 thermometer outputs ``t1`` to ``t63``: ``t_k`` is high when vin lies above the threshold VT_k of
 slice k. The committed design point spans 1.00 V to 1.90 V (an LSB of 14.06 mV in 6-bit mode)
-with comparators 1.5 um long.
+with comparators 1.25 um long, whose smaller device is 2 um wide, and S1 is a transmission gate
+of 6 um per device in three fingers. The *Speed of the bank* study chose this point.
 
 The bank is built today as a schematic, ``views/tiq_bank.spice``. Its layout is not drawn yet,
 so every figure below is taken on the schematic before extraction.
@@ -101,7 +102,8 @@ has S1 closed about 0.15 ns to 0.2 ns before S2 opens, and for that time vin see
 series to vss (design review B5).
 
 With every line loaded by the switches of its group (32 slices on D) and en stepped with 100 ps
-edges, the extracted decoder gives these figures (run ``prim-rc``, ``decoder_edges`` bench):
+edges, the extracted decoder gives these figures (``signoff run signoff/primitives.toml`` on the
+committed point, whose S1 of three fingers loads the lines, ``decoder_edges`` bench):
 
 .. list-table::
    :header-rows: 1
@@ -115,32 +117,34 @@ edges, the extracted decoder gives these figures (run ``prim-rc``, ``decoder_edg
      - ff 85 C
    * - slowest line edge, 10 % to 90 %
      - at most 2 ns
-     - 0.25 ns
-     - 0.25 ns
-     - 0.32 ns
-     - 0.19 ns
-     - 0.26 ns
+     - 0.44 ns
+     - 0.44 ns
+     - 0.57 ns
+     - 0.35 ns
+     - 0.46 ns
    * - en to the midpoint of the last line
      - at most 2 ns
-     - 0.49 ns
-     - 0.50 ns
-     - 0.62 ns
-     - 0.39 ns
-     - 0.49 ns
+     - 0.72 ns
+     - 0.72 ns
+     - 0.90 ns
+     - 0.58 ns
+     - 0.73 ns
 
 Figures before extraction
 -------------------------
 
-The table below holds every DC row of the specification at the five corners on the bank's
+The table below holds every row of the specification at the five corners on the bank's
 schematic, together with the figures that gate nothing. It was written by ``make presim``, which
-runs ``signoff sim signoff/tiq_bank.toml transfer supply parked modes --schematic --samples 0``
-into ``build/presim``, and its header names the commit it ran on. The step and wake rows are not
-measured yet, because their benches are not built.
+runs ``signoff sim signoff/tiq_bank.toml transfer supply parked modes step wake --schematic
+--samples 0`` into ``build/presim``, and its header names the commit it ran on. The full-scale
+step up sets the step time at every corner, with t63 the last output to settle, and a wake-up
+with vin at the centre of code 62 sets the wake-up time. The step time leaves 1.09 ns to the
+10 ns limit at ss 85 C for the wiring of the layout.
 
 .. include:: tiq_bank_presim.rst
 
-The largest INL magnitude, -0.393 LSB, lies at ff -40 C near code 36, where the thresholds
-bow down. ss 85 C bows the other way (+0.328 LSB at code 32). The steps of 0.037 LSB in the DNL
+The largest INL magnitude, -0.385 LSB, lies at ff -40 C at code 32, where the thresholds
+bow down. ss 85 C bows the other way (+0.363 LSB at code 32). The steps of 0.037 LSB in the DNL
 are the 0.5 mV reading grid of the transfer bench, within which the outputs swing rail to rail.
 
 .. figure:: tiq_bank_presim_linearity.png

@@ -48,6 +48,20 @@ fn gate_pair() -> Result<SwitchPair> {
     )
 }
 
+/// Multi-finger switch sizes: a transmission gate of 2 um fingers against a 1 um nmos.
+pub const FINGERED_PAIRS: [(&str, u32); 2] = [("sw_gate_pair_f2", 2), ("sw_gate_pair_f3", 3)];
+
+fn fingered_pair(fingers: u32) -> Result<SwitchPair> {
+    let w = 2000 * fingers as i64;
+    SwitchPair::new(
+        Switch::Gate {
+            nmos: Mos::new(Flavour::HvNmos, w, 450, fingers)?,
+            pmos: Mos::new(Flavour::HvPmos, w, 450, fingers)?,
+        },
+        Switch::Single(Mos::new(Flavour::HvNmos, 1000, 450, 1)?),
+    )
+}
+
 /// A design point with its sizing table.
 #[derive(Clone, Debug)]
 pub struct Catalogue {
@@ -79,7 +93,9 @@ impl Catalogue {
     /// Names of every cell in the catalogue, in build order.
     pub fn names(&self) -> Vec<String> {
         let mut names: Vec<String> = lone_devices().expect("catalogue sizes are legal").iter().map(Mos::default_name).collect();
-        names.extend(["tiq_booster", "tiq_selector", "sw_gate_pair", "tiq_decoder"].map(String::from));
+        names.extend(["tiq_booster", "tiq_selector", "sw_gate_pair"].map(String::from));
+        names.extend(FINGERED_PAIRS.iter().map(|(name, _)| name.to_string()));
+        names.push("tiq_decoder".into());
         names.extend(SLICES.iter().map(|k| SliceNames::for_slice(*k).slice));
         names
     }
@@ -107,11 +123,13 @@ impl Catalogue {
                 return Ok(Arc::new(device.cell(name)?));
             }
         }
+        let fingered = FINGERED_PAIRS.iter().find(|(pair, _)| *pair == name);
         let numbered = |prefix: &str| name.strip_prefix(prefix).and_then(|k| k.parse::<usize>().ok()).filter(|k| k.to_string() == name[prefix.len()..]);
         let cell = match name {
             "tiq_booster" => self.design.booster.cell(name, &row)?,
             "tiq_selector" => self.design.selector.cell(name, &row)?,
             "sw_gate_pair" => gate_pair()?.cell(name, &row)?,
+            _ if fingered.is_some() => fingered_pair(fingered.unwrap().1)?.cell(name, &row)?,
             "tiq_decoder" => Decoder::default().cell(name, &row)?,
             _ if numbered("tiq_slice").is_some() => self.slice(numbered("tiq_slice").unwrap())?,
             _ if numbered("tiq_comp").is_some() => self.slice_design(numbered("tiq_comp").unwrap())?.comparator.cell(name, &row)?,

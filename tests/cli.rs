@@ -429,22 +429,27 @@ fn repository(path: &str) -> String {
 fn bad_design_points_are_refused() {
     let committed = std::fs::read_to_string(repository("data/design_point.toml")).unwrap();
     let fit = repository("data/hv_fit.toml");
+    let s1_rule = rule("selector.s1_fingers", "fingers >= 1");
     let cases = [
         ("missing_key", committed.replace("v_hi = 1.90\n", ""), vec!["missing field `v_hi`", "point.toml"]),
         ("v_hi_below_v_lo", committed.replace("v_hi = 1.90", "v_hi = 0.95"), vec!["must lie above v_lo", "point.toml"]),
+        ("missing_s1_fingers", committed.replace("s1_fingers = 3\n", ""), vec!["missing field `s1_fingers`", "point.toml"]),
+        ("s1_without_fingers", committed.replace("s1_fingers = 3", "s1_fingers = 0"), vec![s1_rule.as_str(), "point.toml"]),
     ];
     let mut problems = Vec::new();
     for (case, text, fragments) in cases {
+        assert_ne!(text, committed, "{case}: the edit does not match the committed point");
         let setup = |dir: &Path| std::fs::write(dir.join("point.toml"), &text).unwrap();
         let args = ["size", "--design", "point.toml", "--fit", &fit, "--out", "table.csv", "--runs", "runs"];
         problems.extend(refused_after(case, setup, &args, &fragments));
         let args = ["gen", "--design", "point.toml", "--out", "views"];
         problems.extend(refused_after(&format!("{case}_gen"), setup, &args, &fragments));
     }
-    let other_length = committed.replace("l_um = 1.5", "l_um = 2.0");
+    let other_length = committed.replace("l_um = 1.25", "l_um = 2.0");
+    assert_ne!(other_length, committed, "the committed point no longer holds l_um = 1.25");
     let setup = |dir: &Path| std::fs::write(dir.join("point.toml"), &other_length).unwrap();
     let args = ["size", "--design", "point.toml", "--fit", &fit, "--out", "table.csv"];
-    problems.extend(refused_after("fit_at_another_length", setup, &args, &["fitted at L = 1.5 um", "2 um long"]));
+    problems.extend(refused_after("fit_at_another_length", setup, &args, &["fitted at L = 1.25 um", "2 um long"]));
     assert_none(problems);
 }
 

@@ -18,6 +18,8 @@ ROWS = (
     ("dnl6_min", "DNL, smallest", "at least -0.5", "LSB", "{:+.3f}"),
     ("inl6_max", "INL, largest", "at most +0.5", "LSB", "{:+.3f}"),
     ("inl6_min", "INL, smallest", "at least -0.5", "LSB", "{:+.3f}"),
+    ("t_step", "step settling time", "at most 10", "ns", "{:.2f}"),
+    ("t_wake", "wake-up time", "at most 20", "ns", "{:.2f}"),
     ("i_parked", "parked current", "at most 1", "uA", "{:.1e}"),
     ("i4_ratio", "4-bit current over 6-bit current", "at most 30", "%", "{:.2f}"),
     ("i6_active", "6-bit current (stretch)", "at most 12", "mA", "{:.3f}"),
@@ -32,6 +34,9 @@ FIGURES = (
     ("supply", "i4_ma", "4-bit current", "mA", "{:.3f}"),
     ("supply", "i6_peak_ma", "6-bit peak current", "mA", "{:.3f}"),
 )
+
+# Benches whose worst case is named beside the row's figure
+CASES = (("step", "step case that sets it"), ("wake", "wake-up case that sets it"))
 
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
@@ -113,6 +118,23 @@ def figure_table(folder):
     return table
 
 
+def case_table(folder):
+    """The slowest case of each timed bench at each corner, from its t_<case>_ns figures."""
+    table = []
+    for bench, label in CASES:
+        cells = []
+        for corner in CORNERS:
+            figures = read_log_figures(Path(folder) / "spec" / bench / corner)
+            cases = {name[2:-3]: value for name, value in figures.items()
+                     if re.fullmatch(r"t_\w+_ns", name) and name != "t_valid_ns"}
+            if not cases:
+                raise PresimError(f"{bench} at {corner} printed no case times")
+            slowest = max(cases, key=cases.get)
+            cells.append(slowest.replace("_", " "))
+        table.append((label, "", "", cells))
+    return table
+
+
 def thresholds(folder, corner):
     figures = read_log_figures(Path(folder) / "spec" / "transfer" / corner)
     found = {int(name[2:]): value for name, value in figures.items() if re.fullmatch(r"vt\d+", name)}
@@ -189,7 +211,7 @@ def main(argv=None):
     folder = values_path.parent.parent
     try:
         values = read_values(values_path)
-        table = row_table(values) + figure_table(folder)
+        table = row_table(values) + figure_table(folder) + case_table(folder)
         corner = worst_corner(values)
         vt = thresholds(folder, corner)
     except PresimError as error:

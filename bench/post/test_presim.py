@@ -35,6 +35,12 @@ def full_folder(tmp_path, bow=0.0):
         write_run(tmp_path, "transfer", corner, vt + "\n")
         (tmp_path / "spec" / "transfer" / corner / "post.log").write_text("lsb_mv = 14\nmissing_codes = 0\n")
         write_run(tmp_path, "supply", corner, "i6_ma = 3.6\ni4_ma = 0.85\ni6_peak_ma = 4.4\n")
+        write_run(tmp_path, "step", corner, "vt1 = 1.0\n")
+        (tmp_path / "spec" / "step" / corner / "post.log").write_text(
+            "t_fs_up_ns = 9.5\nt_fs_down_ns = 8.25\nt_up32_ns = 4.0\nt_valid_ns = 9.5\n")
+        write_run(tmp_path, "wake", corner, "vt1 = 1.0\n")
+        (tmp_path / "spec" / "wake" / corner / "post.log").write_text(
+            "t_en2_ns = 7.0\nt_mode62_ns = 12.5\nt_valid_ns = 12.5\n")
     return values
 
 
@@ -106,3 +112,24 @@ def test_thresholds_need_all_63(tmp_path):
     write_run(tmp_path, "transfer", "tt", "\n".join(f"vt{k} = 1.{k:03d}" for k in range(1, 63)) + "\n")
     with pytest.raises(PresimError, match="62 thresholds"):
         presim.thresholds(tmp_path, "tt")
+
+
+def case_row(tmp_path, bench):
+    return next(cells for label, _, _, cells in presim.case_table(tmp_path) if label.startswith(bench))
+
+
+@pytest.mark.parametrize("first, second, slowest", [(9.5, 8.25, "fs up"), (8.25, 9.5, "fs down")])
+def test_slowest_step_case_is_named_in_either_order(tmp_path, first, second, slowest):
+    full_folder(tmp_path)
+    for corner in CORNERS:
+        (tmp_path / "spec" / "step" / corner / "post.log").write_text(
+            f"t_fs_up_ns = {first}\nt_fs_down_ns = {second}\nt_valid_ns = 9.5\n")
+    assert case_row(tmp_path, "step") == [slowest] * len(CORNERS)
+    assert case_row(tmp_path, "wake") == ["mode62"] * len(CORNERS)
+
+
+def test_timed_bench_without_case_times_fails(tmp_path):
+    full_folder(tmp_path)
+    (tmp_path / "spec" / "wake" / "ss_hot" / "post.log").write_text("t_valid_ns = 12.5\n")
+    with pytest.raises(PresimError, match="wake at ss_hot printed no case times"):
+        presim.case_table(tmp_path)

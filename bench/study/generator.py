@@ -20,7 +20,7 @@ DESIGN_KEYS = {
     None: {"vdd": False, "v_lo": False, "v_hi": False},
     "comparator": {"l_um": False, "small_w_um": False, "small_fingers": True, "finger_max_um": False},
     "booster": {"count": True, "wn_um": False, "ln_um": False, "wp_um": False, "lp_um": False},
-    "selector": {"s1_wn_um": False, "s1_wp_um": False, "s1_l_um": False, "s2_w_um": False, "s2_l_um": False},
+    "selector": {"s1_wn_um": False, "s1_wp_um": False, "s1_fingers": True, "s1_l_um": False, "s2_w_um": False, "s2_l_um": False},
 }
 COUNT_KEYS = {key: count for keys in DESIGN_KEYS.values() for key, count in keys.items()}
 

@@ -28,7 +28,7 @@ def test_written_design_point_reads_back_with_its_types(tmp_path):
     generator.write_design(path, design, "Design point under test")
     text = path.read_text()
     assert text.startswith("# Design point under test\n")
-    assert "count = 3\n" in text and "small_fingers = " in text
+    assert "count = 3\n" in text and "small_fingers = " in text and f"s1_fingers = {design['selector']['s1_fingers']}\n" in text
     again = tomllib.loads(text)
     assert again == design
     assert isinstance(again["comparator"]["l_um"], float) and isinstance(again["booster"]["count"], int)
@@ -41,7 +41,11 @@ def test_written_design_point_reads_back_with_its_types(tmp_path):
     (lambda design: design["comparator"].update(small_w_um="4.5"), "small_w_um"),
     (lambda design: design["comparator"].update(small_w_um=0.0), "positive"),
     (lambda design: design.update(v_lo=1.9), "v_lo < v_hi"),
-], ids=["no_length", "no_selector", "fractional_count", "text", "zero", "range_upside_down"])
+    (lambda design: design["selector"].pop("s1_fingers"), "s1_fingers"),
+    (lambda design: design["selector"].update(s1_fingers=2.0), "whole number"),
+    (lambda design: design["selector"].update(s1_fingers=0), "positive"),
+], ids=["no_length", "no_selector", "fractional_count", "text", "zero", "range_upside_down",
+        "no_s1_fingers", "fractional_s1_fingers", "zero_s1_fingers"])
 def test_bad_design_point_fails(tmp_path, change, message):
     design = committed()
     change(design)

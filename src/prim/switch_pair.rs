@@ -5,7 +5,7 @@ use crate::error::{Error, Result};
 use crate::geom::{Point, Rect};
 use crate::prim::mos::{GateSide, Mos, MosGeometry, MosNets};
 use crate::prim::row::{Row, RAIL, SIDE};
-use crate::tech::sg13g2::{rules::M1_B, Flavour, Layer};
+use crate::tech::sg13g2::{rules::{M1_B, M1_E}, Flavour, Layer};
 use crate::units::Nm;
 
 /// One switch: a transmission gate, or a single device.
@@ -33,6 +33,11 @@ impl Switch {
 
     fn pmos(&self) -> Option<Mos> {
         self.devices().into_iter().find(|m| m.flavour == Flavour::HvPmos)
+    }
+
+    /// Fingers of each device; both halves of a gate have the same count.
+    pub fn fingers(&self) -> u32 {
+        self.devices()[0].fingers
     }
 }
 
@@ -74,17 +79,21 @@ impl SwitchPair {
                         "both halves of a transmission gate share their contact columns, so their lengths must be equal",
                     ));
                 }
+                if nmos.fingers != pmos.fingers {
+                    return Err(Error::rule(
+                        format!("{label}.fingers"),
+                        "shared columns",
+                        format!(
+                            "both halves of a transmission gate share their contact columns, so the nmos's {} fingers \
+                             and the pmos's {} must be equal",
+                            nmos.fingers, pmos.fingers
+                        ),
+                    ));
+                }
             }
             for mos in switch.devices() {
                 let part = format!("{label}.{}", if mos.flavour.is_pmos() { "pmos" } else { "nmos" });
                 mos.validate().map_err(|e| e.within(&part))?;
-                if mos.fingers != 1 {
-                    return Err(Error::rule(
-                        format!("{part}.fingers"),
-                        "one finger",
-                        "a switch of the pair is drawn with one finger",
-                    ));
-                }
                 row.check_finger(&format!("{part}.w"), mos.finger_width())?;
             }
         }
@@ -131,8 +140,8 @@ impl SwitchPair {
         ];
         let mut commons = Vec::new();
         for (side, x) in sides.iter().zip([a_x, b_x]) {
-            // side A runs input then common, side B common then input, so the commons face
-            let input_first = side.label == "a";
+            // side A starts with an input column and side B ends with one, so the commons face
+            let input_first = side.label == "a" || side.switch.fingers().is_multiple_of(2);
             let mut drawn: Vec<(Flavour, MosGeometry)> = Vec::new();
             for mos in side.switch.devices() {
                 let on = if mos.flavour.is_pmos() { "off" } else { "on" };
@@ -148,40 +157,96 @@ impl SwitchPair {
                 cell.pin(&gate, Layer::Metal1, geo.gate_pad);
                 drawn.push((mos.flavour, geo));
             }
-            let (input_col, common_col) = if input_first { (0, 1) } else { (1, 0) };
+
+            // columns alternate input and common
+            let columns = drawn[0].1.strips.len();
+            let first_input = if input_first { 0 } else { 1 };
+            let inputs: Vec<usize> = (first_input..columns).step_by(2).collect();
+            let common_columns: Vec<usize> = (1 - first_input..columns).step_by(2).collect();
+            let outer = if side.label == "a" { 0 } else { columns - 1 };
             let track = row.track(0, 0);
-            let input_strip = match drawn.as_slice() {
+            let input_pin = match drawn.as_slice() {
                 [(_, n), (_, p)] => {
                     let join = |col: usize| Rect::new(n.strips[col].x0, n.strips[col].y0, n.strips[col].x1, p.strips[col].y1);
-                    let common = join(common_col);
-                    cell.wire(Layer::Metal1, common, "common");
-                    commons.push(common);
-                    let input = join(input_col);
-                    cell.wire(Layer::Metal1, input, side.input);
-                    input
+                    for &col in &common_columns {
+                        let common = join(col);
+                        cell.wire(Layer::Metal1, common, "common");
+                        commons.push(common);
+                    }
+                    if inputs.len() == 1 {
+                        let input = join(outer);
+                        cell.wire(Layer::Metal1, input, side.input);
+                        input
+                    } else {
+                        // Join the inner inputs by buses below the nmos and above the pmos, and the
+                        // buses by the outer column, because the common track crosses the inner ones.
+                        let low = input_bus(row, n, &inputs, false);
+                        let high = input_bus(row, p, &inputs, true);
+                        let riser = Rect::new(n.strips[outer].x0, low.y0, n.strips[outer].x1, high.y1);
+                        cell.wire(Layer::Metal1, riser, side.input);
+                        for &col in inputs.iter().filter(|&&col| col != outer) {
+                            cell.wire(Layer::Metal1, reach(n.strips[col], low), side.input);
+                            cell.wire(Layer::Metal1, reach(p.strips[col], high), side.input);
+                        }
+                        cell.wire(Layer::Metal1, low, side.input);
+                        cell.wire(Layer::Metal1, high, side.input);
+                        riser
+                    }
                 }
                 [(flavour, g)] => {
-                    let c = g.strips[common_col];
-                    let i = g.strips[input_col];
-                    let (common, input) = if flavour.is_pmos() {
-                        (Rect::new(c.x0, track.y0, c.x1, c.y1), Rect::new(i.x0, i.y0, i.x1, row.height - RAIL - M1_B))
+                    for &col in &common_columns {
+                        let c = g.strips[col];
+                        let common = if flavour.is_pmos() {
+                            Rect::new(c.x0, track.y0, c.x1, c.y1)
+                        } else {
+                            Rect::new(c.x0, c.y0, c.x1, track.y1)
+                        };
+                        cell.wire(Layer::Metal1, common, "common");
+                        commons.push(common);
+                    }
+                    let bus = input_bus(row, g, &inputs, flavour.is_pmos());
+                    for &col in &inputs {
+                        cell.wire(Layer::Metal1, reach(g.strips[col], bus), side.input);
+                    }
+                    if inputs.len() == 1 {
+                        reach(g.strips[inputs[0]], bus)
                     } else {
-                        (Rect::new(c.x0, c.y0, c.x1, track.y1), Rect::new(i.x0, RAIL + M1_B, i.x1, i.y1))
-                    };
-                    cell.wire(Layer::Metal1, common, "common");
-                    cell.wire(Layer::Metal1, input, side.input);
-                    commons.push(common);
-                    input
+                        cell.wire(Layer::Metal1, bus, side.input);
+                        bus
+                    }
                 }
                 _ => unreachable!("a switch has one or two devices"),
             };
-            cell.pin(side.input, Layer::Metal1, input_strip);
+            cell.pin(side.input, Layer::Metal1, input_pin);
         }
 
-        let track = row.track(commons[0].x0, commons[1].x1);
+        // common track over every common column of both sides
+        let x0 = commons.iter().map(|r| r.x0).min().unwrap();
+        let x1 = commons.iter().map(|r| r.x1).max().unwrap();
+        let track = row.track(x0, x1);
         cell.wire(Layer::Metal1, track, "common");
         cell.pin("common", Layer::Metal1, track);
         row.pin_rails(&mut cell, width);
         Ok(cell)
     }
+}
+
+/// Metal1 bus that joins a device's input columns between its Activ and its rail. A bus over
+/// more than one column runs along the wide rail for over 1 um, so it keeps M1.e from it.
+fn input_bus(row: &Row, geo: &MosGeometry, inputs: &[usize], pmos: bool) -> Rect {
+    let x0 = geo.strips[inputs[0]].x0;
+    let x1 = geo.strips[inputs[inputs.len() - 1]].x1;
+    let rail_gap = if inputs.len() > 1 { M1_E } else { M1_B };
+    if pmos {
+        let top = geo.strips.iter().map(|s| s.y1).max().unwrap();
+        Rect::new(x0, top + M1_B, x1, row.height - RAIL - rail_gap)
+    } else {
+        let bottom = geo.strips.iter().map(|s| s.y0).min().unwrap();
+        Rect::new(x0, RAIL + rail_gap, x1, bottom - M1_B)
+    }
+}
+
+/// A column strip stretched to cover a bus above or below it.
+fn reach(strip: Rect, bus: Rect) -> Rect {
+    Rect::new(strip.x0, strip.y0.min(bus.y0), strip.x1, strip.y1.max(bus.y1))
 }

@@ -136,6 +136,8 @@ pub mod rules {
     pub const M1_A: Nm = 160;
     pub const M1_B: Nm = 180;
     pub const M1_C1: Nm = 50;
+    /// M1.e: space beside Metal1 wider than 0.3 um over a parallel run of more than 1 um.
+    pub const M1_E: Nm = 220;
     /// M1.d, in square nanometres.
     pub const M1_D: i128 = 90_000;
 
@@ -193,6 +195,7 @@ pub mod rules {
         ("M1_b", M1_B as f64 / 1000.0),
         ("M1_c1", M1_C1 as f64 / 1000.0),
         ("M1_d", M1_D as f64 / 1.0e6),
+        ("M1_e", M1_E as f64 / 1000.0),
         ("V1_a", V1_A as f64 / 1000.0),
         ("V1_c", V1_C as f64 / 1000.0),
         ("V1_c1", V1_C1 as f64 / 1000.0),

@@ -52,6 +52,7 @@ struct RawBooster {
 struct RawSelector {
     s1_wn_um: f64,
     s1_wp_um: f64,
+    s1_fingers: u32,
     s1_l_um: f64,
     s2_w_um: f64,
     s2_l_um: f64,
@@ -171,9 +172,12 @@ impl DesignPoint {
         // selector
         let s = &raw.selector;
         let s1_l = length("selector.s1_l_um", s.s1_l_um)?;
+        if s.s1_fingers == 0 {
+            return Err(Error::rule("selector.s1_fingers", "fingers >= 1", "each S1 device needs a finger"));
+        }
         let s1 = Switch::Gate {
-            nmos: device("selector.s1_nmos", Flavour::HvNmos, length("selector.s1_wn_um", s.s1_wn_um)?, s1_l, 1)?,
-            pmos: device("selector.s1_pmos", Flavour::HvPmos, length("selector.s1_wp_um", s.s1_wp_um)?, s1_l, 1)?,
+            nmos: device("selector.s1_nmos", Flavour::HvNmos, length("selector.s1_wn_um", s.s1_wn_um)?, s1_l, s.s1_fingers)?,
+            pmos: device("selector.s1_pmos", Flavour::HvPmos, length("selector.s1_wp_um", s.s1_wp_um)?, s1_l, s.s1_fingers)?,
         };
         let s2 = Switch::Single(device(
             "selector.s2",
@@ -234,7 +238,7 @@ impl DesignPoint {
         };
         format!(
             "vdd {} V, v_lo {} V, v_hi {} V, L_c {} um, smaller device {} um in {} fingers, finger at most {} um at the \
-             estimate, {} boosters of {}/{} um and {}/{} um, S1 {}/{} um at {} um, S2 {}/{} um",
+             estimate, {} boosters of {}/{} um and {}/{} um, S1 {}/{} um{} at {} um, S2 {}/{} um",
             self.vdd,
             self.v_lo,
             self.v_hi,
@@ -249,6 +253,7 @@ impl DesignPoint {
             fmt_um(self.booster.pmos.l),
             fmt_um(s1n.w),
             fmt_um(s1p.w),
+            if s1n.fingers > 1 { format!(" in {} fingers", s1n.fingers) } else { String::new() },
             fmt_um(s1n.l),
             fmt_um(s2.w),
             fmt_um(s2.l),
@@ -263,10 +268,21 @@ mod tests {
     #[test]
     fn reads_the_committed_point() {
         let point = DesignPoint::committed().unwrap();
-        assert_eq!((point.l_c, point.small_w, point.small_fingers, point.nmos_finger()), (1500, 3000, 2, 1500));
+        assert_eq!((point.l_c, point.small_w, point.small_fingers, point.nmos_finger()), (1250, 2000, 1, 2000));
         assert!((point.target(32) - (point.v_lo + point.v_hi) / 2.0).abs() < 1e-12);
         assert!((point.target(1) - point.v_lo - point.lsb()).abs() < 1e-12);
         assert_eq!(point.boosters, 3);
+    }
+
+    #[test]
+    fn s1_widths_are_totals_over_its_fingers() {
+        let text = edited("s1_wn_um = 6.0\ns1_wp_um = 6.0\ns1_fingers = 3", "s1_wn_um = 4.0\ns1_wp_um = 3.6\ns1_fingers = 2");
+        let point = DesignPoint::parse(&text).unwrap();
+        let Switch::Gate { nmos, pmos } = point.selector.a else { panic!("S1 is not a transmission gate") };
+        assert_eq!((nmos.w, nmos.fingers, nmos.finger_width()), (4000, 2, 2000));
+        assert_eq!((pmos.w, pmos.fingers, pmos.finger_width()), (3600, 2, 1800));
+        assert!(point.summary().contains("S1 4/3.6 um in 2 fingers at 0.45 um"), "{}", point.summary());
+        assert!(DesignPoint::committed().unwrap().summary().contains("S1 6/6 um in 3 fingers at 0.45 um"));
     }
 
     fn edited(from: &str, to: &str) -> String {
@@ -281,17 +297,24 @@ mod tests {
             (edited("v_hi = 1.90", "v_hi = 0.95"), "must lie above v_lo"),
             (edited("v_hi = 1.90", "v_hi = 3.5"), "below vdd"),
             (edited("v_hi = 1.90\n", ""), "missing field `v_hi`"),
-            (edited("l_um = 1.5\n", ""), "missing field `l_um`"),
-            (edited("l_um = 1.5", "l_um = 1.0\nlength = 2"), "unknown field `length`"),
-            (edited("l_um = 1.5", "l_um = 1.502"), "grid"),
-            (edited("l_um = 1.5", "l_um = 0.3"), "Gat.a3"),
-            (edited("l_um = 1.5", "l_um = inf"), "library range"),
-            (edited("small_fingers = 2", "small_fingers = 1"), "row height"),
-            (edited("small_fingers = 2", "small_fingers = 0"), "fingers >= 1"),
-            (edited("small_w_um = 3.0", "small_w_um = 3.005"), "off the 5 nm grid"),
+            (edited("l_um = 1.25\n", ""), "missing field `l_um`"),
+            (edited("l_um = 1.25", "l_um = 1.0\nlength = 2"), "unknown field `length`"),
+            (edited("l_um = 1.25", "l_um = 1.252"), "grid"),
+            (edited("l_um = 1.25", "l_um = 0.3"), "Gat.a3"),
+            (edited("l_um = 1.25", "l_um = inf"), "library range"),
+            (edited("small_w_um = 2.0", "small_w_um = 2.2"), "row height"),
+            (edited("small_fingers = 1", "small_fingers = 0"), "fingers >= 1"),
+            (edited("small_w_um = 2.0", "small_w_um = 2.002"), "off the 5 nm grid"),
             (edited("finger_max_um = 1.85", "finger_max_um = 2.1"), "row height"),
             (edited("count = 3", "count = 4"), "odd chain"),
             (edited("s1_l_um = 0.45", "s1_l_um = 0.4"), "selector"),
+            (edited("s1_fingers = 3\n", ""), "missing field `s1_fingers`"),
+            (edited("s1_fingers = 3", "s1_fingers = 0"), "selector.s1_fingers breaks rule fingers >= 1"),
+            (edited("s1_fingers = 3", "s1_fingers = 1.5"), "invalid type"),
+            (edited("s1_fingers = 3", "s1_fingers = -1"), "invalid value"),
+            (edited("s1_fingers = 3", "s1_fingers = 7"), "selector.s1_nmos.w breaks rule grid"),
+            (edited("s1_fingers = 3", "s1_fingers = 24"), "selector.s1_nmos.w breaks rule Cnt.a, Cnt.c"),
+            (edited("s1_wn_um = 6.0", "s1_wn_um = 6.3"), "selector.a.nmos.w breaks rule row height"),
             (edited("v_lo = 1.00", "v_lo = \"low\""), "invalid type"),
             ("v_lo = [".to_string(), ""),
         ];

@@ -761,14 +761,14 @@ mod tests {
     #[test]
     fn table_reads_back_and_refuses_garbled_rows() {
         let design = design();
-        let rows = vec![row(1, 8, 12000, 0.1, 0.5), row(2, 8, 12000, -0.2, 0.6)];
+        let rows = vec![row(1, 6, 12000, 0.1, 0.5), row(2, 6, 12000, -0.2, 0.6)];
         let text = table_text(&rows, &["test table".into()]);
         let back = parse_table(&text, &design).unwrap();
         assert_eq!(back.len(), 2);
         assert_eq!(table_text(&back, &["test table".into()]), text);
         let garbled = [
             (text.replace(HEADER, "k,target_v"), "header"),
-            (text.replace(",8,", ",x,"), "no count"),
+            (text.replace(",6,", ",x,"), "no count"),
             (text.replace("12.000", "12.0001"), "whole nanometres"),
             (text.replace("+0.100", "+0.200"), "residual"),
             (text.lines().take(2).collect::<Vec<_>>().join("\n"), "no slice"),

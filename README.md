@@ -52,6 +52,7 @@ The make targets take these variables:
 | `tiq_booster` | booster inverter of every slice, from the design point |
 | `tiq_selector` | mode selector of every slice: S1, a transmission gate from `vin` to the comparator, and S2, a single nmos that parks the comparator input at `vss` |
 | `sw_gate_pair` | two transmission gates of different sizes on one common node |
+| `sw_gate_pair_f2`, `sw_gate_pair_f3` | a transmission gate of 2 um per finger per device in two or three fingers, L = 0.45 um, and a 1 um nmos on one common node |
 | `tiq_decoder` | resolution decoder: from `en`, `r1` and `r0` it drives a true and a complement line for each of the four slice groups (`a ab b bb c cb d db`) |
 | `tiq_slice1`, `tiq_slice32`, `tiq_slice63` | comparator slices at both ends and the middle of the range: the selector, the comparator `tiq_comp<k>` sized by the table, and the booster chain, with ports `vin sel selb t vdd vss` |
 
@@ -82,9 +83,9 @@ Sizes take a unit (`2.2u`, `450n`) or are given in nanometres, and a size that b
 
 The last line of the output is the verdict. Only a last line that begins `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`, `PARTIAL`, `FAIL` and `ERROR` are not, and `make signoff` fails on each of them.
 
-`signoff run signoff/tiq_bank.toml` runs the bank's benches in `bench/tiq_bank` (transfer, supply, parked and modes) at the five corners, the 40 mismatch samples of the transfer bench at tt, and the planted fault `faults/pmos_widened.patch`, which must make `dnl6_max` fail. Until the bank's layout exists, each row is held to the schematic and stands in `signoff/pending`. `make signoff-bank` runs it and prints its minutes; it takes about 18 min on two cores.
+`signoff run signoff/tiq_bank.toml` runs the bank's benches in `bench/tiq_bank` (transfer, supply, parked, modes, step and wake) at the five corners, the 40 mismatch samples of the transfer bench at tt, and the planted fault `faults/pmos_widened.patch`, which must make `dnl6_max` fail. Until the bank's layout exists, each row is held to the schematic and stands in `signoff/pending`. `make signoff-bank` runs it and prints its minutes; it took 16.7 min with three jobs on the committed point.
 
-`make presim` runs every bench of the bank on its schematic at the five corners with `signoff sim --schematic --samples 0` (folder `build/presim`) and writes the datasheet's pre-extraction table `doc/tiq_bank_presim.rst` and plot. It runs outside CI and exits 1 when a row is missed, pending or not.
+`make presim` runs every bench of the bank on its schematic at the five corners with `signoff sim --schematic --samples 0` (folder `build/presim`) and writes the datasheet's pre-extraction table `doc/tiq_bank_presim.rst` and plot. It runs outside CI and exits 1 when a row is missed, pending or not. `make crossings` runs the transfer bench at the 28 conditions of `bench/tiq_bank/crossings.toml` and the step and wake benches at the slow ones with 3.0 V (`bench/tiq_bank/crossings_slow.toml`). signoff runs the post scripts as `python3` from PATH, so the Makefile puts `build/venv/bin` first; when you run `signoff sim` by hand, do the same, because `settle.py` needs spicelib.
 
 You can run a bench of the bank by hand with the models and the netlist in front of it, as `bench/deckrun.py` does for the tests: the deck's title line, then `.lib cornerMOShv.lib mos_tt`, `.include build/views/tiq_bank.spice`, `.param vdd=3.3` and the rest of the deck, in a folder that holds the kit's `.spiceinit`.
 
@@ -92,7 +93,7 @@ Every figure, cell and planted fault that is not met or not built yet stands in 
 
 ## Python packages
 
-The bench scripts drive ngspice in batch mode and read its output themselves, so they import only numpy, matplotlib (for the study plots) and pytest, pinned in `requirements.txt`. PyPI also serves spicelib (1.6.4 installs here on Python 3.11), but no script imports it yet, so it is not installed.
+The bench scripts drive ngspice in batch mode and read its printed output themselves. `bench/post/settle.py` reads the step and wake benches' raw files with spicelib. numpy, matplotlib (for the study plots), spicelib and pytest are pinned in `requirements.txt`.
 
 ## Repository layout
 
@@ -101,11 +102,11 @@ The bench scripts drive ngspice in batch mode and read its output themselves, so
 | `Cargo.toml`, `src/` | the library and the `ketiq` command (`src/bin/ketiq.rs`), with the primitives in `src/prim`, the design point, sizing and slice in `src/tiq`, the ngspice runner in `src/sim` and the KLayout LVS runner in `src/klvs.rs` |
 | `tests/` | Rust tests, with the LVS cases and log fixtures they read |
 | `bench/prim/` | ngspice benches of the primitives, used by the sign-off, and their pytest tests |
-| `bench/tiq_bank/`, `bench/post/` | the bank's benches and their post scripts (`linearity.py`, `modes.py`, and `presim.py` for the datasheet), with their tests |
+| `bench/tiq_bank/`, `bench/post/` | the bank's benches and their post scripts (`linearity.py`, `modes.py`, `settle.py` for step and wake, and `presim.py` for the datasheet), with their tests |
 | `views/` | the bank's committed schematic |
 | `faults/` | planted faults that the sign-off applies to a copy of the project |
 | `bench/fit/` | `fit_hv.py`, the square-law fit of the hv devices, and its tests |
-| `bench/study/` | the studies of the bank, on the generator's netlists, with their tests |
+| `bench/study/` | the studies of the bank, on the generator's netlists, with their tests: range, booster, mismatch and speed (reports `doc/study_*.rst`); `point.py` runs a candidate point on the bank's own benches |
 | `data/` | `hv_fit.toml`, the committed fit that the threshold estimate uses, `design_point.toml` and the generated sizing table `tiq_sizing.csv` |
 | `signoff/` | the sign-off configuration, the limits of `tiq_bank` and the pending list |
 | `doc/` | the primitives' user guide, notes on the bank, the bank's datasheet, studies and the design review table |
