@@ -12,24 +12,25 @@ BINARY := target/release/ketiq
 VIEWS := build/views
 SIZING := build/size/tiq_sizing.csv
 
-.PHONY: all test rust-test bench-test sizing check-point signoff signoff-bank views presim crossings clean FORCE
+.PHONY: all test rust-test bench-test sizing check-point signoff signoff-bank views presim crossings xslices check-gates clean FORCE
 .NOTPARALLEL:
 
 all: $(VIEWS)/.built
 
 # Let cargo judge whether the binary is stale. It leaves an up-to-date binary
-# untouched, so the views are written again only when the binary changed.
+# untouched, so the views are written again only when the binary, the design point
+# or the sizing table changed.
 $(BINARY): FORCE
 	$(CARGO) build --release -j $(JOBS)
 
 # Write the views into an empty folder, so that a cell dropped from the
 # catalogue leaves no stale views behind for signoff to read.
-$(VIEWS)/.built: $(BINARY)
+$(VIEWS)/.built: $(BINARY) data/design_point.toml data/tiq_sizing.csv
 	rm -rf $(VIEWS)
 	$(BINARY) gen --out $(VIEWS)
 	touch $@
 
-test: all rust-test bench-test sizing check-point signoff signoff-bank
+test: all rust-test bench-test check-gates sizing check-point signoff signoff-bank
 
 # Size every slice afresh into build/size, for signoff to compare with the
 # committed table. `make sizing SIZING=data/tiq_sizing.csv` rewrites the committed one.
@@ -43,7 +44,18 @@ rust-test: all
 
 bench-test: all
 	@echo "== pytest"
-	$(PYTHON) -m pytest -v -p no:cacheprovider bench
+	$(PYTHON) -m pytest -v -p no:cacheprovider bench checks
+
+# Check the gates of the extracted-slice bank too when make xslices has built it, outside CI.
+check-gates: all
+	@echo "== floating gates"
+	$(PYTHON) checks/floating_gates.py $(VIEWS)/tiq_bank.spice
+	@if [ -f build/xslices/tiq_bank.spice ]; then \
+		echo "$(PYTHON) checks/floating_gates.py build/xslices/tiq_bank.spice"; \
+		$(PYTHON) checks/floating_gates.py build/xslices/tiq_bank.spice; \
+	else \
+		echo "check-gates: skipped build/xslices/tiq_bank.spice, which is not built (make xslices, outside CI)"; \
+	fi
 
 # Judge the verdict on the last line alone, because the lines above it name
 # checks that passed. Signoff follows the verdict with a tally on the same line
@@ -103,6 +115,19 @@ crossings: all
 	$(SIGNOFF) sim bench/tiq_bank/crossings.toml transfer --schematic --samples 0 -j $(JOBS) --out build/crossings_bank || status=$$?; \
 	$(SIGNOFF) sim bench/tiq_bank/crossings_slow.toml step wake --schematic --samples 0 -j $(JOBS) --out build/crossings_slow || status=$$?; \
 	exit $$status
+
+# Extract every slice and the decoder alone (rc), and join them by the schematic's top cell into
+# the extracted-slice bank, outside CI. It has no wiring between the slices. Run a bench on it
+# with signoff sim signoff/tiq_bank.toml BENCH --schematic -D views=build/xslices.
+XSLICES := build/xslices
+XSLICE_CELLS := $(foreach k,$(shell seq 1 63),tiq_slice$(k)) tiq_decoder
+xslices: all
+	@echo "== xslices"
+	rm -rf $(XSLICES)
+	rm -f $(foreach cell,$(XSLICE_CELLS),build/extracted/$(cell).spice)
+	$(BINARY) gen --out $(XSLICES)/views $(XSLICE_CELLS) >/dev/null
+	$(SIGNOFF) extract bench/xslices/extract.toml
+	$(PYTHON) bench/xslices/join.py --schematic $(VIEWS)/tiq_bank.spice --extracted build/extracted --out $(XSLICES)/tiq_bank.spice
 
 clean:
 	rm -rf build

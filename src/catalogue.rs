@@ -10,12 +10,11 @@ use crate::prim::{Mos, Switch, SwitchPair};
 use crate::tech::sg13g2::Flavour;
 use crate::tiq::bank;
 use crate::tiq::decoder::Decoder;
-use crate::tiq::design::DesignPoint;
+use crate::tiq::design::{self, DesignPoint};
 use crate::tiq::sizing::{microvolts, parse_table, SliceSize};
 use crate::tiq::slice::{SliceDesign, SliceNames};
 
-/// The committed sizing table.
-pub const SIZING: &str = include_str!("../data/tiq_sizing.csv");
+/// The committed sizing table, relative to the repository root.
 pub const SIZING_PATH: &str = "data/tiq_sizing.csv";
 
 /// Slices that the catalogue builds and signs off: both ends of the range and its middle.
@@ -70,34 +69,21 @@ pub struct Catalogue {
 }
 
 impl Catalogue {
+    /// Reads the committed files from the working folder, which must be the repository root.
     pub fn committed() -> Result<Catalogue> {
-        Catalogue::from_files(None, None)
+        Catalogue::from_files(Path::new(design::COMMITTED_PATH), Path::new(SIZING_PATH))
     }
 
-    /// The committed files, or others in their place.
-    pub fn from_files(design: Option<&Path>, sizing: Option<&Path>) -> Result<Catalogue> {
-        let design = match design {
-            Some(path) => DesignPoint::read(path)?,
-            None => DesignPoint::committed()?,
-        };
-        let sizing = match sizing {
-            Some(path) => {
-                let text = std::fs::read_to_string(path).map_err(|e| Error::Io(format!("{}: {e}", path.display())))?;
-                parse_table(&text, &design).map_err(|e| e.within_file(&path.display().to_string()))?
-            }
-            None => parse_table(SIZING, &design).map_err(|e| e.within_file(SIZING_PATH))?,
-        };
+    pub fn from_files(design: &Path, sizing: &Path) -> Result<Catalogue> {
+        let design = DesignPoint::read(design)?;
+        let text = std::fs::read_to_string(sizing).map_err(|e| Error::Io(format!("{}: {e}", sizing.display())))?;
+        let sizing = parse_table(&text, &design).map_err(|e| e.within_file(&sizing.display().to_string()))?;
         Ok(Catalogue { design, sizing })
     }
 
     /// Names of every cell in the catalogue, in build order.
     pub fn names(&self) -> Vec<String> {
-        let mut names: Vec<String> = lone_devices().expect("catalogue sizes are legal").iter().map(Mos::default_name).collect();
-        names.extend(["tiq_booster", "tiq_selector", "sw_gate_pair"].map(String::from));
-        names.extend(FINGERED_PAIRS.iter().map(|(name, _)| name.to_string()));
-        names.push("tiq_decoder".into());
-        names.extend(SLICES.iter().map(|k| SliceNames::for_slice(*k).slice));
-        names
+        names()
     }
 
     pub fn size(&self, k: usize) -> Result<&SliceSize> {
@@ -170,9 +156,15 @@ impl Catalogue {
     }
 }
 
-/// Names of the committed catalogue.
+/// Names of every cell in the catalogue, in build order. They do not depend on the design point
+/// or the sizing table.
 pub fn names() -> Vec<String> {
-    Catalogue::committed().expect("the committed design point and sizing table read").names()
+    let mut names: Vec<String> = lone_devices().expect("catalogue sizes are legal").iter().map(Mos::default_name).collect();
+    names.extend(["tiq_booster", "tiq_selector", "sw_gate_pair"].map(String::from));
+    names.extend(FINGERED_PAIRS.iter().map(|(name, _)| name.to_string()));
+    names.push("tiq_decoder".into());
+    names.extend(SLICES.iter().map(|k| SliceNames::for_slice(*k).slice));
+    names
 }
 
 /// Builds a cell of the committed catalogue.

@@ -114,7 +114,12 @@ fn refused(case: &str, args: &[&str], fragments: &[&str]) -> Vec<String> {
 
 /// Checks that a case passes and writes the four views of `name`.
 fn accepted(case: &str, args: &[&str], name: &str) -> Vec<String> {
-    let result = run(case, args);
+    accepted_after(case, |_| {}, args, name)
+}
+
+/// Checks that a case passes after `setup` and writes the four views of `name`.
+fn accepted_after(case: &str, setup: impl FnOnce(&Path), args: &[&str], name: &str) -> Vec<String> {
+    let result = run_after(case, setup, args);
     let mut problems = Vec::new();
     if result.code != Some(0) {
         problems.push(format!("exit {:?}: {}", result.code, result.stderr.trim()));
@@ -287,6 +292,7 @@ fn inverter_fingers_fit_the_row() {
 
 #[test]
 fn catalogue_names_are_listed_and_built() {
+    // the names need neither the design point nor the sizing table
     let names = ketiq::catalogue::names();
     let listed = run("list", &["list"]);
     assert_eq!(listed.code, Some(0), "{}", listed.stderr);
@@ -295,25 +301,27 @@ fn catalogue_names_are_listed_and_built() {
     assert_eq!(lines, names, "ketiq list and catalogue::names() differ");
 
     let mut problems = Vec::new();
-    problems.extend(refused(
+    problems.extend(refused_after(
         "unknown_cell",
+        project,
         &["gen", "--out", "views", "nokit_cell"],
         &["nokit_cell", "catalogue"],
     ));
-    problems.extend(refused(
+    problems.extend(refused_after(
         "known_and_unknown_cell",
+        project,
         &["gen", "--out", "views", &names[0], "nokit_cell"],
         &["nokit_cell"],
     ));
-    problems.extend(accepted("one_cell", &["gen", "--out", "views", &names[0]], &names[0]));
+    problems.extend(accepted_after("one_cell", project, &["gen", "--out", "views", &names[0]], &names[0]));
 
     // build every cell, the bank schematic and the bench includes
-    let all = run("every_cell", &["gen", "--out", "views"]);
+    let all = run_after("every_cell", project, &["gen", "--out", "views"]);
     eprintln!("cli: every_cell: exit {:?}", all.code);
     if all.code != Some(0) {
         problems.push(format!("every_cell: exit {:?}: {}", all.code, all.stderr));
     }
-    let written = all.written();
+    let written: Vec<String> = all.written().into_iter().filter(|path| path.starts_with("views")).collect();
     let mut expected: Vec<String> = ["views", "views/design.inc", "views/slice_targets.inc", "views/tiq_bank.spice"].map(String::from).to_vec();
     for name in &names {
         expected.extend(VIEWS.iter().map(|e| format!("views/{name}.{e}")));
@@ -429,6 +437,7 @@ fn repository(path: &str) -> String {
 fn bad_design_points_are_refused() {
     let committed = std::fs::read_to_string(repository("data/design_point.toml")).unwrap();
     let fit = repository("data/hv_fit.toml");
+    let sizing = repository("data/tiq_sizing.csv");
     let s1_rule = rule("selector.s1_fingers", "fingers >= 1");
     let cases = [
         ("missing_key", committed.replace("v_hi = 1.90\n", ""), vec!["missing field `v_hi`", "point.toml"]),
@@ -442,7 +451,7 @@ fn bad_design_points_are_refused() {
         let setup = |dir: &Path| std::fs::write(dir.join("point.toml"), &text).unwrap();
         let args = ["size", "--design", "point.toml", "--fit", &fit, "--out", "table.csv", "--runs", "runs"];
         problems.extend(refused_after(case, setup, &args, &fragments));
-        let args = ["gen", "--design", "point.toml", "--out", "views"];
+        let args = ["gen", "--design", "point.toml", "--sizing", &sizing, "--out", "views"];
         problems.extend(refused_after(&format!("{case}_gen"), setup, &args, &fragments));
     }
     let other_length = committed.replace("l_um = 1.25", "l_um = 2.0");
@@ -490,5 +499,199 @@ fn failed_simulations_name_the_slice_and_the_folder() {
             problems.push(format!("{case}: exit {:?}, table written: {}", result.code, result.dir.join("table.csv").exists()));
         }
     }
+    assert_none(problems);
+}
+
+/// Copies the committed design point, fit and sizing table into a case folder, where the
+/// repository holds them.
+fn project(dir: &Path) {
+    std::fs::create_dir_all(dir.join("data")).unwrap();
+    for file in ["data/design_point.toml", "data/hv_fit.toml", "data/tiq_sizing.csv"] {
+        std::fs::copy(repository(file), dir.join(file)).unwrap();
+    }
+}
+
+fn committed(file: &str) -> String {
+    std::fs::read_to_string(repository(file)).unwrap()
+}
+
+fn microvolts(field: &str) -> i64 {
+    (field.parse::<f64>().unwrap() * 1e6).round() as i64
+}
+
+/// The committed design point with v_hi lowered to 1.80 V, and the committed sizing table moved
+/// onto its targets with every residual kept.
+fn lowered_range() -> (String, String) {
+    let design = committed("data/design_point.toml");
+    let lowered = design.replace("v_hi = 1.90", "v_hi = 1.80");
+    assert_ne!(lowered, design, "the committed point no longer holds v_hi = 1.90");
+    let mut table = String::new();
+    for line in committed("data/tiq_sizing.csv").lines() {
+        let mut fields: Vec<String> = line.split(',').map(String::from).collect();
+        if let Ok(k) = fields[0].parse::<i64>() {
+            let target = 1_000_000 + k * 12_500;
+            let vt = target + microvolts(&fields[6]) - microvolts(&fields[1]);
+            fields[1] = format!("{}.{:06}", target / 1_000_000, target % 1_000_000);
+            fields[6] = format!("{}.{:06}", vt / 1_000_000, vt % 1_000_000);
+        }
+        table.push_str(&fields.join(","));
+        table.push('\n');
+    }
+    (lowered, table)
+}
+
+/// The committed sizing table with the pmos of slice 32 widened from 3.64 um to 3.94 um.
+fn widened_table() -> String {
+    let table = committed("data/tiq_sizing.csv");
+    let widened = table.replace("\n32,1.450000,2.000,1,3.640,2,", "\n32,1.450000,2.000,1,3.940,2,");
+    assert_ne!(widened, table, "the committed table no longer holds slice 32 at 3.64 um");
+    widened
+}
+
+fn read(dir: &Path, file: &str) -> String {
+    std::fs::read_to_string(dir.join(file)).unwrap_or_else(|e| format!("cannot read {file}: {e}"))
+}
+
+/// Notes every fragment that `text` of `file` lacks.
+fn lacks(case: &str, file: &str, text: &str, fragments: &[&str]) -> Vec<String> {
+    fragments.iter().filter(|f| !text.contains(*f)).map(|f| format!("{case}: {file} does not hold '{f}'")).collect()
+}
+
+fn succeeded(case: &str, result: &Run) -> Vec<String> {
+    let said = if result.code == Some(0) { result.stdout.lines().last() } else { result.stderr.lines().next() };
+    eprintln!("cli: {case}: exit {:?}: {}", result.code, said.unwrap_or(""));
+    match result.code {
+        Some(0) => Vec::new(),
+        code => vec![format!("{case}: exit {code:?}: {}", result.stderr.trim())],
+    }
+}
+
+#[test]
+fn gen_reads_the_files_of_its_folder() {
+    let mut problems = Vec::new();
+
+    // an edited range reaches the includes and the bank
+    let (design, table) = lowered_range();
+    let lowered = |dir: &Path| {
+        project(dir);
+        std::fs::write(dir.join("data/design_point.toml"), &design).unwrap();
+        std::fs::write(dir.join("data/tiq_sizing.csv"), &table).unwrap();
+    };
+    let result = run_after("edited_range", lowered, &["gen", "--out", "views"]);
+    problems.extend(succeeded("edited_range", &result));
+    let include = read(&result.dir, "views/design.inc");
+    problems.extend(lacks("edited_range", "design.inc", &include, &[".param v_lo=1.000000 v_hi=1.800000"]));
+    let targets = read(&result.dir, "views/slice_targets.inc");
+    problems.extend(lacks("edited_range", "slice_targets.inc", &targets, &["target32=1.400000", "target63=1.787500"]));
+    let bank = read(&result.dir, "views/tiq_bank.spice");
+    problems.extend(lacks("edited_range", "tiq_bank.spice", &bank, &["from data/design_point.toml and data/tiq_sizing.csv"]));
+
+    // an edited table reaches a slice, its comparator and the slices netlist
+    let widened = |dir: &Path| {
+        project(dir);
+        std::fs::write(dir.join("data/tiq_sizing.csv"), widened_table()).unwrap();
+    };
+    let device = "sg13_hv_pmos w=3.94u l=1.25u ng=2";
+    let result = run_after("edited_slice", widened, &["gen", "--out", "views", "tiq_slice32", "tiq_comp32"]);
+    problems.extend(succeeded("edited_slice", &result));
+    problems.extend(lacks("edited_slice", "tiq_slice32.spice", &read(&result.dir, "views/tiq_slice32.spice"), &[device]));
+    problems.extend(lacks("edited_slice", "tiq_comp32.spice", &read(&result.dir, "views/tiq_comp32.spice"), &[device]));
+    let result = run_after("edited_slices", widened, &["slices", "--out", "slices.spice"]);
+    problems.extend(succeeded("edited_slices", &result));
+    problems.extend(lacks("edited_slices", "slices.spice", &read(&result.dir, "slices.spice"), &[device]));
+
+    // size reads the point of its folder too, and stops at the fit's other length
+    let longer = |dir: &Path| {
+        project(dir);
+        let text = committed("data/design_point.toml").replace("l_um = 1.25", "l_um = 2.0");
+        std::fs::write(dir.join("data/design_point.toml"), text).unwrap();
+    };
+    let args = ["size", "--out", "table.csv", "--runs", "runs"];
+    problems.extend(refused_after("edited_length", longer, &args, &["data/hv_fit.toml is fitted at L = 1.25 um", "2 um long"]));
+    assert_none(problems);
+}
+
+#[test]
+fn missing_files_are_named_with_their_option() {
+    let without = |file: &'static str| {
+        move |dir: &Path| {
+            project(dir);
+            std::fs::remove_file(dir.join(file)).unwrap();
+        }
+    };
+    let design = ["data/design_point.toml is missing", "--design"];
+    let sizing = ["data/tiq_sizing.csv is missing", "--sizing"];
+    let fit = ["data/hv_fit.toml is missing", "--fit"];
+    let mut problems = Vec::new();
+    problems.extend(refused("gen_in_an_empty_folder", &["gen", "--out", "views"], &design));
+    problems.extend(refused_after("gen_without_design", without("data/design_point.toml"), &["gen", "--out", "views"], &design));
+    problems.extend(refused_after("gen_without_sizing", without("data/tiq_sizing.csv"), &["gen", "--out", "views"], &sizing));
+    problems.extend(refused_after(
+        "gen_slice_without_design",
+        without("data/design_point.toml"),
+        &["gen", "--out", "views", "tiq_slice32"],
+        &design,
+    ));
+    problems.extend(refused_after(
+        "gen_slice_without_sizing",
+        without("data/tiq_sizing.csv"),
+        &["gen", "--out", "views", "tiq_slice32"],
+        &sizing,
+    ));
+    problems.extend(refused_after("slices_without_design", without("data/design_point.toml"), &["slices", "--out", "s.spice"], &design));
+    problems.extend(refused_after("slices_without_sizing", without("data/tiq_sizing.csv"), &["slices", "--out", "s.spice"], &sizing));
+    let size = ["size", "--out", "table.csv", "--runs", "runs"];
+    problems.extend(refused_after("size_without_design", without("data/design_point.toml"), &size, &design));
+    problems.extend(refused_after("size_without_fit", without("data/hv_fit.toml"), &size, &fit));
+
+    // a named file that is missing is named as given
+    problems.extend(refused_after(
+        "gen_with_a_missing_design",
+        project,
+        &["gen", "--design", "alt/point.toml", "--out", "views"],
+        &["alt/point.toml", "No such file"],
+    ));
+    assert_none(problems);
+}
+
+#[test]
+fn named_files_win_over_the_defaults() {
+    let mut problems = Vec::new();
+
+    // a garbled default point is not read when another is named
+    let garbled = |dir: &Path| {
+        project(dir);
+        std::fs::write(dir.join("data/design_point.toml"), "v_lo = [\n").unwrap();
+        std::fs::create_dir_all(dir.join("alt")).unwrap();
+        std::fs::copy(repository("data/design_point.toml"), dir.join("alt/point.toml")).unwrap();
+    };
+    let result = run_after("named_over_garbled", garbled, &["gen", "--design", "alt/point.toml", "--out", "views"]);
+    problems.extend(succeeded("named_over_garbled", &result));
+    let include = read(&result.dir, "views/design.inc");
+    problems.extend(lacks("named_over_garbled", "design.inc", &include, &["v_hi=1.900000"]));
+
+    // a named point and table win over the committed ones
+    let (design, table) = lowered_range();
+    let alternative = |dir: &Path| {
+        project(dir);
+        std::fs::create_dir_all(dir.join("alt")).unwrap();
+        std::fs::write(dir.join("alt/point.toml"), &design).unwrap();
+        std::fs::write(dir.join("alt/table.csv"), &table).unwrap();
+    };
+    let args = ["gen", "--design", "alt/point.toml", "--sizing", "alt/table.csv", "--out", "views"];
+    let result = run_after("named_over_committed", alternative, &args);
+    problems.extend(succeeded("named_over_committed", &result));
+    let include = read(&result.dir, "views/design.inc");
+    problems.extend(lacks("named_over_committed", "design.inc", &include, &["v_hi=1.800000"]));
+    let bank = read(&result.dir, "views/tiq_bank.spice");
+    problems.extend(lacks("named_over_committed", "tiq_bank.spice", &bank, &["from alt/point.toml and alt/table.csv"]));
+
+    // a named point is held to the default table when no table is named
+    problems.extend(refused_after(
+        "named_point_against_the_committed_table",
+        alternative,
+        &["gen", "--design", "alt/point.toml", "--out", "views"],
+        &["data/tiq_sizing.csv", "target 1.014063 V, but the design point gives 1.012500 V"],
+    ));
     assert_none(problems);
 }

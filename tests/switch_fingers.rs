@@ -3,18 +3,21 @@
 use std::path::PathBuf;
 use std::sync::{Arc, Mutex};
 
-use ketiq::catalogue::{self, Catalogue, SIZING};
+use ketiq::catalogue::{self, Catalogue};
 use ketiq::cell::Cell;
 use ketiq::emit::{gds, spice};
 use ketiq::klvs::run_lvs;
 use ketiq::prim::row::Row;
 use ketiq::prim::{Mos, Switch, SwitchPair};
 use ketiq::tech::sg13g2::Flavour;
-use ketiq::tiq::design::{DesignPoint, COMMITTED};
+use ketiq::tiq::design::DesignPoint;
 use ketiq::tiq::sizing::parse_table;
 use ketiq::{Error, Result};
 
 const WORKERS: usize = 2;
+
+const COMMITTED: &str = include_str!("../data/design_point.toml");
+const SIZING: &str = include_str!("../data/tiq_sizing.csv");
 
 fn device(flavour: Flavour, w: i64, l: i64, fingers: u32) -> Mos {
     Mos::new(flavour, w, l, fingers).unwrap()

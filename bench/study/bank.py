@@ -178,11 +178,13 @@ def read_slices(path, count=COUNT):
     return [slice_name(k) for k in range(1, count + 1)]
 
 
-def threshold_deck(netlist, corner, offsets, sweep, data_file, outputs=None):
-    """Deck of every slice in its active mode, slice k's vin at the sweep plus offsets[k - 1]."""
-    start, stop, step = sweep
+def deck_header(title, netlist, corner, slices, beside=None):
+    """Opening lines of a sweep deck: the corner, the supplies with every slice in its active mode, and for each
+    (k, offset) of slices an offset source that puts slice k's vin at the sweep plus offset.
+
+    beside(k), when given, returns lines that follow slice k's instance."""
     lines = [
-        "* tiq slice thresholds",
+        f"* {title}",
         f".include {netlist}",
         f".lib cornerMOShv.lib {corner.model}",
         f".temp {corner.temperature:g}",
@@ -191,12 +193,18 @@ def threshold_deck(netlist, corner, offsets, sweep, data_file, outputs=None):
         "vselb selb 0 0",
         "vin vin 0 0",
     ]
-    for k, offset in enumerate(offsets, start=1):
+    for k, offset in slices:
         lines.append(f"voffset{k} vin{k} vin dc {offset:.9f}")
         lines.append(f"xslice{k} vin{k} sel selb t{k} vdd 0 {slice_name(k)}")
-    if outputs is None:
-        outputs = [f"v(t{k})" for k in range(1, len(offsets) + 1)]
-    lines += [
+        if beside is not None:
+            lines += beside(k)
+    return lines
+
+
+def sweep_control(sweep, data_file, outputs):
+    """Closing lines of a sweep deck: a dc sweep of vin on one thread, its outputs written to data_file."""
+    start, stop, step = sweep
+    return [
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
@@ -207,7 +215,14 @@ def threshold_deck(netlist, corner, offsets, sweep, data_file, outputs=None):
         ".endc",
         ".end",
     ]
-    return "\n".join(lines) + "\n"
+
+
+def threshold_deck(netlist, corner, offsets, sweep, data_file, outputs=None):
+    """Deck of every slice in its active mode, slice k's vin at the sweep plus offsets[k - 1]."""
+    if outputs is None:
+        outputs = [f"v(t{k})" for k in range(1, len(offsets) + 1)]
+    lines = deck_header("tiq slice thresholds", netlist, corner, enumerate(offsets, start=1))
+    return "\n".join(lines + sweep_control(sweep, data_file, outputs)) + "\n"
 
 
 # Copy the kit's .spiceinit into the run folder, as the kit expects

@@ -10,8 +10,7 @@ use crate::tech::sg13g2::Flavour;
 use crate::tiq::slice::SliceDesign;
 use crate::units::{fmt_um, Nm, GRID};
 
-/// The committed design point.
-pub const COMMITTED: &str = include_str!("../../data/design_point.toml");
+/// The committed design point, relative to the repository root.
 pub const COMMITTED_PATH: &str = "data/design_point.toml";
 
 /// Comparators in the bank; the targets split the range into COUNT + 1 steps.
@@ -92,8 +91,9 @@ fn device(key: &str, flavour: Flavour, w: Nm, l: Nm, fingers: u32) -> Result<Mos
 }
 
 impl DesignPoint {
+    /// Reads the committed design point from the working folder, which must be the repository root.
     pub fn committed() -> Result<DesignPoint> {
-        DesignPoint::parse(COMMITTED).map_err(|e| e.within_file(COMMITTED_PATH))
+        DesignPoint::read(std::path::Path::new(COMMITTED_PATH))
     }
 
     pub fn read(path: &std::path::Path) -> Result<DesignPoint> {
@@ -103,11 +103,12 @@ impl DesignPoint {
 
     pub fn parse(text: &str) -> Result<DesignPoint> {
         let raw: Raw = toml::from_str(text).map_err(|e| {
-            // a missing key spans the whole table, so it has no line of its own
+            // A key missing from a table spans the table's header. One missing from the top level
+            // spans nothing and is given no line.
             let line = e
                 .span()
                 .filter(|span| !(span.start == 0 && (span.end == 0 || span.end >= text.len())))
-                .map(|span| text[..span.start.min(text.len())].lines().count().max(1));
+                .map(|span| 1 + text[..span.start.min(text.len())].matches('\n').count());
             let at = line.map(|n| format!("line {n}: ")).unwrap_or_default();
             Error::Design(format!("{at}{}", e.message().trim()))
         })?;
@@ -265,6 +266,8 @@ impl DesignPoint {
 mod tests {
     use super::*;
 
+    const COMMITTED: &str = include_str!("../../data/design_point.toml");
+
     #[test]
     fn reads_the_committed_point() {
         let point = DesignPoint::committed().unwrap();
@@ -322,5 +325,34 @@ mod tests {
             let error = DesignPoint::parse(&text).unwrap_err().to_string();
             assert!(error.contains(expected), "expected '{expected}' in: {error}");
         }
+    }
+
+    /// Line number of the first line of `text` that starts with `start`.
+    fn line_of(text: &str, start: &str) -> usize {
+        1 + text.lines().position(|line| line.starts_with(start)).unwrap_or_else(|| panic!("no line {start}"))
+    }
+
+    #[test]
+    fn parse_errors_name_the_line_at_fault() {
+        // a key missing from a table names its header, not the blank line above it
+        let missing = edited("l_um = 1.25\n", "");
+        let header = line_of(&missing, "[comparator]");
+        assert!(missing.lines().nth(header - 2).unwrap().trim().is_empty(), "no blank line above [comparator]");
+        let cases = [
+            (missing, format!("line {header}: missing field `l_um`")),
+            (edited("s2_l_um = 0.45\n", ""), format!("line {}: missing field `s2_l_um`", line_of(COMMITTED, "[selector]"))),
+            (edited("s1_fingers = 3", "s1_fingers = 1.5"), format!("line {}: invalid type", line_of(COMMITTED, "s1_fingers"))),
+            (edited("v_hi = 1.90", "v_hi = high"), format!("line {}: ", line_of(COMMITTED, "v_hi"))),
+            (edited("l_um = 1.25", "l_um = 1.25\nlength = 2"), format!("line {}: unknown field `length`", line_of(COMMITTED, "l_um") + 1)),
+            ("vdd = 3.3\nv_lo = [\n".to_string(), "line 2: ".to_string()),
+        ];
+        for (text, expected) in cases {
+            let error = DesignPoint::parse(&text).unwrap_err().to_string();
+            assert!(error.starts_with(&expected), "expected '{expected}' to begin: {error}");
+        }
+
+        // a key missing from the top level has no line of its own
+        let error = DesignPoint::parse(&edited("v_hi = 1.90\n", "")).unwrap_err().to_string();
+        assert_eq!(error, "missing field `v_hi`");
     }
 }

@@ -3,8 +3,9 @@
 use crate::error::{Error, Result};
 use crate::units::Nm;
 
-/// The committed fit of the kit's devices at the comparator length, at tt.
-pub const KIT_FIT: &str = include_str!("../../data/hv_fit.toml");
+/// The committed fit of the kit's devices at the comparator length, at tt, relative to the
+/// repository root.
+pub const FIT_PATH: &str = "data/hv_fit.toml";
 
 /// Square-law fit of the thick-oxide devices at one gate length.
 #[derive(Clone, Copy, Debug, PartialEq)]
@@ -19,8 +20,10 @@ pub struct SquareLaw {
 }
 
 impl SquareLaw {
+    /// Reads the committed fit from the working folder, which must be the repository root.
     pub fn kit(vdd: f64) -> Result<SquareLaw> {
-        SquareLaw::parse(KIT_FIT, vdd)
+        let text = std::fs::read_to_string(FIT_PATH).map_err(|e| Error::Io(format!("{FIT_PATH}: {e}")))?;
+        SquareLaw::parse(&text, vdd).map_err(|e| e.within_file(FIT_PATH))
     }
 
     /// Switching threshold for the given device betas.

@@ -221,34 +221,10 @@ def require(figures, names, where):
 
 def probe_deck(netlist, corner, offsets, sweep, data_file):
     """Slices k of PROBES in their active mode, each comparator and the booster tied input to output."""
-    start, stop, step = sweep
-    lines = [
-        "* booster offset probes",
-        f".include {netlist}",
-        f".lib cornerMOShv.lib {corner.model}",
-        f".temp {corner.temperature:g}",
-        f"vdd vdd 0 {corner.vdd:g}",
-        f"vsel sel 0 {corner.vdd:g}",
-        "vselb selb 0 0",
-        "vin vin 0 0",
-    ]
-    for k, offset in zip(PROBES, offsets):
-        lines.append(f"voffset{k} vin{k} vin dc {offset:.9f}")
-        lines.append(f"xslice{k} vin{k} sel selb t{k} vdd 0 {bank.slice_name(k)}")
-        lines.append(f"xself{k} m{k} m{k} vdd 0 tiq_comp{k}")
+    lines = bank.deck_header("booster offset probes", netlist, corner, zip(PROBES, offsets),
+                             beside=lambda k: [f"xself{k} m{k} m{k} vdd 0 tiq_comp{k}"])
     lines.append("xselfb mb mb vdd 0 tiq_booster")
-    lines += [
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=12",
-        f"dc vin {start:.9f} {stop:.9f} {step:.9g}",
-        f"wrdata {data_file} {' '.join(probe_vectors())}",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
+    return "\n".join(lines + bank.sweep_control(sweep, data_file, probe_vectors())) + "\n"
 
 
 def probe_vectors():

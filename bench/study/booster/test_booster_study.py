@@ -310,6 +310,23 @@ def test_probe_deck_ties_each_comparator_and_the_booster_on_itself():
     assert "set num_threads=1" in deck
 
 
+def test_probe_deck_offsets_each_probe_slice_and_ties_its_comparator_beside_it():
+    corner = booster_study.PROBE_CORNERS["tt"]
+    deck = booster_study.probe_deck("tiq_bank.spice", corner, [1.25e-3, 0.0, -2.5e-3], (-3.5e-3, 3.5e-3, 1e-5),
+                                    "fine.txt")
+    lines = deck.splitlines()
+    print(deck)
+    assert lines[0] == "* booster offset probes"
+    assert "voffset1 vin1 vin dc 0.001250000" in lines and "voffset63 vin63 vin dc -0.002500000" in lines
+    for k in (1, 32, 63):
+        slice_line = lines.index(f"xslice{k} vin{k} sel selb t{k} vdd 0 tiq_slice{k}")
+        assert lines[slice_line - 1].startswith(f"voffset{k} ")
+        assert lines[slice_line + 1] == f"xself{k} m{k} m{k} vdd 0 tiq_comp{k}"
+    assert not any(line.startswith("voffset2 ") for line in lines)
+    assert f"wrdata fine.txt {' '.join(booster_study.probe_vectors())}" in lines
+    assert lines[-1] == ".end"
+
+
 # Rule
 
 
