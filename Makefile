@@ -12,7 +12,7 @@ BINARY := target/release/ketiq
 VIEWS := build/views
 SIZING := build/size/tiq_sizing.csv
 
-.PHONY: all test rust-test bench-test sizing check-point signoff signoff-bank views presim crossings xslices check-gates clean FORCE
+.PHONY: all test rust-test bench-test sizing check-point signoff signoff-bank views presim crossings xslices check-gates transfer-long clean FORCE
 .NOTPARALLEL:
 
 all: $(VIEWS)/.built
@@ -95,16 +95,18 @@ views: all
 	cp $(VIEWS)/slice_targets.inc bench/prim/slice_targets.inc
 	cp $(VIEWS)/design.inc bench/tiq_bank/design.inc
 
-# Run every bench of the bank on its schematic at every corner, outside CI, and write the
-# datasheet's pre-extraction figures from signoff's values. signoff sim exits 1 on a missed row
-# even when the row is pending, so the figures are written first and the target fails after.
+# Run every bench of the bank at every corner on its schematic and on the extracted-slice bank,
+# outside CI, with the transfer's long form, and write the datasheet's pre-extraction figures
+# from signoff's values. signoff sim exits 1 on a missed row even when the row is pending, so the
+# figures are written first and the target fails after.
 PRESIM_BENCHES := transfer supply parked modes step wake
 PRESIM := build/presim
-presim: all
+presim: all xslices
 	@echo "== presim"
 	@status=0; \
-	$(SIGNOFF) sim signoff/tiq_bank.toml $(PRESIM_BENCHES) --schematic --samples 0 -j $(JOBS) --out $(PRESIM) || status=$$?; \
-	$(PYTHON) bench/post/presim.py --values $(PRESIM)/spec/values.csv --out doc/tiq_bank_presim.rst --plot doc/tiq_bank_presim_linearity.png || status=1; \
+	$(SIGNOFF) sim signoff/tiq_bank.toml $(PRESIM_BENCHES) --schematic --samples 0 -j $(JOBS) -D transfer=transfer_long --out $(PRESIM) || status=$$?; \
+	$(SIGNOFF) sim signoff/tiq_bank.toml $(PRESIM_BENCHES) --schematic --samples 0 -j $(JOBS) -D transfer=transfer_long -D views=build/xslices --out $(PRESIM)_xslices || status=$$?; \
+	$(PYTHON) bench/post/presim.py --values $(PRESIM)/spec/values.csv --extracted-values $(PRESIM)_xslices/spec/values.csv --out doc/tiq_bank_presim.rst --plot doc/tiq_bank_presim_linearity.png || status=1; \
 	exit $$status
 
 # Run the bank's transfer at the crossings of process, temperature and supply, and its step and
@@ -128,6 +130,30 @@ xslices: all
 	$(BINARY) gen --out $(XSLICES)/views $(XSLICE_CELLS) >/dev/null
 	$(SIGNOFF) extract bench/xslices/extract.toml
 	$(PYTHON) bench/xslices/join.py --schematic $(VIEWS)/tiq_bank.spice --extracted build/extracted --out $(XSLICES)/tiq_bank.spice
+
+# Read every threshold by bisection on its output at the five corners on the schematic, outside
+# CI, and print the DNL and INL extremes with their codes. A corner whose figures are missing fails.
+TRANSFER_LONG := build/transfer_long
+TRANSFER_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+transfer-long: all
+	@echo "== transfer long form"
+	@status=0; \
+	$(SIGNOFF) sim signoff/tiq_bank.toml transfer -D transfer=transfer_long --schematic --samples 0 -j $(JOBS) --out $(TRANSFER_LONG) || status=$$?; \
+	printf '%-8s %-20s %-20s %-20s %-20s %s\n' corner "DNL max (k)" "DNL min (k)" "INL max (k)" "INL min (k)" "bound mV"; \
+	for corner in $(TRANSFER_CORNERS); do \
+		awk -F ' = ' -v corner=$$corner '{ value[$$1] = $$2 } \
+			END { line = sprintf("%-8s", corner); \
+				split("dnl6_max dnl6_min inl6_max inl6_min", names, " "); \
+				for (i = 1; i <= 4; i++) { \
+					if (!((names[i] "_lsb") in value) || !((names[i] "_code") in value)) exit 1; \
+					line = line sprintf(" %-20s", sprintf("%+.4f LSB (%d)", value[names[i] "_lsb"], value[names[i] "_code"])); \
+				} \
+				if (!("vt_bound_mv" in value)) exit 1; \
+				print line " " value["vt_bound_mv"] }' \
+			$(TRANSFER_LONG)/spec/transfer/$$corner/post.log \
+		|| { echo "make: no DNL and INL extremes for $$corner in $(TRANSFER_LONG)"; status=1; }; \
+	done; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -12,8 +12,13 @@ import numpy as np
 LIMIT_LSB = 0.5
 MISSING_DNL_LSB = -0.9
 COUNT = 63
+FINE_STEP_MAX_MV = 0.5
 
 WINDOW_ERROR = re.compile(r"^[ \t]*window error\b.*", re.I | re.M)
+BRACKET_ERROR = re.compile(r"^[ \t]*bracket error\b.*", re.I | re.M)
+BRACKET_OUTPUT = re.compile(r"\bt([1-9]\d*)\b")
+STEP_LINE = re.compile(r"^[ \t]*fine_step_mv\b.*$", re.I | re.M)
+STEP_VALUE = re.compile(r"fine_step_mv\s*=\s*(\S+)", re.I)
 THRESHOLD_LINE = re.compile(r"^[ \t]*vt\w*\b.*$", re.I | re.M)
 VALUE = re.compile(r"vt([1-9]\d*)\s*=\s*(\S+)", re.I)
 NEVER = re.compile(r"vt([1-9]\d*) never crosses\b.*", re.I)
@@ -107,6 +112,13 @@ def read_thresholds(text, count=COUNT):
     if window:
         raise LinearityError(window[0].strip())
 
+    # Name every output whose crossing the deck could not bracket
+    brackets = [match[0].strip() for match in BRACKET_ERROR.finditer(text)]
+    if brackets:
+        outputs = [f"t{found[1]}" for found in map(BRACKET_OUTPUT.search, brackets) if found]
+        more = f" ({len(brackets)} outputs: {', '.join(outputs)})" if len(brackets) > 1 else ""
+        raise LinearityError(brackets[0] + more)
+
     values = {}
     for match in THRESHOLD_LINE.finditer(text):
         line = match[0].strip()
@@ -137,6 +149,25 @@ def read_thresholds(text, count=COUNT):
         if np.isnan(values[end]):
             raise LinearityError(f"window error: t{end} never crosses in the fine sweep")
     return np.array([values[k] for k in range(1, count + 1)])
+
+
+def read_fine_step(text):
+    """The step in mV within which the deck read each crossing, from its one fine_step_mv line."""
+    lines = [match[0].strip() for match in STEP_LINE.finditer(text)]
+    if not lines:
+        raise LinearityError("no fine_step_mv line in the log")
+    if len(lines) > 1:
+        raise LinearityError("fine_step_mv printed twice")
+    value = STEP_VALUE.fullmatch(lines[0])
+    try:
+        step = float(value[1]) if value else float("nan")
+    except ValueError:
+        step = float("nan")
+    if not np.isfinite(step):
+        raise LinearityError(f"unreadable fine step line '{lines[0]}'")
+    if not 0 < step <= FINE_STEP_MAX_MV:
+        raise LinearityError(f"fine step of {step:g} mV lies outside 0 to {FINE_STEP_MAX_MV} mV")
+    return step
 
 
 def transfer_figures(thresholds):
@@ -191,12 +222,17 @@ def main(arguments):
 
     try:
         figures, note = transfer_figures(read_thresholds(text))
+        bound = read_fine_step(text) / 2
     except LinearityError as error:
         print(f"linearity: {error}", file=sys.stderr)
         return 1
 
     if note:
         print(f"linearity: {note}", file=sys.stderr)
+
+    # A crossing lies between two fine points, and the reading is off by at most half their step
+    figures["vt_bound_mv"] = bound
+    figures["vt_bound_lsb"] = bound / figures["lsb_mv"]
 
     # Round the figures, so that a flat bank reads 0 and never -1e-16
     for name, value in figures.items():

@@ -13,6 +13,9 @@ COLUMNS = ["v-sweep", "v(vdd)"] + [f"v(t{k})" for k in SLICES]
 # sound, so the row is missed rather than left unmeasured, and a line above the figures names the output.
 NEVER_CROSSES = 1000.0
 
+# Share of a grid step by which a point may sit off the 6-bit grid
+GRID_SLACK = 1e-3
+
 
 class Unreadable(Exception):
     pass
@@ -23,7 +26,7 @@ def active(k, bits):
 
 
 def read_sweep(path):
-    """Return (vin, vdd, {k: outputs}) of one wrdata file of modes.sp."""
+    """Return (vin, step, vdd, {k: outputs}) of one wrdata file of modes.sp, a uniform rising sweep."""
     try:
         lines = path.read_text().splitlines()
     except OSError as error:
@@ -49,60 +52,80 @@ def read_sweep(path):
     vin = [row[0] for row in rows]
     if any(later <= earlier for earlier, later in zip(vin, vin[1:])):
         raise Unreadable(f"{path.name} has a sweep that does not rise at every point")
+    step = (vin[-1] - vin[0]) / (len(vin) - 1)
+    if any(abs(later - earlier - step) > GRID_SLACK * step for earlier, later in zip(vin, vin[1:])):
+        raise Unreadable(f"{path.name} has a sweep that is not uniform")
     vdd = sum(row[1] for row in rows) / len(rows)
     if vdd <= 0:
         raise Unreadable(f"{path.name} has VDD at {vdd} V")
-    return vin, vdd, {k: [row[k + 1] for row in rows] for k in SLICES}
+    return vin, step, vdd, {k: [row[k + 1] for row in rows] for k in SLICES}
 
 
-def rising_crossing(vin, output, level):
-    """First crossing of level from below, linear between sweep points; None when there is none."""
-    for index in range(len(vin) - 1):
-        low, high = output[index], output[index + 1]
-        if low < level <= high:
-            return vin[index] + (level - low) * (vin[index + 1] - vin[index]) / (high - low)
+def grid_offset(path, vin, step, grid):
+    """Index on the 6-bit grid of a lower mode's first point; the sweep must lie on that grid."""
+    first, grid_step = grid[0], (grid[-1] - grid[0]) / (len(grid) - 1)
+    offset = round((vin[0] - first) / grid_step)
+    if (abs(step - grid_step) > GRID_SLACK * grid_step or abs(vin[0] - first - offset * grid_step) > GRID_SLACK * grid_step
+            or offset < 0 or offset + len(vin) > len(grid)):
+        raise Unreadable(f"{path.name} runs from {vin[0]:.6f} V in steps of {step * 1e3:.6f} mV, off the 6-bit grid")
+    return offset
+
+
+def rising_bracket(output, level):
+    """Index of the first step that crosses level from below; None when there is none."""
+    for index in range(len(output) - 1):
+        if output[index] < level <= output[index + 1]:
+            return index
     return None
 
 
 def judge(folder):
     """Return the figures and the lines that name outputs which never cross."""
     sweeps = {bits: read_sweep(folder / f"modes{bits}.txt") for bits in MODES}
+    grid, step = sweeps[6][0], sweeps[6][1]
+    offsets = {bits: grid_offset(folder / f"modes{bits}.txt", sweeps[bits][0], sweeps[bits][1], grid)
+               for bits in MODES}
 
-    # Crossings of every active output
-    crossings = {}
-    silent = []
+    # Brackets of every active output, as indices on the 6-bit grid
+    brackets = {}
+    lines = []
     for bits in MODES:
-        vin, vdd, outputs = sweeps[bits]
+        vin, _, vdd, outputs = sweeps[bits]
         for k in SLICES:
             if active(k, bits):
-                crossings[bits, k] = rising_crossing(vin, outputs[k], vdd / 2)
-                if crossings[bits, k] is None:
-                    silent.append((bits, k))
+                index = rising_bracket(outputs[k], vdd / 2)
+                brackets[bits, k] = None if index is None else offsets[bits] + index
+                if index is None:
+                    error = "window error: " if bits == 6 and k in (1, 63) else ""
+                    lines.append(f"{error}{bits}-bit mode: t{k} never rises through VDD/2 "
+                                 f"between {vin[0]:.3f} V and {vin[-1]:.3f} V")
+    silent = [key for key, bracket in brackets.items() if bracket is None]
 
     # Highest parked output
     parked = (-math.inf, 0, 0)
     for bits in MODES:
-        _, _, outputs = sweeps[bits]
+        outputs = sweeps[bits][3]
         for k in SLICES:
             if not active(k, bits) and max(outputs[k]) > parked[0]:
                 parked = (max(outputs[k]), bits, k)
 
-    # Worst distance from the 6-bit thresholds
-    lines = []
+    # Worst distance from the 6-bit thresholds. An output switches within microvolts, so each
+    # crossing is known only to lie inside its grid step, and the figure is the farthest apart
+    # that the two steps allow. A clean bank therefore reads one grid step.
     if silent:
         worst = (NEVER_CROSSES, *silent[0])
-        for bits, k in silent:
-            vin = sweeps[bits][0]
-            lines.append(f"{bits}-bit mode: t{k} never rises through VDD/2 between {vin[0]:.3f} V and {vin[-1]:.3f} V")
     else:
-        lsb = (crossings[6, 63] - crossings[6, 1]) / 62
+        _, _, vdd, outputs = sweeps[6]
+        crossing = {k: grid[index] + (vdd / 2 - outputs[k][index]) * step / (outputs[k][index + 1] - outputs[k][index])
+                    for k, index in ((1, brackets[6, 1]), (63, brackets[6, 63]))}
+        lsb = (crossing[63] - crossing[1]) / 62
         if lsb <= 0:
-            raise Unreadable(f"6-bit VT63 ({crossings[6, 63]:.6f} V) is not above VT1 ({crossings[6, 1]:.6f} V)")
+            raise Unreadable(f"6-bit VT63 ({crossing[63]:.6f} V) is not above VT1 ({crossing[1]:.6f} V)")
         worst = (-math.inf, 0, 0)
         for bits in MODES[1:]:
             for k in SLICES:
                 if active(k, bits):
-                    distance = abs(crossings[bits, k] - crossings[6, k]) / lsb
+                    distance = (abs(brackets[bits, k] - brackets[6, k]) + 1) * step / lsb
                     if distance > worst[0]:
                         worst = (distance, bits, k)
 

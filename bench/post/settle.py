@@ -21,6 +21,11 @@ LOW_BAND = 0.1
 HIGH_BAND = 0.9
 RAMP_NS = 0.1
 EDGE_TOLERANCE_NS = 0.3
+STEP_WINDOW_NS = 20
+WAKE_WINDOW_NS = 40
+
+# Thresholds that the decks read exactly, because the levels are placed from them
+EXACT = (1, 2, 3, 31, 32, 33, 61, 62, 63)
 
 # Read the level before an edge this far ahead of its scheduled start, past the edge tolerance
 BEFORE_NS = 0.5
@@ -31,12 +36,13 @@ EDGE_MIN_V = 1e-3
 # Largest wander of a source that counts as flat. An ideal source holds its level exactly.
 FLAT_V = 1e-4
 
-# Least distance of the held input from a threshold for the expected code to be decided
+# Least distance of the held input from a threshold, past that reading's own bound, for the
+# expected level of an output to be decided
 MARGIN_V = 1e-3
 
-THRESHOLD_LINE = re.compile(r"^[ \t]*vt\w*\b.*$", re.I | re.M)
-THRESHOLD = re.compile(r"vt([1-9]\d*)\s*=\s*(\S+)", re.I)
-PRE_PASS_ERROR = re.compile(r"^[ \t]*pre-pass error\b.*$", re.I | re.M)
+READING_LINE = re.compile(r"^[ \t]*(?:vt|bound|coarse)\w*\b.*$", re.I | re.M)
+READING = re.compile(r"(vt|bound|coarse)(?:([1-9]\d*)|(_bound))\s*=\s*(\S+)", re.I)
+DECK_ERROR = re.compile(r"^[ \t]*(?:threshold|level) error\b.*$", re.I | re.M)
 
 
 class SettleError(Exception):
@@ -54,29 +60,46 @@ class Case:
 
 
 def _step(name, start, rising):
-    return Case(name, start, start + 40, rising, ("v(src)",))
+    return Case(name, start, start + STEP_WINDOW_NS, rising, ("v(src)",))
 
 
 def _wake(name, start, controls, held):
-    return Case(name, start, start + 40, True, controls, held)
+    return Case(name, start, start + WAKE_WINDOW_NS, True, controls, held)
 
+
+EN = (("v(en)",), ("v(r1)", "v(r0)"))
+MODE = (("v(r1)", "v(r0)"), ("v(en)",))
 
 SCHEDULES = {
     "step": (
-        _step("fs_up", 2, True), _step("fs_down", 42, False),
-        _step("up2", 102, True), _step("down2", 142, False),
-        _step("up32", 202, True), _step("down32", 242, False),
-        _step("up62", 302, True), _step("down62", 342, False),
+        _step("fs_up", 2, True), _step("down62", 27, False),
+        _step("up62", 47, True), _step("fs_down", 72, False),
+        _step("up2", 97, True), _step("down2", 117, False),
+        _step("up32", 147, True), _step("down32", 167, False),
     ),
     "wake": (
-        _wake("en2", 15, ("v(en)",), ("v(r1)", "v(r0)")),
-        _wake("en32", 75, ("v(en)",), ("v(r1)", "v(r0)")),
-        _wake("en62", 135, ("v(en)",), ("v(r1)", "v(r0)")),
-        _wake("mode2", 205, ("v(r1)", "v(r0)"), ("v(en)",)),
-        _wake("mode32", 275, ("v(r1)", "v(r0)"), ("v(en)",)),
-        _wake("mode62", 345, ("v(r1)", "v(r0)"), ("v(en)",)),
+        _wake("en2", 2, *EN), _wake("mode2", 47, *MODE),
+        _wake("en32", 92, *EN), _wake("mode32", 137, *MODE),
+        _wake("en62", 182, *EN), _wake("mode62", 227, *MODE),
     ),
 }
+
+
+@dataclass(frozen=True)
+class Thresholds:
+    value: np.ndarray
+    bound: np.ndarray
+
+    def level_high(self, case, source, when):
+        """Which outputs lie below source, refusing any reading too near it to decide."""
+        distance = np.abs(self.value - source)
+        near = np.flatnonzero(distance < self.bound + MARGIN_V)
+        if near.size:
+            k = int(near[0])
+            raise SettleError(f"{case.name}: v(src) at {source:.4f} V {when} lies within "
+                              f"{(self.bound[k] + MARGIN_V) * 1e3:g} mV of vt{k + 1} ({self.value[k]:.6f} V), "
+                              f"so the expected level of t{k + 1} is undecided")
+        return source > self.value
 
 
 @dataclass
@@ -87,33 +110,56 @@ class Settling:
 
 
 def read_thresholds(text, count=COUNT):
-    """VT_1..VT_count of the pre-pass from the deck's log."""
-    error = PRE_PASS_ERROR.search(text)
+    """Each output's threshold and bound: exact where the deck printed one, coarse elsewhere."""
+    error = DECK_ERROR.search(text)
     if error:
         raise SettleError(error[0].strip())
 
-    values = {}
-    for match in THRESHOLD_LINE.finditer(text):
+    readings = {"vt": {}, "bound": {}, "coarse": {}}
+    coarse_bound = None
+    for match in READING_LINE.finditer(text):
         line = match[0].strip()
-        found = THRESHOLD.fullmatch(line)
-        if not found:
+        found = READING.fullmatch(line)
+        if not found or (found[3] and found[1].lower() != "coarse"):
             raise SettleError(f"unreadable threshold line '{line}' in run.log")
-        k = int(found[1])
-        if k > count:
-            raise SettleError(f"threshold vt{k} in run.log lies past the {count} outputs")
-        if k in values:
-            raise SettleError(f"vt{k} is printed twice in run.log")
+        name = f"{found[1].lower()}{found[2] or found[3]}"
         try:
-            values[k] = float(found[2])
+            value = float(found[4])
         except ValueError:
             raise SettleError(f"unreadable threshold line '{line}' in run.log") from None
-        if not np.isfinite(values[k]):
-            raise SettleError(f"vt{k} is not a finite number in run.log ('{line}')")
+        if not np.isfinite(value):
+            raise SettleError(f"{name} is not a finite number in run.log ('{line}')")
+        if found[3]:
+            if coarse_bound is not None:
+                raise SettleError("coarse_bound is printed twice in run.log")
+            coarse_bound = value
+            continue
+        k = int(found[2])
+        if k > count:
+            raise SettleError(f"threshold {name} in run.log lies past the {count} outputs")
+        if k in readings[found[1].lower()]:
+            raise SettleError(f"{name} is printed twice in run.log")
+        readings[found[1].lower()][k] = value
 
-    absent = [k for k in range(1, count + 1) if k not in values]
+    # Every output needs its coarse reading, and each exact reading its own bound
+    absent = [k for k in range(1, count + 1) if k not in readings["coarse"]]
     if absent:
-        raise SettleError(f"{len(values)} of {count} thresholds in run.log, vt{absent[0]} missing")
-    return np.array([values[k] for k in range(1, count + 1)])
+        raise SettleError(f"{count - len(absent)} of {count} coarse thresholds in run.log, coarse{absent[0]} missing")
+    if coarse_bound is None:
+        raise SettleError("no coarse_bound in run.log")
+    for k in EXACT:
+        if k <= count and k not in readings["vt"]:
+            raise SettleError(f"no vt{k} in run.log")
+    for k in sorted(set(readings["vt"]) ^ set(readings["bound"])):
+        absent, present = ("bound", "vt") if k in readings["vt"] else ("vt", "bound")
+        raise SettleError(f"{absent}{k} is missing beside {present}{k} in run.log")
+    bounds = [coarse_bound] + list(readings["bound"].values())
+    if min(bounds) <= 0:
+        raise SettleError(f"a threshold bound in run.log is not positive ({min(bounds):g} V)")
+
+    value = np.array([readings["vt"].get(k, readings["coarse"][k]) for k in range(1, count + 1)])
+    bound = np.array([readings["bound"].get(k, coarse_bound) for k in range(1, count + 1)])
+    return Thresholds(value, bound)
 
 
 def read_raw(path, names):
@@ -199,6 +245,25 @@ def _check_flat(case, name, time, values, begin):
                           f"between {begin:.4f} ns and {case.end:g} ns")
 
 
+def _enabled(case, moment, time, vectors, vdd):
+    """Outputs that en and r1 r0 enable at a moment; a schedule without them runs in 6-bit mode."""
+    state = {}
+    for name in ("v(en)", "v(r1)", "v(r0)"):
+        if name not in vectors:
+            state[name] = True
+            continue
+        level = float(np.interp(moment, time, vectors[name]))
+        if LOW_BAND * vdd < level < HIGH_BAND * vdd:
+            raise SettleError(f"schedule mismatch in {case.name}: {name} sits at {level:.4f} V at {moment:g} ns, "
+                              f"neither low nor high")
+        state[name] = level >= HIGH_BAND * vdd
+    index = np.arange(1, COUNT + 1)
+    if not state["v(en)"]:
+        return np.zeros(COUNT, dtype=bool)
+    bits = 3 + 2 * state["v(r1)"] + state["v(r0)"]
+    return index % 2 ** (6 - bits) == 0
+
+
 def settle(case, time, vectors, thresholds, vdd):
     """Settling of one case from its control's 50 % crossing."""
     if time[0] > case.start - BEFORE_NS or time[-1] < case.end - 1e-3:
@@ -215,20 +280,28 @@ def settle(case, time, vectors, thresholds, vdd):
         if level < HIGH_BAND * vdd:
             raise SettleError(f"schedule mismatch in {case.name}: {name} sits at {level:.4f} V, not high")
 
+    # Refuse a case whose outputs have not settled to the state before its edge
+    low_edge, high_edge = LOW_BAND * vdd, HIGH_BAND * vdd
+    ready = case.start - BEFORE_NS
+    source = float(np.interp(ready, time, vectors["v(src)"]))
+    expected = _enabled(case, ready, time, vectors, vdd) & thresholds.level_high(case, source, f"at {ready:g} ns")
+    levels = np.array([np.interp(ready, time, vectors[name]) for name in OUTPUTS])
+    unsettled = np.flatnonzero(np.where(expected, levels <= high_edge, levels >= low_edge))
+    if unsettled.size:
+        k = int(unsettled[0])
+        more = f" (and {unsettled.size - 1} more outputs)" if unsettled.size > 1 else ""
+        raise SettleError(f"{case.name}: t{k + 1} has not settled before the edge, {levels[k]:.4f} V at "
+                          f"{ready:g} ns, expected {'high' if expected[k] else 'low'}{more}")
+
     # Expect every output above its threshold high
     source = float(np.interp(case.end, time, vectors["v(src)"]))
-    nearest = int(np.argmin(np.abs(thresholds - source)))
-    if abs(thresholds[nearest] - source) < MARGIN_V:
-        raise SettleError(f"{case.name}: v(src) at {source:.4f} V lies within {MARGIN_V * 1e3:g} mV of "
-                          f"vt{nearest + 1}, so the expected level of t{nearest + 1} is undecided")
-    high = source > thresholds
+    high = thresholds.level_high(case, source, f"at {case.end:g} ns")
 
     # Sample every output from t50 to the window end
     span = (time > t50) & (time < case.end)
     window = np.concatenate(([t50], time[span], [case.end]))
     outputs = np.array([np.concatenate(([np.interp(t50, time, vectors[name])], vectors[name][span],
                                         [np.interp(case.end, time, vectors[name])])) for name in OUTPUTS])
-    low_edge, high_edge = LOW_BAND * vdd, HIGH_BAND * vdd
     outside = np.where(high[:, None], outputs <= high_edge, outputs >= low_edge)
 
     # Refuse a case that moves nothing and outputs that end outside their band

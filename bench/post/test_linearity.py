@@ -19,13 +19,14 @@ def ideal(count=63, first=1.0, lsb=0.010):
     return first + lsb * np.arange(count)
 
 
-def log_text(thresholds, never=()):
-    lines = ["No. of Data Rows : 361", f"{'coarse1':<20}=  {thresholds[0]:.6e}"]
+def log_text(thresholds, never=(), step="5.0000000000e-01"):
+    lines = ["No. of Data Rows : 361", f"{'coarse1':<20}=  {thresholds[0]:.6e}", "No. of Data Rows : 693"]
     for k, value in enumerate(thresholds, 1):
         if k in never:
-            lines.append(f"vt{k} never crosses between 0.960000 V and 1.660000 V")
+            lines.append(f"vt{k} never crosses between 0.6 V and 2.4 V")
         else:
             lines.append(f"{f'vt{k}':<20}=  {value:.6e}")
+    lines.append(f"fine_step_mv = {step}")
     return "\n".join(lines) + "\n"
 
 
@@ -167,6 +168,10 @@ def test_hand_worked_log(tmp_path):
     assert (figures["inl6_min_lsb"], figures["inl6_min_code"]) == (pytest.approx(-0.3, abs=1e-6), 40)
     assert (figures["missing_codes"], figures["no_missing_codes"]) == (0, 1)
 
+    # A 0.5 mV step bounds each reading to 0.25 mV, or 0.025 LSB of 10 mV
+    assert figures["vt_bound_mv"] == pytest.approx(0.25, abs=1e-6)
+    assert figures["vt_bound_lsb"] == pytest.approx(0.025, abs=1e-6)
+
 
 def test_flat_log_prints_zeros(tmp_path):
     code, figures, out, _ = post(tmp_path, log_text(ideal()))
@@ -233,6 +238,7 @@ def test_output_that_never_crosses_is_a_missing_code(tmp_path, narrow, missing):
     assert code == 0 and "t17 never crosses" in err
     assert (figures["missing_codes"], figures["no_missing_codes"]) == (missing, 0)
     assert figures["lsb_mv"] == pytest.approx(10.0, abs=1e-6)
+    assert figures["vt_bound_mv"] == pytest.approx(0.25, abs=1e-6)
     assert not any(name.startswith(("dnl6", "inl6")) for name in figures)
 
 
@@ -274,6 +280,62 @@ REVERSED = log_text(ideal()[::-1])
 )
 def test_unreadable_log_fails(tmp_path, text, reason):
     check_failure(tmp_path, text, reason)
+
+
+# Bound of the reading
+
+
+@pytest.mark.parametrize("step, bound", [("5.0000000000e-01", 0.25), ("0.1", 0.05), ("6.1000000096e-04", 0.000305)],
+                         ids=["short", "finer", "bisection"])
+def test_bound_is_half_the_step(tmp_path, step, bound):
+    code, figures, _, err = post(tmp_path, log_text(ideal(), step=step))
+    assert code == 0 and err == ""
+    assert figures["vt_bound_mv"] == pytest.approx(bound, abs=1e-6)
+    assert figures["vt_bound_lsb"] == pytest.approx(bound / 10, abs=1e-6)
+
+
+@pytest.mark.parametrize("step", ["0.5", "0.499"])
+def test_step_at_its_limit_passes(tmp_path, step):
+    code, figures, _, _ = post(tmp_path, log_text(ideal(), step=step))
+    assert code == 0 and figures["vt_bound_mv"] == pytest.approx(float(step) / 2, abs=1e-6)
+
+
+@pytest.mark.parametrize(
+    "text, reason",
+    [
+        (without(GOOD, "fine_step_mv"), "no fine_step_mv line"),
+        (GOOD + "fine_step_mv = 5.0000000000e-01\n", "fine_step_mv printed twice"),
+        (log_text(ideal(), step="0.5x"), "unreadable fine step line"),
+        (log_text(ideal(), step="0.5 mV"), "unreadable fine step line"),
+        (log_text(ideal(), step=""), "unreadable fine step line"),
+        (log_text(ideal(), step="nan"), "unreadable fine step line"),
+        (log_text(ideal(), step="0.501"), "fine step of 0.501 mV"),
+        (log_text(ideal(), step="0"), "fine step of 0 mV"),
+        (log_text(ideal(), step="-0.5"), "fine step of -0.5 mV"),
+    ],
+    ids=["missing", "twice", "garbled", "unit", "no_value", "nan", "past_limit", "zero", "negative"],
+)
+def test_unreadable_step_fails(tmp_path, text, reason):
+    check_failure(tmp_path, text, reason)
+
+
+# Crossings that the deck could not bracket
+
+
+def test_bracket_error_fails_naming_its_output(tmp_path):
+    text = GOOD + "bracket error: t17 crosses outside its bracket 1.155 V to 1.16 V\n"
+    check_failure(tmp_path, text, "bracket error: t17 crosses outside its bracket")
+
+
+def test_every_bracket_error_is_named(tmp_path):
+    text = (GOOD + "bracket error: t40 is not below VDD/2 at the lower end of its bracket, 1.39 V\n"
+            + "bracket error: t9 does not rise through VDD/2 in its bracket 1.075 V to 1.08 V\n")
+    check_failure(tmp_path, text, "(2 outputs: t40, t9)")
+
+
+def test_bracket_error_comes_before_a_missing_threshold(tmp_path):
+    text = without(GOOD, "vt17 ") + "bracket error: t17 does not rise through VDD/2 in its bracket\n"
+    check_failure(tmp_path, text, "bracket error: t17")
 
 
 def test_missing_run_log_fails(tmp_path):

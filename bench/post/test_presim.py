@@ -133,3 +133,28 @@ def test_timed_bench_without_case_times_fails(tmp_path):
     (tmp_path / "spec" / "wake" / "ss_hot" / "post.log").write_text("t_valid_ns = 12.5\n")
     with pytest.raises(PresimError, match="wake at ss_hot printed no case times"):
         presim.case_table(tmp_path)
+
+
+def test_extracted_slice_bank_gets_its_own_named_table(tmp_path):
+    schematic, extracted = tmp_path / "schematic", tmp_path / "extracted"
+    schematic.mkdir()
+    extracted.mkdir()
+    values = full_folder(schematic)
+    other = full_folder(extracted)
+    out = tmp_path / "presim.rst"
+    assert presim.main(["--values", str(values), "--extracted-values", str(other), "--out", str(out)]) == 0
+    text = out.read_text()
+    assert text.count("Figure ") == 2
+    assert "Extracted-slice bank" in text and "no\nwiring between the slices" in text
+
+
+def test_extracted_run_with_a_missing_row_fails(tmp_path):
+    schematic, extracted = tmp_path / "schematic", tmp_path / "extracted"
+    schematic.mkdir()
+    extracted.mkdir()
+    values = full_folder(schematic)
+    other = full_folder(extracted)
+    write_values(other, rows=ROWS[1:])
+    out = tmp_path / "presim.rst"
+    assert presim.main(["--values", str(values), "--extracted-values", str(other), "--out", str(out)]) == 1
+    assert not out.exists()

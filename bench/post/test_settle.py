@@ -22,6 +22,9 @@ HALF = LSB / 2
 THRESHOLDS = [1.0 + k * LSB for k in range(1, 64)]
 RAMP = 0.1
 SETTLE = 1.0
+EXACT = (1, 2, 3, 31, 32, 33, 61, 62, 63)
+STEP_END = 187.0
+WAKE_END = 267.0
 
 
 def vt(k):
@@ -41,18 +44,17 @@ def active(k, bits):
 
 def step_schedule():
     low, high = vt(1) - HALF, vt(63) + HALF
-    moves = [(2, high), (42, low), (82, vt(2) - HALF), (102, vt(2) + HALF), (142, vt(2) - HALF),
-             (182, vt(32) - HALF), (202, vt(32) + HALF), (242, vt(32) - HALF),
-             (282, vt(62) - HALF), (302, vt(62) + HALF), (342, vt(62) - HALF)]
-    return {"v(src)": (low, moves)}, 382.0
+    moves = [(2, high), (22, vt(62) + HALF), (27, vt(62) - HALF), (47, vt(62) + HALF), (67, high), (72, low),
+             (92, vt(2) - HALF), (97, vt(2) + HALF), (117, vt(2) - HALF), (137, vt(32) - HALF),
+             (147, vt(32) + HALF), (167, vt(32) - HALF)]
+    return {"v(src)": (low, moves)}, STEP_END
 
 
 def wake_schedule():
-    mode = [(175, 0), (205, VDD), (245, 0), (275, VDD), (315, 0), (345, VDD)]
-    return {"v(en)": (0.0, [(15, VDD), (55, 0), (75, VDD), (115, 0), (135, VDD)]),
+    mode = [(42, 0), (47, VDD), (132, 0), (137, VDD), (222, 0), (227, VDD)]
+    return {"v(en)": (0.0, [(2, VDD), (87, 0), (92, VDD), (177, 0), (182, VDD)]),
             "v(r1)": (VDD, list(mode)), "v(r0)": (VDD, list(mode)),
-            "v(src)": (centre(2), [(55, centre(32)), (115, centre(62)), (175, centre(2)), (245, centre(32)),
-                                   (315, centre(62))])}, 385.0
+            "v(src)": (centre(2), [(87, centre(32)), (177, centre(62))])}, WAKE_END
 
 
 def corners(first, moves):
@@ -123,9 +125,14 @@ def write_raw(path, time, vectors, title="settle test"):
     path.write_bytes(("\n".join(header) + "\n").encode() + data.tobytes())
 
 
-def write_log(folder, thresholds=THRESHOLDS):
-    lines = ["", "No. of Data Rows : 901"] + [f"vt{k}                 =  {value:.6e}" for k, value in
-                                             enumerate(thresholds, start=1)]
+def write_log(folder, thresholds=THRESHOLDS, coarse=None, bound=2.5e-5):
+    """run.log as the decks print it: coarse readings of every output, then the exact ones."""
+    coarse = thresholds if coarse is None else coarse
+    lines = ["", "No. of Data Rows : 361"]
+    lines += [f"{f'coarse{k}':<20}=  {value:.6e}" for k, value in enumerate(coarse, start=1)]
+    lines += ["coarse_bound = 0.005", "", "No. of Data Rows : 81"]
+    for k in EXACT:
+        lines += [f"vt{k} = {thresholds[k - 1]:.10e}", f"bound{k} = {bound:.10e}"]
     (folder / "run.log").write_text("\n".join(lines) + "\n")
 
 
@@ -156,9 +163,9 @@ def refused(done, *words):
         assert word in done.stderr
 
 
-STEP_CASES = ["fs_up", "fs_down", "up2", "down2", "up32", "down32", "up62", "down62"]
-WAKE_CASES = ["en2", "en32", "en62", "mode2", "mode32", "mode62"]
-START = dict(zip(STEP_CASES, (2, 42, 102, 142, 202, 242, 302, 342)))
+STEP_CASES = ["fs_up", "down62", "up62", "fs_down", "up2", "down2", "up32", "down32"]
+WAKE_CASES = ["en2", "mode2", "en32", "mode32", "en62", "mode62"]
+START = dict(zip(STEP_CASES, (2, 27, 47, 72, 97, 117, 147, 167)))
 
 
 # Settling of synthetic runs
@@ -178,21 +185,21 @@ def test_every_case_reads_its_ramp(tmp_path, schedule, cases):
 
 @pytest.mark.parametrize("early, settled", [(0.01, True), (-0.01, False)])
 def test_settling_at_the_window_end(tmp_path, early, settled):
-    # t62 of the last step crosses 0.1 VDD 10 ps before or after the window end at 382 ns
-    t50 = START["down62"] + RAMP / 2
-    write_run(tmp_path, changes={(342, 62): {"delay": 382 - early - 0.9 - t50}})
+    # t32 of the last step crosses 0.1 VDD 10 ps before or after the window end at 187 ns
+    t50 = START["down32"] + RAMP / 2
+    write_run(tmp_path, changes={(167, 32): {"delay": STEP_END - early - 0.9 - t50}})
     done, figures = run(tmp_path)
     if settled:
         assert done.returncode == 0
-        assert figures["t_down62_ns"] == pytest.approx(382 - early - t50, abs=1e-4)
-        assert "worst case down62 at t62" in done.stdout
+        assert figures["t_down32_ns"] == pytest.approx(STEP_END - early - t50, abs=1e-4)
+        assert "worst case down32 at t32" in done.stdout
     else:
-        refused(done, "down62", "t62 never settles", "expected low")
+        refused(done, "down32", "t32 never settles", "expected low")
 
 
 @pytest.mark.parametrize("level, settled", [(0.901 * VDD, True), (0.899 * VDD, False)])
 def test_final_level_at_the_band_edge(tmp_path, level, settled):
-    write_run(tmp_path, changes={(202, 32): {"level": level}})
+    write_run(tmp_path, changes={(147, 32): {"level": level}})
     done, figures = run(tmp_path)
     if settled:
         assert done.returncode == 0
@@ -202,7 +209,7 @@ def test_final_level_at_the_band_edge(tmp_path, level, settled):
 
 
 def test_output_that_never_settles_fails(tmp_path):
-    write_run(tmp_path, changes={(102, 2): {"level": VDD / 2}})
+    write_run(tmp_path, changes={(97, 2): {"level": VDD / 2}})
     done, _ = run(tmp_path)
     refused(done, "up2", "t2 never settles", "expected high")
 
@@ -215,12 +222,12 @@ def test_wrong_final_code_fails(tmp_path):
 
 def test_wake_output_left_parked_fails(tmp_path):
     # t31 of group D stays low when the bank goes from 3-bit to 6-bit mode at code 32
-    write_run(tmp_path, "wake", changes={(275, 31): {"level": 0.0}})
+    write_run(tmp_path, "wake", changes={(137, 31): {"level": 0.0}})
     done, _ = run(tmp_path, "wake")
     refused(done, "mode32", "wrong final code", "t31")
 
 
-@pytest.mark.parametrize("first, second", [((102, 2), (242, 32)), ((2, 10), (2, 50))])
+@pytest.mark.parametrize("first, second", [((97, 2), (167, 32)), ((2, 10), (2, 50))])
 @pytest.mark.parametrize("order", ["first slower", "second slower"])
 def test_worst_of_unequal_times_in_either_order(tmp_path, first, second, order):
     slow, fast = (first, second) if order == "first slower" else (second, first)
@@ -237,8 +244,8 @@ def test_worst_of_unequal_times_in_either_order(tmp_path, first, second, order):
 
 
 def test_case_that_moves_nothing_fails(tmp_path):
-    # t32 has settled 100 ps before the source's 50 % crossing
-    write_run(tmp_path, changes={(202, 32): {"delay": -1.05}})
+    # t32 switches within the 50 ps between the source's start and its 50 % crossing
+    write_run(tmp_path, changes={(147, 32): {"delay": -0.05, "duration": 0.04}})
     done, _ = run(tmp_path)
     refused(done, "up32 moves nothing")
 
@@ -248,6 +255,50 @@ def test_source_at_a_threshold_fails(tmp_path):
     write_log(tmp_path, [vt(k) + (HALF if k == 32 else 0) for k in range(1, 64)])
     done, _ = run(tmp_path)
     refused(done, "up32", "vt32", "undecided")
+
+
+@pytest.mark.parametrize("distance, decided", [(6.01e-3, True), (5.99e-3, False)])
+def test_source_near_a_coarse_threshold(tmp_path, distance, decided):
+    # The source sits at below32 before up32; a coarse reading needs 5 mV of bound and 1 mV more
+    coarse = list(THRESHOLDS)
+    coarse[29] = vt(32) - HALF - distance
+    write_run(tmp_path)
+    write_log(tmp_path, coarse=coarse)
+    done, figures = run(tmp_path)
+    if decided:
+        assert done.returncode == 0
+        assert figures["t_up32_ns"] == pytest.approx(0.9, abs=1e-4)
+    else:
+        refused(done, "up32", "vt30", "undecided")
+
+
+@pytest.mark.parametrize("early, settled", [(0.01, True), (-0.01, False)])
+def test_step_output_settled_before_the_edge(tmp_path, early, settled):
+    # t20 rises after the move to below32 at 137 ns and crosses 0.9 VDD 10 ps before or after
+    # the moment that up32 reads its state, 0.5 ns ahead of its start at 147 ns
+    ready = START["up32"] - 0.5
+    write_run(tmp_path, changes={(137, 20): {"delay": ready - early - 0.9 - (137 + RAMP / 2)}})
+    done, figures = run(tmp_path)
+    if settled:
+        assert done.returncode == 0
+        assert figures["t_up32_ns"] == pytest.approx(0.9, abs=1e-4)
+    else:
+        refused(done, "up32", "t20 has not settled before the edge", "expected high")
+
+
+@pytest.mark.parametrize("edge, case", [(87, "en32"), (42, "mode2")])
+def test_wake_output_not_parked_before_the_edge(tmp_path, edge, case):
+    # t2 parks 4 ns late, so it is still high when the next wake-up reads its state
+    write_run(tmp_path, "wake", changes={(edge, 2): {"delay": 4.0}})
+    done, _ = run(tmp_path, "wake")
+    refused(done, case, "t2 has not settled before the edge", "expected low")
+
+
+def test_group_a_output_expected_high_in_3_bit_mode(tmp_path):
+    # At the centre of code 62 in 3-bit mode, t8 to t56 of group A stay high before mode62
+    write_run(tmp_path, "wake", changes={(222, 56): {"level": 0.0}})
+    done, _ = run(tmp_path, "wake")
+    refused(done, "mode62", "t56 has not settled before the edge", "expected high")
 
 
 # Schedule
@@ -263,19 +314,19 @@ def shift(start, offset):
 @pytest.mark.parametrize("offset, kept", [(0.2, True), (0.3, False), (-0.3, True), (-0.4, False)])
 def test_edge_near_the_tolerance(tmp_path, offset, kept):
     # The 50 % crossing lies 50 ps after the ramp's start, and the limit is 0.3 ns from the start
-    write_run(tmp_path, edit=shift(202, offset))
+    write_run(tmp_path, edit=shift(147, offset))
     done, figures = run(tmp_path)
     if kept:
         assert done.returncode == 0
         assert figures["t_up32_ns"] == pytest.approx(0.9, abs=1e-4)
     else:
-        refused(done, "schedule mismatch in up32", "v(src) must rise at 202 ns")
+        refused(done, "schedule mismatch in up32", "v(src) must rise at 147 ns")
 
 
 def test_edge_of_the_wrong_sense_fails(tmp_path):
     def edit(controls):
         first, moves = controls["v(src)"]
-        controls["v(src)"] = (first, [(time, vt(62) - 3 * HALF if time == 302 else level) for time, level in moves])
+        controls["v(src)"] = (first, [(time, vt(62) - 3 * HALF if time == 47 else level) for time, level in moves])
     write_run(tmp_path, edit=edit)
     done, _ = run(tmp_path)
     refused(done, "schedule mismatch in up62", "must rise")
@@ -284,7 +335,7 @@ def test_edge_of_the_wrong_sense_fails(tmp_path):
 def test_second_edge_in_a_window_fails(tmp_path):
     def edit(controls):
         first, moves = controls["v(src)"]
-        controls["v(src)"] = (first, moves + [(160, vt(2) - HALF - 0.002)])
+        controls["v(src)"] = (first, sorted(moves + [(125, vt(2) - HALF - 0.002)]))
     write_run(tmp_path, edit=edit)
     done, _ = run(tmp_path)
     refused(done, "schedule mismatch in down2", "v(src) moves by 2.000 mV")
@@ -293,20 +344,30 @@ def test_second_edge_in_a_window_fails(tmp_path):
 def test_mode_edge_without_r0_fails(tmp_path):
     def edit(controls):
         first, moves = controls["v(r0)"]
-        controls["v(r0)"] = (first, [move for move in moves if move[0] != 275])
+        controls["v(r0)"] = (first, [move for move in moves if move[0] != 137])
     write_run(tmp_path, "wake", edit=edit)
     done, _ = run(tmp_path, "wake")
-    refused(done, "schedule mismatch in mode32", "v(r0)", "must rise at 275 ns")
+    refused(done, "schedule mismatch in mode32", "v(r0)", "must rise at 137 ns")
 
 
 def test_wake_in_the_wrong_mode_fails(tmp_path):
-    # r0 is low while en wakes the bank at code 32, so the bank wakes in 5-bit mode
+    # r0 falls while the bank is parked before en32, so en wakes the bank in 5-bit mode
     def edit(controls):
         first, moves = controls["v(r0)"]
-        controls["v(r0)"] = (first, moves + [(60, 0), (120, VDD)])
+        controls["v(r0)"] = (first, sorted(moves + [(88, 0)]))
     write_run(tmp_path, "wake", edit=edit)
     done, _ = run(tmp_path, "wake")
     refused(done, "schedule mismatch in en32", "v(r0) sits at 0.0000 V, not high")
+
+
+def test_control_between_rails_before_the_edge_fails(tmp_path):
+    # en has not finished falling when en32 reads the state before its edge
+    def edit(controls):
+        first, moves = controls["v(en)"]
+        controls["v(en)"] = (first, [(91.45 if time == 87 else time, level) for time, level in moves])
+    write_run(tmp_path, "wake", edit=edit)
+    done, _ = run(tmp_path, "wake")
+    refused(done, "schedule mismatch in en32", "v(en) sits at", "neither low nor high")
 
 
 # Missing and garbled input
@@ -336,7 +397,7 @@ def swap_time(folder):
 
 def cut_time(folder):
     time, vectors = synthetic(*step_schedule())
-    keep = time <= 330
+    keep = time <= 60
     write_raw(folder / "step.raw", time[keep], {name: vector[keep] for name, vector in vectors.items()})
 
 
@@ -380,14 +441,28 @@ DAMAGE = {
     "time that does not rise": (swap_time, "time does not rise"),
     "raw that ends early": (cut_time, "short of case up62"),
     "no run.log": (lambda folder: (folder / "run.log").unlink(), "cannot read run.log"),
-    "missing vt line": (edit_log("vt17                 =  1.238000e+00\n", ""), "62 of 63 thresholds"),
-    "garbled vt line": (edit_log("1.238000e+00", "1.23x000e+00"), "unreadable threshold line 'vt17"),
-    "vt line without a value": (edit_log("=  1.238000e+00", "="), "unreadable threshold line 'vt17"),
-    "duplicated vt line": (edit_log("vt18 ", "vt17 "), "vt17 is printed twice"),
-    "vt past the outputs": (edit_log("vt63 ", "vt64 "), "vt64"),
-    "non-finite vt": (edit_log("1.238000e+00", "nan"), "vt17 is not a finite number"),
-    "pre-pass error": (edit_log("No. of Data Rows", "pre-pass error: t5 does not rise through VDD/2\nNo."),
-                       "pre-pass error: t5 does not rise"),
+    "missing coarse line": (edit_log("coarse17            =  1.238000e+00\n", ""), "62 of 63 coarse thresholds"),
+    "garbled coarse line": (edit_log("1.238000e+00", "1.23x000e+00"), "unreadable threshold line 'coarse17"),
+    "coarse line without a value": (edit_log("=  1.238000e+00", "="), "unreadable threshold line 'coarse17"),
+    "duplicated coarse line": (edit_log("coarse18 ", "coarse17 "), "coarse17 is printed twice"),
+    "coarse past the outputs": (edit_log("coarse63 ", "coarse64 "), "coarse64"),
+    "non-finite coarse": (edit_log("1.238000e+00", "nan"), "coarse17 is not a finite number"),
+    "missing coarse bound": (edit_log("coarse_bound = 0.005\n", ""), "no coarse_bound"),
+    "duplicated coarse bound": (edit_log("coarse_bound = 0.005\n", "coarse_bound = 0.005\ncoarse_bound = 0.005\n"),
+                                "coarse_bound is printed twice"),
+    "misnamed bound": (edit_log("coarse_bound", "vt_bound"), "unreadable threshold line 'vt_bound"),
+    "missing vt line": (edit_log("vt32 = 1.4480000000e+00\n", ""), "no vt32"),
+    "missing bound line": (edit_log("bound32 = 2.5000000000e-05\n", ""), "bound32 is missing beside vt32"),
+    "bound without a reading": (edit_log("coarse_bound = 0.005\n", "coarse_bound = 0.005\nbound40 = 2.5e-05\n"),
+                                "vt40 is missing beside bound40"),
+    "garbled vt line": (edit_log("1.4480000000e+00", "1.448x"), "unreadable threshold line 'vt32"),
+    "duplicated vt line": (edit_log("vt33 ", "vt32 "), "vt32 is printed twice"),
+    "negative bound": (edit_log("bound2 = 2.5", "bound2 = -2.5"), "not positive"),
+    "zero coarse bound": (edit_log("coarse_bound = 0.005", "coarse_bound = 0"), "not positive"),
+    "threshold error": (edit_log("No. of Data Rows : 81", "threshold error: t5 does not rise once between 1.07 V "
+                                 "and 1.075 V\nNo. of Data Rows : 81"), "threshold error: t5 does not rise once"),
+    "level error": (edit_log("No. of Data Rows : 81", "level error: up32 and down32 cross vt31 as well as vt32\n"
+                             "No. of Data Rows : 81"), "level error: up32 and down32 cross vt31"),
 }
 
 
@@ -459,6 +534,9 @@ def group(k):
     return "a" if k % 8 == 0 else "b" if k % 8 == 4 else "c" if k % 4 == 2 else "d"
 
 
+STEEP_V = 7e-6
+
+
 def lag(k):
     # Time constant in ns, longest at t56 so that every schedule has one worst case
     return 0.5 + 0.01 * k + (0.25 if k % 8 == 0 else 0)
@@ -470,8 +548,8 @@ def lagged_bank():
     for name in ("en", "r1", "r0"):
         lines.append(f"bon_{name} on_{name} vss v = {{min(max((v({name}) - 1.65) / 0.33 + 0.5, 0), 1)}}")
     for k in range(1, 64):
-        # Swing the source over 4 mV, so that a half-LSB step drives it to a rail
-        swing = f"min(max((v(vin) - {BANK_THRESHOLDS[k]}) / 0.004 + 0.5, 0), 1)"
+        # Swing the source over 7 uV, as steeply as a slice's own output
+        swing = f"min(max((v(vin) - {BANK_THRESHOLDS[k]}) / {STEEP_V} + 0.5, 0), 1)"
         lines.append(f"bt{k} drive{k} vss v = {{{ENABLES[group(k)]} * v(vdd) * {swing}}}")
         lines.append(f"rlag{k} drive{k} t{k} 1k")
         # The deck loads each output with 20 fF of its own
@@ -510,6 +588,17 @@ def expected_wake(case):
     return math.log(10) * lag(worst), worst
 
 
+def read_thresholds(figures):
+    """Check every printed threshold against the bank's own within its printed bound."""
+    for k in range(1, 64):
+        error = figures[f"coarse{k}"] - BANK_THRESHOLDS[k]
+        assert abs(error) <= figures["coarse_bound"]
+    for k in EXACT:
+        error = figures[f"vt{k}"] - BANK_THRESHOLDS[k]
+        print(f"vt{k}: {error * 1e6:+.2f} uV, bound {figures[f'bound{k}'] * 1e6:.2f} uV")
+        assert abs(error) <= figures[f"bound{k}"] <= 50e-6
+
+
 def run_bench(name, folder):
     figures, problems, log = deckrun.run_deck(DECKS / f"{name}.sp", lagged_bank(), folder)
     assert not problems
@@ -527,8 +616,7 @@ TOLERANCE_NS = 0.02
 
 def test_step_deck_on_a_lagged_bank(tmp_path):
     figures, settled, report = run_bench("step", tmp_path)
-    for k in (1, 32, 63):
-        assert figures[f"vt{k}"] == pytest.approx(BANK_THRESHOLDS[k], abs=1e-6)
+    read_thresholds(figures)
     worst = (0, "", 0)
     for case in STEP_CASES:
         time, k = expected_step(case)
@@ -539,12 +627,12 @@ def test_step_deck_on_a_lagged_bank(tmp_path):
     assert f"worst case {worst[1]} at t{worst[2]}" in report
 
     # Measure t32 in down32 with ngspice on the same raw file. The source crosses vt32 at
-    # 242.0500 ns and t32 last crosses 0.33 V at 244.5126 ns, so ngspice reads 2.4626 ns, and
-    # settle.py 2.4626 ns (2.46261 before rounding).
+    # 167.0500 ns and t32 last crosses 0.33 V at 169.5126 ns, so ngspice reads 2.4626 ns, and
+    # settle.py 2.4626 ns.
     deck = tmp_path / "measure.sp"
     deck.write_text("Settling of t32 after the down32 step\n.control\nset num_threads=1\nload step.raw\n"
-                    f"meas tran edge_time when v(src)={figures['vt32']} fall=1 from=241.5n to=282n\n"
-                    f"meas tran valid_time when v(t32)={0.1 * VDD} cross=last from=241.5n to=282n\n"
+                    f"meas tran edge_time when v(src)={figures['vt32']} fall=1 from=166.5n to=187n\n"
+                    f"meas tran valid_time when v(t32)={0.1 * VDD} cross=last from=166.5n to=187n\n"
                     "let settle_ns = (valid_time - edge_time) * 1e9\nprint settle_ns\n.endc\n.end\n")
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True,
                           env=dict(os.environ, OMP_NUM_THREADS="1"))
@@ -556,7 +644,8 @@ def test_step_deck_on_a_lagged_bank(tmp_path):
 
 
 def test_wake_deck_on_a_lagged_bank(tmp_path):
-    _, settled, report = run_bench("wake", tmp_path)
+    figures, settled, report = run_bench("wake", tmp_path)
+    read_thresholds(figures)
     worst = (0, "", 0)
     for case in WAKE_CASES:
         time, k = expected_wake(case)

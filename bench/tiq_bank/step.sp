@@ -1,20 +1,54 @@
 Step response of the bank in 6-bit mode
 .csparam half={vdd / 2}
 .param lo=0 hi=0 below2=0 above2=0 below32=0 above32=0 below62=0 above62=0
+.param low1=0 low2=0 low3=0 low31=0 low32=0 low33=0 low61=0 low62=0 low63=0 pitch=0
 
 vsupply vdd 0 {vdd}
 ven en 0 {vdd}
 vr1 r1 0 {vdd}
 vr0 r0 0 {vdd}
 
-* Drive vin from an ideal source through 100 ohm. The pre-pass sweeps vsweep, and the steps
-* ride on vstep, whose levels are set from the pre-pass before the transient.
-vsweep base 0 0
+* Drive vin from an ideal source through 100 ohm. The coarse sweep moves vsweep, and each list
+* sweep moves vindex through bpoints, which holds nine points inside each threshold's bracket.
+* A DC point that lands far from the last one across many transitions can fail to converge
+* (it took source stepping on the extracted-slice bank), so each bracket is entered from one
+* bracket width below, and seven points bridge each gap between the three groups. Each list
+* sweep starts at 0.6 V, as the coarse sweep does. Both sources add nothing in the transient,
+* where vindex sits at 0.
+vindex index 0 0
+bpoints listed 0 v = pwl(v(index), 0, 0,
++ 1, 0.6,
++ 2, {low1 - 10 * pitch}, 3, {low1 + pitch}, 4, {low1 + 2 * pitch}, 5, {low1 + 3 * pitch}, 6, {low1 + 4 * pitch},
++ 7, {low1 + 5 * pitch}, 8, {low1 + 6 * pitch}, 9, {low1 + 7 * pitch}, 10, {low1 + 8 * pitch}, 11, {low1 + 9 * pitch},
++ 12, {low2 - 10 * pitch}, 13, {low2 + pitch}, 14, {low2 + 2 * pitch}, 15, {low2 + 3 * pitch}, 16, {low2 + 4 * pitch},
++ 17, {low2 + 5 * pitch}, 18, {low2 + 6 * pitch}, 19, {low2 + 7 * pitch}, 20, {low2 + 8 * pitch}, 21, {low2 + 9 * pitch},
++ 22, {low3 - 10 * pitch}, 23, {low3 + pitch}, 24, {low3 + 2 * pitch}, 25, {low3 + 3 * pitch}, 26, {low3 + 4 * pitch},
++ 27, {low3 + 5 * pitch}, 28, {low3 + 6 * pitch}, 29, {low3 + 7 * pitch}, 30, {low3 + 8 * pitch}, 31, {low3 + 9 * pitch},
++ 32, {low3 + (low31 - low3) * 1 / 8}, 33, {low3 + (low31 - low3) * 2 / 8}, 34, {low3 + (low31 - low3) * 3 / 8}, 35, {low3 + (low31 - low3) * 4 / 8},
++ 36, {low3 + (low31 - low3) * 5 / 8}, 37, {low3 + (low31 - low3) * 6 / 8}, 38, {low3 + (low31 - low3) * 7 / 8},
++ 39, {low31 - 10 * pitch}, 40, {low31 + pitch}, 41, {low31 + 2 * pitch}, 42, {low31 + 3 * pitch}, 43, {low31 + 4 * pitch},
++ 44, {low31 + 5 * pitch}, 45, {low31 + 6 * pitch}, 46, {low31 + 7 * pitch}, 47, {low31 + 8 * pitch}, 48, {low31 + 9 * pitch},
++ 49, {low32 - 10 * pitch}, 50, {low32 + pitch}, 51, {low32 + 2 * pitch}, 52, {low32 + 3 * pitch}, 53, {low32 + 4 * pitch},
++ 54, {low32 + 5 * pitch}, 55, {low32 + 6 * pitch}, 56, {low32 + 7 * pitch}, 57, {low32 + 8 * pitch}, 58, {low32 + 9 * pitch},
++ 59, {low33 - 10 * pitch}, 60, {low33 + pitch}, 61, {low33 + 2 * pitch}, 62, {low33 + 3 * pitch}, 63, {low33 + 4 * pitch},
++ 64, {low33 + 5 * pitch}, 65, {low33 + 6 * pitch}, 66, {low33 + 7 * pitch}, 67, {low33 + 8 * pitch}, 68, {low33 + 9 * pitch},
++ 69, {low33 + (low61 - low33) * 1 / 8}, 70, {low33 + (low61 - low33) * 2 / 8}, 71, {low33 + (low61 - low33) * 3 / 8}, 72, {low33 + (low61 - low33) * 4 / 8},
++ 73, {low33 + (low61 - low33) * 5 / 8}, 74, {low33 + (low61 - low33) * 6 / 8}, 75, {low33 + (low61 - low33) * 7 / 8},
++ 76, {low61 - 10 * pitch}, 77, {low61 + pitch}, 78, {low61 + 2 * pitch}, 79, {low61 + 3 * pitch}, 80, {low61 + 4 * pitch},
++ 81, {low61 + 5 * pitch}, 82, {low61 + 6 * pitch}, 83, {low61 + 7 * pitch}, 84, {low61 + 8 * pitch}, 85, {low61 + 9 * pitch},
++ 86, {low62 - 10 * pitch}, 87, {low62 + pitch}, 88, {low62 + 2 * pitch}, 89, {low62 + 3 * pitch}, 90, {low62 + 4 * pitch},
++ 91, {low62 + 5 * pitch}, 92, {low62 + 6 * pitch}, 93, {low62 + 7 * pitch}, 94, {low62 + 8 * pitch}, 95, {low62 + 9 * pitch},
++ 96, {low63 - 10 * pitch}, 97, {low63 + pitch}, 98, {low63 + 2 * pitch}, 99, {low63 + 3 * pitch}, 100, {low63 + 4 * pitch},
++ 101, {low63 + 5 * pitch}, 102, {low63 + 6 * pitch}, 103, {low63 + 7 * pitch}, 104, {low63 + 8 * pitch}, 105, {low63 + 9 * pitch})
+vsweep base listed 0
+* Give every step a window of 20 ns. The source moves one code to the start of down62,
+* fs_down and up2 5 ns ahead of them, and to below32 10 ns ahead of up32, outside any window.
 vstep src base pwl(
-+ 0 {lo} 2n {lo} 2.1n {hi} 42n {hi} 42.1n {lo}
-+ 82n {lo} 82.1n {below2} 102n {below2} 102.1n {above2} 142n {above2} 142.1n {below2}
-+ 182n {below2} 182.1n {below32} 202n {below32} 202.1n {above32} 242n {above32} 242.1n {below32}
-+ 282n {below32} 282.1n {below62} 302n {below62} 302.1n {above62} 342n {above62} 342.1n {below62} )
++ 0 {lo} 2n {lo} 2.1n {hi} 22n {hi} 22.1n {above62}
++ 27n {above62} 27.1n {below62} 47n {below62} 47.1n {above62} 67n {above62} 67.1n {hi}
++ 72n {hi} 72.1n {lo} 92n {lo} 92.1n {below2} 97n {below2} 97.1n {above2}
++ 117n {above2} 117.1n {below2} 137n {below2} 137.1n {below32} 147n {below32} 147.1n {above32}
++ 167n {above32} 167.1n {below32} )
 rsource src vin 100
 
 xbank vin en r1 r0
@@ -97,53 +131,129 @@ save v(t25) v(t26) v(t27) v(t28) v(t29) v(t30) v(t31) v(t32) v(t33) v(t34) v(t35
 save v(t37) v(t38) v(t39) v(t40) v(t41) v(t42) v(t43) v(t44) v(t45) v(t46) v(t47) v(t48)
 save v(t49) v(t50) v(t51) v(t52) v(t53) v(t54) v(t55) v(t56) v(t57) v(t58) v(t59) v(t60)
 save v(t61) v(t62) v(t63)
-let failed = 0
 
-* find every transition at 2 mV
-dc vsweep 0.6 2.4 2m
+* Keep the search state in the constant plot, which every later analysis can read
+setplot const
+let failed = 0
+let coarse_step = 5e-3
+let pitch = coarse_step / 10
+let low = vector(9)
+
+* bracket every output on the coarse grid
+dc vsweep 0.6 2.4 $&coarse_step
 let points = length(v(vin))
+let position = vector(points)
 let k = 1
 while k <= 63
-  let above = mean(pos(v(t$&k) - half)) * points
-  let start = v(t$&k)[0]
-  if above > 0 and above < points and start < half
-    meas dc vt$&k when v(t$&k)=$&half rise=1
+  let below = 1 - pos(v(t$&k) - half)
+  let count = floor(mean(below) * points + 0.5)
+  let spread = mean(below * position) * points - count * (count - 1) / 2
+  if count > 0 and count < points and abs(spread) < 0.5
+    meas dc coarse$&k when v(t$&k)=$&half rise=1
   else
-    echo pre-pass error: t$&k does not rise through VDD/2 between 0.6 V and 2.4 V
+    echo threshold error: t$&k does not rise once through VDD/2 between 0.6 V and 2.4 V
     let failed = 1
   end
   let k = k + 1
 end
+echo coarse_bound = $&coarse_step
 if failed = 0
+  let slot = 0
+  foreach k 1 2 3 31 32 33 61 62 63
+    let count = floor(mean(1 - pos(v(t$k) - half)) * points + 0.5)
+    let low[slot] = v(vin)[count - 1]
+    let slot = slot + 1
+  end
+end
+
+* Split each of the nine brackets in ten per pass, down to 50 uV. alterparam keeps six digits,
+* which hold every point of this grid exactly.
+foreach pass 1 2
+  if failed = 0
+    let slot = 0
+    foreach k 1 2 3 31 32 33 61 62 63
+      let edge = low[slot]
+      alterparam low$k = $&edge
+      let slot = slot + 1
+    end
+    alterparam pitch = $&pitch
+    reset
+    dc vindex 1 105 1
+    let slot = 0
+    foreach k 1 2 3 31 32 33 61 62 63
+      let first = 10 * slot + 2 + 7 * floor(slot / 3)
+      let inner = v(t$k)[first, first + 8]
+      let below = 1 - pos(inner - half)
+      let count = floor(mean(below) * 9 + 0.5)
+      let spread = mean(below * vector(9)) * 9 - count * (count - 1) / 2
+      if abs(spread) < 0.5
+        let low[slot] = low[slot] + count * pitch
+* Take the bracket's middle, because an output that switches within a few uV makes any
+* interpolation inside the bracket no better than the middle
+        let vt$k = low[slot] + pitch / 2
+        let bound$k = pitch / 2
+      else
+        let from = low[slot]
+        let to = low[slot] + 10 * pitch
+        echo threshold error: t$k does not rise once between $&from V and $&to V
+        let failed = 1
+      end
+      let slot = slot + 1
+    end
+    let pitch = pitch / 10
+  end
+end
+if failed = 0
+  foreach k 1 2 3 31 32 33 61 62 63
+    print vt$k bound$k
+  end
   if vt63 <= vt1
-    echo pre-pass error: t63 crosses below t1
+    echo threshold error: t63 crosses below t1
     let failed = 1
   end
 end
 
-* place the end points half an LSB from their transitions
+* Check that each one-code step crosses its own threshold alone
 if failed = 0
-  let half_lsb = (vt63 - vt1) / 124
-  let level = vt1 - half_lsb
-  alterparam lo = $&level
-  let level = vt63 + half_lsb
-  alterparam hi = $&level
-  let level = vt2 - half_lsb
-  alterparam below2 = $&level
-  let level = vt2 + half_lsb
-  alterparam above2 = $&level
-  let level = vt32 - half_lsb
-  alterparam below32 = $&level
-  let level = vt32 + half_lsb
-  alterparam above32 = $&level
-  let level = vt62 - half_lsb
-  alterparam below62 = $&level
-  let level = vt62 + half_lsb
-  alterparam above62 = $&level
+  let h = (vt63 - vt1) / 124
+  foreach k 2 32 62
+    let left = $k - 1
+    let right = $k + 1
+    if vt$&left >= vt$k - h
+      echo level error: up$k and down$k cross vt$&left as well as vt$k
+      let failed = 1
+    end
+    if vt$&right <= vt$k + h
+      echo level error: up$k and down$k cross vt$&right as well as vt$k
+      let failed = 1
+    end
+  end
+end
+
+* Place every level half an LSB from its transition. alterparam rounds a value to six digits,
+* so each level goes in as its rounded head plus the remainder.
+if failed = 0
+  let levels = vector(8)
+  let levels[0] = vt1 - h
+  let levels[1] = vt63 + h
+  let levels[2] = vt2 - h
+  let levels[3] = vt2 + h
+  let levels[4] = vt32 - h
+  let levels[5] = vt32 + h
+  let levels[6] = vt62 - h
+  let levels[7] = vt62 + h
+  let slot = 0
+  foreach name lo hi below2 above2 below32 above32 below62 above62
+    let level = levels[slot]
+    set head = $&level
+    let tail = level - $head
+    alterparam $name = {$head + $&tail}
+    let slot = slot + 1
+  end
   reset
 
 * run every step in one transient
-  tran 100p 382n 0 100p
+  tran 100p 187n 0 100p
   write step.raw v(src) v(vin) v(vdd)
 + v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12)
 + v(t13) v(t14) v(t15) v(t16) v(t17) v(t18) v(t19) v(t20) v(t21) v(t22) v(t23) v(t24)

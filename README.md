@@ -60,7 +60,7 @@ The make targets take these variables:
 
 Instances connect by port name: a misspelled, missing or doubled port of the subcell is refused with the instance and the port named.
 
-`ketiq gen tiq_slice<k>` (and `tiq_comp<k>`) builds any slice of the sizing table, and `ketiq slices --out FILE` writes one netlist of all 63 slices, each subcircuit once, for the studies. Both take `--design` and `--sizing` to build from other files than the committed ones.
+`ketiq gen tiq_slice<k>` (and `tiq_comp<k>`) builds any slice of the sizing table, and `ketiq slices --out FILE` writes one netlist of all 63 slices, each subcircuit once, for the studies. Both take `--design` and `--sizing` to build from other files than the committed ones. Without them, `ketiq gen`, `ketiq slices` and `ketiq size` read `data/design_point.toml`, `data/tiq_sizing.csv` and `data/hv_fit.toml` from the folder you run them in, each time they run, so an edited design point needs no rebuild of the binary. Run them from the repository root; a missing file is reported with the option that names it. `ketiq list` reads neither file.
 
 ## Sizing
 
@@ -85,7 +85,13 @@ The last line of the output is the verdict. Only a last line that begins `SIGNOF
 
 `signoff run signoff/tiq_bank.toml` runs the bank's benches in `bench/tiq_bank` (transfer, supply, parked, modes, step and wake) at the five corners, the 40 mismatch samples of the transfer bench at tt, and the planted fault `faults/pmos_widened.patch`, which must make `dnl6_max` fail. Until the bank's layout exists, each row is held to the schematic and stands in `signoff/pending`. `make signoff-bank` runs it and prints its minutes; it took 16.7 min with three jobs on the committed point.
 
-`make presim` runs every bench of the bank on its schematic at the five corners with `signoff sim --schematic --samples 0` (folder `build/presim`) and writes the datasheet's pre-extraction table `doc/tiq_bank_presim.rst` and plot. It runs outside CI and exits 1 when a row is missed, pending or not. `make crossings` runs the transfer bench at the 28 conditions of `bench/tiq_bank/crossings.toml` and the step and wake benches at the slow ones with 3.0 V (`bench/tiq_bank/crossings_slow.toml`). signoff runs the post scripts as `python3` from PATH, so the Makefile puts `build/venv/bin` first; when you run `signoff sim` by hand, do the same, because `settle.py` needs spicelib.
+`make presim` runs every bench of the bank at the five corners with `signoff sim --schematic --samples 0`, on its schematic (folder `build/presim`) and on the extracted-slice bank (folder `build/presim_xslices`), with the transfer's long form, and writes the datasheet's pre-extraction tables `doc/tiq_bank_presim.rst` and plot. It runs outside CI and exits 1 when a row is missed, pending or not. `make crossings` runs the transfer bench at the 28 conditions of `bench/tiq_bank/crossings.toml` and the step and wake benches at the slow ones with 3.0 V (`bench/tiq_bank/crossings_slow.toml`). signoff runs the post scripts as `python3` from PATH, so the Makefile puts `build/venv/bin` first; when you run `signoff sim` by hand, do the same, because `settle.py` needs spicelib.
+
+The transfer bench that signoff runs is the short form: a 5 mV sweep over 0.6 V to 2.4 V finds each output's bracket, and one sweep over a list of points reads every output at 0.5 mV inside its own bracket, so each threshold is read within 0.25 mV (`vt_bound_mv`). The long form (`bench/tiq_bank/transfer_long.sp`) bisects every bracket on the outputs to below 1 uV and gives the datasheet's figures; `make transfer-long` runs it at the five corners into `build/transfer_long`, and `-D transfer=transfer_long` selects it in any `signoff sim` of `signoff/tiq_bank.toml`. A test in CI compares the two at k = 1, 32 and 63 at tt.
+
+`make xslices` (outside CI) builds the extracted-slice bank, which stands in for the laid-out bank in budgets and estimates: every slice and the decoder is extracted alone with `signoff extract bench/xslices/extract.toml` (parasitics rc), and `bench/xslices/join.py` joins them by the schematic's top cell into `build/xslices/tiq_bank.spice`, checking that each extracted cell has the schematic's ports in order. It holds no wiring between the slices, so its run times and figures are lower bounds for the laid-out bank. `-D views=build/xslices` runs any bench of `signoff/tiq_bank.toml` on it.
+
+`make check-gates` (part of `make test`) runs `checks/floating_gates.py` on the bank's schematic, and on the extracted-slice bank when `make xslices` has built it. Every MOS gate net must reach a port of the top cell through resistors and MOS channels, because a DC operating point parks a floating gate at a rail and no bench sees it. It exits 1 and names each floating net, and exits 2 on a netlist it cannot read (a missing file, an unbalanced `.subckt`, an unknown subcircuit, an `.include`).
 
 You can run a bench of the bank by hand with the models and the netlist in front of it, as `bench/deckrun.py` does for the tests: the deck's title line, then `.lib cornerMOShv.lib mos_tt`, `.include build/views/tiq_bank.spice`, `.param vdd=3.3` and the rest of the deck, in a folder that holds the kit's `.spiceinit`.
 
