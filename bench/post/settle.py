@@ -78,9 +78,9 @@ SCHEDULES = {
         _step("up32", 147, True), _step("down32", 167, False),
     ),
     "wake": (
-        _wake("en2", 2, *EN), _wake("mode2", 47, *MODE),
-        _wake("en32", 92, *EN), _wake("mode32", 137, *MODE),
-        _wake("en62", 182, *EN), _wake("mode62", 227, *MODE),
+        _wake("en2", 2, *EN), _wake("mode2", 52, *MODE),
+        _wake("en32", 97, *EN), _wake("mode32", 147, *MODE),
+        _wake("en62", 192, *EN), _wake("mode62", 242, *MODE),
     ),
 }
 

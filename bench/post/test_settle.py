@@ -24,7 +24,7 @@ RAMP = 0.1
 SETTLE = 1.0
 EXACT = (1, 2, 3, 31, 32, 33, 61, 62, 63)
 STEP_END = 187.0
-WAKE_END = 267.0
+WAKE_END = 282.0
 
 
 def vt(k):
@@ -51,10 +51,10 @@ def step_schedule():
 
 
 def wake_schedule():
-    mode = [(42, 0), (47, VDD), (132, 0), (137, VDD), (222, 0), (227, VDD)]
-    return {"v(en)": (0.0, [(2, VDD), (87, 0), (92, VDD), (177, 0), (182, VDD)]),
+    mode = [(42, 0), (52, VDD), (137, 0), (147, VDD), (232, 0), (242, VDD)]
+    return {"v(en)": (0.0, [(2, VDD), (92, 0), (97, VDD), (187, 0), (192, VDD)]),
             "v(r1)": (VDD, list(mode)), "v(r0)": (VDD, list(mode)),
-            "v(src)": (centre(2), [(87, centre(32)), (177, centre(62))])}, WAKE_END
+            "v(src)": (centre(2), [(92, centre(32)), (187, centre(62))])}, WAKE_END
 
 
 def corners(first, moves):
@@ -222,7 +222,7 @@ def test_wrong_final_code_fails(tmp_path):
 
 def test_wake_output_left_parked_fails(tmp_path):
     # t31 of group D stays low when the bank goes from 3-bit to 6-bit mode at code 32
-    write_run(tmp_path, "wake", changes={(137, 31): {"level": 0.0}})
+    write_run(tmp_path, "wake", changes={(147, 31): {"level": 0.0}})
     done, _ = run(tmp_path, "wake")
     refused(done, "mode32", "wrong final code", "t31")
 
@@ -286,17 +286,17 @@ def test_step_output_settled_before_the_edge(tmp_path, early, settled):
         refused(done, "up32", "t20 has not settled before the edge", "expected high")
 
 
-@pytest.mark.parametrize("edge, case", [(87, "en32"), (42, "mode2")])
-def test_wake_output_not_parked_before_the_edge(tmp_path, edge, case):
-    # t2 parks 4 ns late, so it is still high when the next wake-up reads its state
-    write_run(tmp_path, "wake", changes={(edge, 2): {"delay": 4.0}})
+@pytest.mark.parametrize("edge, case, delay", [(92, "en32", 4.0), (42, "mode2", 9.0)])
+def test_wake_output_not_parked_before_the_edge(tmp_path, edge, case, delay):
+    # t2 parks late, so it is still high when the next wake-up reads its state
+    write_run(tmp_path, "wake", changes={(edge, 2): {"delay": delay}})
     done, _ = run(tmp_path, "wake")
     refused(done, case, "t2 has not settled before the edge", "expected low")
 
 
 def test_group_a_output_expected_high_in_3_bit_mode(tmp_path):
     # At the centre of code 62 in 3-bit mode, t8 to t56 of group A stay high before mode62
-    write_run(tmp_path, "wake", changes={(222, 56): {"level": 0.0}})
+    write_run(tmp_path, "wake", changes={(232, 56): {"level": 0.0}})
     done, _ = run(tmp_path, "wake")
     refused(done, "mode62", "t56 has not settled before the edge", "expected high")
 
@@ -344,17 +344,17 @@ def test_second_edge_in_a_window_fails(tmp_path):
 def test_mode_edge_without_r0_fails(tmp_path):
     def edit(controls):
         first, moves = controls["v(r0)"]
-        controls["v(r0)"] = (first, [move for move in moves if move[0] != 137])
+        controls["v(r0)"] = (first, [move for move in moves if move[0] != 147])
     write_run(tmp_path, "wake", edit=edit)
     done, _ = run(tmp_path, "wake")
-    refused(done, "schedule mismatch in mode32", "v(r0)", "must rise at 137 ns")
+    refused(done, "schedule mismatch in mode32", "v(r0)", "must rise at 147 ns")
 
 
 def test_wake_in_the_wrong_mode_fails(tmp_path):
     # r0 falls while the bank is parked before en32, so en wakes the bank in 5-bit mode
     def edit(controls):
         first, moves = controls["v(r0)"]
-        controls["v(r0)"] = (first, sorted(moves + [(88, 0)]))
+        controls["v(r0)"] = (first, sorted(moves + [(93, 0)]))
     write_run(tmp_path, "wake", edit=edit)
     done, _ = run(tmp_path, "wake")
     refused(done, "schedule mismatch in en32", "v(r0) sits at 0.0000 V, not high")
@@ -364,7 +364,7 @@ def test_control_between_rails_before_the_edge_fails(tmp_path):
     # en has not finished falling when en32 reads the state before its edge
     def edit(controls):
         first, moves = controls["v(en)"]
-        controls["v(en)"] = (first, [(91.45 if time == 87 else time, level) for time, level in moves])
+        controls["v(en)"] = (first, [(96.45 if time == 92 else time, level) for time, level in moves])
     write_run(tmp_path, "wake", edit=edit)
     done, _ = run(tmp_path, "wake")
     refused(done, "schedule mismatch in en32", "v(en) sits at", "neither low nor high")

@@ -6,19 +6,21 @@ Wake-up of the bank
 vsupply vdd 0 {vdd}
 * Hold en high for the threshold reading. The transient then wakes the bank at each code
 * centre first by en in 6-bit mode, then by r1 r0 from 3-bit to 6-bit mode with en high.
-* Each wake-up has a window of 40 ns and follows 5 ns parked, which settle.py checks is
-* long enough for every output to reach its parked level.
+* Each wake-up has a window of 40 ns. A wake-up by en follows 5 ns parked; one by r1 r0 follows
+* 10 ns in 3-bit mode, because parking the other groups pulls vin down through the source and the
+* active outputs near vin recover in about 5 ns at ss 85 C. settle.py checks that every output
+* has settled before each edge.
 ven en 0 pwl(
-+ 0 {asleep} 2n {asleep} 2.1n {vdd} 87n {vdd} 87.1n 0
-+ 92n 0 92.1n {vdd} 177n {vdd} 177.1n 0 182n 0 182.1n {vdd} )
++ 0 {asleep} 2n {asleep} 2.1n {vdd} 92n {vdd} 92.1n 0
++ 97n 0 97.1n {vdd} 187n {vdd} 187.1n 0 192n 0 192.1n {vdd} )
 vr1 r1 0 pwl(
-+ 0 {vdd} 42n {vdd} 42.1n 0 47n 0 47.1n {vdd}
-+ 132n {vdd} 132.1n 0 137n 0 137.1n {vdd} 222n {vdd} 222.1n 0
-+ 227n 0 227.1n {vdd} )
++ 0 {vdd} 42n {vdd} 42.1n 0 52n 0 52.1n {vdd}
++ 137n {vdd} 137.1n 0 147n 0 147.1n {vdd} 232n {vdd} 232.1n 0
++ 242n 0 242.1n {vdd} )
 vr0 r0 0 pwl(
-+ 0 {vdd} 42n {vdd} 42.1n 0 47n 0 47.1n {vdd}
-+ 132n {vdd} 132.1n 0 137n 0 137.1n {vdd} 222n {vdd} 222.1n 0
-+ 227n 0 227.1n {vdd} )
++ 0 {vdd} 42n {vdd} 42.1n 0 52n 0 52.1n {vdd}
++ 137n {vdd} 137.1n 0 147n 0 147.1n {vdd} 232n {vdd} 232.1n 0
++ 242n 0 242.1n {vdd} )
 
 * Drive vin from an ideal source through 100 ohm. The coarse sweep moves vsweep, and each list
 * sweep moves vindex through bpoints, which holds nine points inside each threshold's bracket.
@@ -55,7 +57,7 @@ bpoints listed 0 v = pwl(v(index), 0, 0,
 vsweep base listed 0
 * Move vin to the next centre as en parks the bank
 vstep src base pwl(
-+ 0 {centre2} 87n {centre2} 87.1n {centre32} 177n {centre32} 177.1n {centre62} )
++ 0 {centre2} 92n {centre2} 92.1n {centre32} 187n {centre32} 187.1n {centre62} )
 rsource src vin 100
 
 xbank vin en r1 r0
@@ -256,7 +258,7 @@ if failed = 0
   reset
 
 * run every wake-up in one transient
-  tran 100p 267n 0 100p
+  tran 100p 282n 0 100p
   write wake.raw v(src) v(vin) v(vdd) v(en) v(r1) v(r0)
 + v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12)
 + v(t13) v(t14) v(t15) v(t16) v(t17) v(t18) v(t19) v(t20) v(t21) v(t22) v(t23) v(t24)
