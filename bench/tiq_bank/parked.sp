@@ -1,17 +1,16 @@
 Parked bank current
 .include design.inc
-.param mid={(v_lo + v_hi) / 2}
-* Pick one bit of a case number
-.func bit(index, weight) {floor(index / weight + 0.1) - 2 * floor(index / (2 * weight) + 0.1)}
+.csparam mid={(v_lo + v_hi) / 2}
+.csparam high={vdd}
 
-* One DC sweep of vcase steps through the twelve cases: vin at 0 V, mid-range and VDD,
-* each with r1 r0 at 00, 01, 10 and 11.
+* Step the cases with plain sources: vin at 0 V, mid-range and VDD, each with r1 r0 at 00, 01, 10
+* and 11. A case index through behavioural sources failed to converge on the extracted-slice bank
+* at ff -40 C.
 vsupply vdd 0 {vdd}
-vcase case 0 0
-bvin vin 0 v = {v(case) < 3.5 ? 0 : v(case) < 7.5 ? mid : vdd}
+vin vin 0 0
 ven en 0 0
-br1 r1 0 v = {vdd * bit(v(case), 2)}
-br0 r0 0 v = {vdd * bit(v(case), 1)}
+vr1 r1 0 0
+vr0 r0 0 0
 xbank vin en r1 r0
 + t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16
 + t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32
@@ -21,17 +20,32 @@ xbank vin en r1 r0
 
 .control
 set num_threads=1
-dc vcase 0 11 1
+set worst = -1
+set worst_vin = 0
+set worst_r1 = 0
+set worst_r0 = 0
 
-* worst case and where it is
-let current = -i(vsupply) * 1e6
-let i_parked_ua = vecmax(current)
-let worst = vecmax((current ge i_parked_ua) * v(case))
-let pick = v(case) eq worst
-let parked_vin_v = vecmax(pick * v(vin))
-let parked_r1 = vecmax(pick * v(r1)) / vecmax(v(vdd))
-let parked_r0 = vecmax(pick * v(r0)) / vecmax(v(vdd))
-print i_parked_ua parked_vin_v parked_r1 parked_r0
+* sweep r0 inside r1 at each input level, and keep the first worst case
+foreach level 0 $&mid $&high
+  alter vin $level
+  dc vr0 0 $&high $&high vr1 0 $&high $&high
+  let current = -i(vsupply) * 1e6
+  let most = vecmax(current)
+  if most > $worst
+    let position = vector(length(current))
+    let at = vecmin(position + length(current) * (current lt most))
+    let r1_level = v(r1)[at] / high
+    let r0_level = v(r0)[at] / high
+    set worst = "$&most"
+    set worst_vin = "$level"
+    set worst_r1 = "$&r1_level"
+    set worst_r0 = "$&r0_level"
+  end
+end
+echo i_parked_ua = $worst
+echo parked_vin_v = $worst_vin
+echo parked_r1 = $worst_r1
+echo parked_r0 = $worst_r0
 .endc
 
 .end

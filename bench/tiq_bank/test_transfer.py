@@ -135,14 +135,24 @@ def test_steep_bank_reads_within_the_bound(tmp_path):
     assert np.max(np.abs(error)) <= BOUND + WIDTH
     assert figures["fine_step_mv"] == pytest.approx(FINE_STEP * 1e3)
 
-    # The coarse grid over the window, then 11 points in each bracket that holds a crossing
-    assert rows(log) == [361, POINTS_PER_BRACKET * len(brackets(thresholds))]
+    # The coarse grid over the window, then a lead point and 11 points in each bracket that holds a crossing
+    assert rows(log) == [361, 1 + POINTS_PER_BRACKET * len(brackets(thresholds))]
 
     expected = linearity(read(figures))
     for name, extreme in (("dnl6_max", expected.dnl_max()), ("dnl6_min", expected.dnl_min()),
                           ("inl6_max", expected.inl_max()), ("inl6_min", expected.inl_min())):
         assert (post[f"{name}_lsb"], post[f"{name}_code"]) == (pytest.approx(extreme.value, abs=1e-5), extreme.index)
     assert post["inl6_max_lsb"] == pytest.approx(0.2, abs=2 * BOUND / 0.0140625)
+
+
+def test_crossing_in_the_first_interval_of_the_list_is_read(tmp_path):
+    # VT_1 = 1.01025 V lies between the first two points of its bracket (1.0100 V and 1.0105 V),
+    # the first interval of the list sweep but for its lead point
+    thresholds = on_grid()
+    thresholds[0] = 1.01025
+    figures, problems, log, code, post, _ = run(tmp_path, list(thresholds))
+    assert not problems and code == 0
+    assert figures["vt1"] == pytest.approx(1.01025, abs=1e-6)
 
 
 def test_two_outputs_in_one_bracket_are_both_read(tmp_path):
@@ -152,7 +162,7 @@ def test_two_outputs_in_one_bracket_are_both_read(tmp_path):
     figures, problems, log, code, post, _ = run(tmp_path, list(thresholds))
     assert not problems and code == 0
     assert np.max(np.abs(read(figures) - thresholds)) < 1e-6
-    assert len(brackets(thresholds)) == 62 and rows(log) == [361, 62 * POINTS_PER_BRACKET]
+    assert len(brackets(thresholds)) == 62 and rows(log) == [361, 1 + 62 * POINTS_PER_BRACKET]
     assert post["dnl6_min_lsb"] == pytest.approx(2 / 14 - 1, abs=1e-4) and post["dnl6_min_code"] == 20
 
 

@@ -24,8 +24,10 @@ xbank vin en r1 r0
 * apart, with the bracket starts set as parameters after the coarse sweep.
 vin vin list 0
 vindex index 0 0
+* The list opens 0.5 mV below the first bracket, because ngspice's meas cannot find a crossing
+* in the first interval of a sweep.
 blist list 0 v = pwl(v(index),
-+ 0, {start1}, 10, {start1 + 5m}, 11, {start2}, 21, {start2 + 5m},
++ -1, {start1 - 0.5m}, 0, {start1}, 10, {start1 + 5m}, 11, {start2}, 21, {start2 + 5m},
 + 22, {start3}, 32, {start3 + 5m}, 33, {start4}, 43, {start4 + 5m},
 + 44, {start5}, 54, {start5 + 5m}, 55, {start6}, 65, {start6 + 5m},
 + 66, {start7}, 76, {start7 + 5m}, 77, {start8}, 87, {start8 + 5m},
@@ -128,7 +130,7 @@ if failed = 0
 
 * read every output inside its own bracket
   let last = 11 * brackets - 1
-  dc vindex 0 $&last 1
+  dc vindex -1 $&last 1
   let points = length(v(vin))
   let k = 1
   while k <= 63
