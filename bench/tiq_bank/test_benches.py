@@ -399,7 +399,7 @@ def test_wake_centres_of_codes(tmp_path):
     truth = lambda k: THRESHOLDS[k] + offset(k)
     figures = run_deck("wake", steep_bank(), tmp_path)
     check_thresholds(figures, truth)
-    levels = read_source(tmp_path, "wake", (1, 91, 181))
+    levels = read_source(tmp_path, "wake", (1, 95, 190))
     for k, level in zip((2, 32, 62), levels):
         assert level == pytest.approx((figures[f"vt{k}"] + figures[f"vt{k + 1}"]) / 2, abs=1e-9)
 
