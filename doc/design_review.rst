@@ -11,7 +11,10 @@ changed the plan's architecture; findings V1 to V5 by a fresh review of the size
 findings X1 onwards by a fresh review of the range study's amended rule; findings B1 to B5 by
 a fresh review of the bank schematic, the decoder, the bank's benches and their sign-off; and
 findings Y1 to Y5 while the step and wake benches and the booster, mismatch and speed studies
-were built (no fresh review was held for these). A row
+were built (no fresh review was held for these); findings Z1 to Z5 by the fresh review of the
+bench and layout plan, and P1 to P4, the repairs that the same review named in the generator and
+the studies; findings T1 to T3 while the benches were cut for the extracted bank (no fresh review
+was held for this work). A row
 whose part is not built yet names the part that will cover it, and that part stands on
 ``signoff/pending``.
 
@@ -62,6 +65,30 @@ Runs named below:
 * ``bank-signoff-2``: ``make signoff-bank JOBS=3`` on the committed point, which ended ``SIGNOFF
   OPEN`` after 16.7 min with the mismatch row at 0.975 (39 of 40 samples) and the pmos_widened
   fault caught.
+
+* ``xslices``: ``make xslices``, the extracted-slice bank (every slice and the decoder extracted
+  alone with ``signoff extract bench/xslices/extract.toml``, parasitics rc, joined by the
+  schematic's top cell): 64 cells, 1254 devices, 15 172 resistors and capacitors, no wiring
+  between the slices.
+* ``budget-old``: one ``signoff sim signoff/tiq_bank.toml BENCH --schematic --samples 0 --corner
+  tt -j 1`` of each bench of commit ea8ecb9 with KLU, on the schematic and on the extracted-slice
+  bank, and of transfer and step with the default solver on the extracted-slice bank (a scratch
+  copy of that commit, user CPU seconds from ``/usr/bin/time``).
+* ``budget``: the same for the benches of this tree, folder ``build/budget`` (step and wake on the
+  extracted-slice bank twice).
+* ``short-long``: the old deck, the short form and the long form of the transfer at tt on the
+  schematic with KLU, one core (``build/h_transfer/timing``).
+* ``transfer-long``: ``make transfer-long`` at the five corners on the schematic
+  (``build/transfer_long``).
+* ``step-20ps``: the step and wake benches with a 20 ps maximum time step against 100 ps at tt and
+  ss 85 C on the schematic (``build/h_stepwake/runs/p20_*``).
+* ``dc-compare``: the supply and modes benches of commit ea8ecb9 against this tree's at tt, ss 85 C
+  and ff -40 C, and a 0.25 mV supply sweep as reference (``build/h_dc``).
+* ``ci-bench``: ``.ci/run`` on a clean clone of commit 2ec78ec with an empty HOME, pinned to two
+  cores: 21.3 min in all, 13.5 min of it in the bank's sign-off (SIGNOFF OPEN, mismatch row 0.975,
+  pmos_widened caught), against 29.4 min of 38.3 for commit ea8ecb9.
+* ``presim-2``: ``make presim`` of this tree with the long-form transfer on the schematic
+  (``build/presim``) and on the extracted-slice bank (``build/presim_xslices``).
 
 .. list-table::
    :header-rows: 1
@@ -200,7 +227,12 @@ Runs named below:
        the 40 mismatch samples (see B3). The step and wake benches share one transient each
        (382 ns and 385 ns); run ``bench-time-2`` gives 214 CPU-s for one corner of all six benches
        at the committed point, and the bank's sign-off with them took 16.7 min with three jobs (run
-       ``bank-signoff-2``).
+       ``bank-signoff-2``). The projection drawn from these, about 49 min of CI once the bank is
+       extracted, was too low: the clean-clone CI of commit ea8ecb9 spent 29.4 min of 38.3 in the
+       bank's sign-off on the schematic, and the extracted-slice bank ran the old benches 2.2 to
+       2.6 times slower than the schematic with KLU (run ``budget-old``). With the benches of run
+       ``budget`` the laid-out bank's sign-off comes to at least 40 min and CI to about 54 min
+       (Z1).
    * - W2
      - major
      - ``signoff sim --schematic`` exits 1 on a missed row even when it is pending, and a
@@ -483,3 +515,107 @@ Runs named below:
        speed study's currents were read before the range fix, so they are the mean over 1.00 V
        to 1.90 V for every candidate, as its report says.
      - ``bench/study/test_point.py``.
+   * - Z1
+     - serious
+     - The bank's simulations alone were budgeted at 28.8 min on two cores on the extracted-slice
+       bank, a lower bound, so with drc, lvs, pex and the layout faults its sign-off needed about
+       39 min against 30, and CI about 47 min before the column cells and the wiring.
+     - Each bench has a budget on the extracted-slice bank at tt, one core, with KLU; the bank's
+       run is budgeted as simulation plus layout checks (35 min). The transfer reads only inside
+       the coarse brackets, supply sweeps at 10 mV, modes only around the thresholds, and step
+       and wake read nine thresholds and use windows of twice their limit.
+     - Run ``budget``: transfer 49.3 s (30), supply 16.7 s (30), parked 10.04 s (10), modes
+       42.9 s (50), step 95.6 s and 99.2 s (90), wake 120.3 s, 116.8 s and 116.4 s (120).
+       Transfer, parked, step and wake miss and stand on ``signoff/pending``, and so does the
+       projected sign-off of the laid-out bank, at least 40 min. ``.ci/run`` prints the stage
+       minutes (run ``ci-bench``: the bank's sign-off on the schematic 13.5 min).
+   * - Z2
+     - serious
+     - Six wake-ups in windows of 40 ns cost about 89 CPU-s on the extracted-slice bank before any
+       threshold reading, so a 90 CPU-s budget could not be met.
+     - The wake budget is 120 CPU-s; the parked intervals between wake-ups are 5 ns, and
+       settle.py refuses a wake-up whose outputs are not settled at its edge.
+     - Run ``budget``: 120.3 s, 116.8 s and 116.4 s, at the budget
+       (``ketiq:bank:layout:budget_wake``).
+       ``bench/post/test_settle.py`` covers the refusal of an unsettled start.
+   * - Z3
+     - serious
+     - A threshold placed on an inner node carries the lone chain's mismatch (about 0.18 mV rms)
+       and fails under a layout fault.
+     - Every bench reads thresholds on t_k alone. The transfer's short form reads 0.5 mV steps
+       inside the coarse brackets only and prints its bound; the datasheet takes the long form, a
+       bisection on t_k to below 1 uV.
+     - ``bench/tiq_bank/test_transfer.py::test_short_form_against_bisection`` in CI (k = 1, 32
+       and 63 at tt on the schematic, off by -0.155, -0.078 and -0.123 mV against 0.25 mV); run
+       ``short-long``; the pmos_widened fault in every bank run.
+   * - Z4
+     - serious
+     - The 1.09 ns of step margin were read with levels from a 2 mV pre-pass, which moves t_valid
+       by up to 0.7 ns, and each output's own wiring adds to the bench's 20 fF.
+     - Step levels come from thresholds read within 25 uV; t_step is measured again on the
+       schematic and the extracted-slice bank before the wiring is drawn; an output's own wiring
+       is held to 5 fF.
+     - Run ``presim-2``: with exact levels the step takes 6.37 ns to 8.58 ns over the five
+       corners on the schematic and 6.14 ns to 8.51 ns on the extracted-slice bank, worst at
+       ss 85 C in both, where the 2 mV pre-pass had read 8.91 ns; 1.42 ns remain for the wiring
+       between the slices. After extraction: the layout (``ketiq:bank:layout``).
+   * - Z5
+     - minor
+     - A test that compared the inner-node reading with a bisection ran outside CI.
+     - Moot: no inner node is read, and the short form is compared with the bisection in CI.
+     - As Z3.
+   * - P1
+     - major
+     - ``ketiq gen`` without ``--design`` and ``--sizing`` wrote from copies compiled into the
+       binary, so a stale binary ignored an edited ``data/design_point.toml``.
+     - ``ketiq gen``, ``slices`` and ``size`` read the design point, the sizing table and the fit
+       from the working folder each time they run, and name a missing file with its option; the
+       views are rebuilt when either data file changes.
+     - ``tests/cli.rs``: ``gen_reads_the_files_of_its_folder``,
+       ``missing_files_are_named_with_their_option``, ``named_files_win_over_the_defaults``
+       (the first two fail on a build of commit ea8ecb9).
+   * - P2
+     - minor
+     - The pmos_widened build line passed ``--sizing`` but not ``--design``.
+     - It passes both.
+     - The pmos_widened entry of every ``signoff run signoff/tiq_bank.toml``.
+   * - P3
+     - minor
+     - A design-point parse error named the blank line above the table at fault.
+     - The line count takes newlines up to the error, so it names the table's header line or the
+       key.
+     - ``tiq::design::tests::parse_errors_name_the_line_at_fault``.
+   * - P4
+     - minor
+     - The booster study's ``probe_deck`` rewrote the deck header and offset sources of
+       ``threshold_deck`` in ``bench/study/bank.py`` (duplicate D4).
+     - Both decks are built from ``deck_header`` and ``sweep_control`` of ``bank.py``; the decks
+       written for six corners are the same text as before.
+     - ``bench/study/booster/test_booster_study.py`` and ``bench/study/test_bank.py``.
+   * - T1
+     - major
+     - ngspice's ``meas ... when`` finds no crossing in the first interval of a sweep (``find``
+       reports "out of interval" and ``when`` gives -inf). The transfer's list sweep began at the
+       first bracket, so at ff 85 C, and in 5 of the 40 mismatch samples at tt, t1 crossed there
+       and the run failed (clean-clone CI of commit e7e59f2).
+     - The list opens with a lead point 0.5 mV below the first bracket.
+     - ``bench/tiq_bank/test_transfer.py::test_crossing_in_the_first_interval_of_the_list_is_read``
+       (fails on the deck without the lead point); the mismatch row of every bank run.
+   * - T2
+     - major
+     - Parking groups B to D pulls vin about 90 mV down through the 100 ohm source, and on the
+       extracted-slice bank at ss 85 C t32 had not recovered 5 ns later, when the wake-up by r1 r0
+       began (run ``presim-2``, first attempt).
+     - Each wake-up by r1 r0 follows 10 ns in 3-bit mode; settle.py refuses a case whose outputs
+       are not settled before its edge, so a short interval fails rather than reads fast.
+     - ``bench/post/test_settle.py::test_wake_output_not_parked_before_the_edge``; run
+       ``presim-2``.
+   * - T3
+     - minor
+     - The parked bench stepped vin, r1 and r0 from behavioural sources of one case index, and on
+       one extraction of the extracted-slice bank its operating point failed to converge at
+       ff -40 C (run ``presim-2``, second attempt). Magic names the extracted nets differently
+       from run to run, so the failure came and went with the extraction.
+     - The bench steps plain sources: r0 inside r1 in one sweep at each of the three inputs. Its
+       figure is unchanged on the schematic at tt (1.8543e-4 uA).
+     - ``bench/tiq_bank/test_benches.py::test_parked_worst_of_twelve``; run ``presim-2``.

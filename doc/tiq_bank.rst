@@ -125,9 +125,11 @@ schematic every slice takes the lines of its group, and its ports follow the dec
 A wrong decoder passes every linearity, speed and current row, because those rows run in
 6-bit mode or read only the 6-bit and 4-bit currents, and LVS compares the layout with the
 same wrong netlist. The bank therefore carries a gating mode check of its own: for each r1 r0
-setting with en high, vin is swept from 0.6 V to 2.4 V in 5 mV steps, and every active output
-t_k must cross within one LSB of its own 6-bit threshold VT_k of the same run (row
-``modes_active``) while every parked output stays below 0.1 VDD (row ``modes_parked``). The
+setting with en high, vin is swept in 5 mV steps on one grid, and every active output t_k must
+cross within one LSB of its own 6-bit crossing of the same run (row ``modes_active``) while every
+parked output stays below 0.1 VDD (row ``modes_parked``). An output swings within a few
+microvolts, so the row takes the largest distance that the two grid intervals of a crossing
+allow, about 0.35 LSB on a sound bank, and a shift just past one LSB always fails. The
 decoder's own truth table is checked on its schematic for all eight input settings
 (``bench/prim/test_decoder.py``).
 
@@ -135,9 +137,10 @@ Testbenches
 -----------
 
 The bank's benches are plain ngspice decks in ``bench/tiq_bank``, which ``signoff run
-signoff/tiq_bank.toml`` runs at the five corners; the post scripts in ``bench/post`` compute the
-linearity (``linearity.py``) and the mode check (``modes.py``). A threshold is read only where an
-output rises through VDD/2, so an output of the wrong polarity counts as a missing code.
+signoff/tiq_bank.toml`` runs at the five corners with ngspice's KLU solver; the post scripts in
+``bench/post`` compute the linearity (``linearity.py``), the mode check (``modes.py``) and the
+settling times (``settle.py``). A threshold is read only where an output t_k rises through
+VDD/2, never at an inner node, so an output of the wrong polarity counts as a missing code.
 
 .. list-table::
    :header-rows: 1
@@ -145,45 +148,136 @@ output rises through VDD/2, so an output of the wrong polarity counts as a missi
    * - Bench
      - What it runs
      - Figures
-     - One run at tt on one core
    * - transfer
-     - 6-bit mode, coarse sweep 0.6 V to 2.4 V in 5 mV, then 0.5 mV from VT_1 - 4 LSB to
-       VT_63 + 4 LSB of the same run
-     - vt1 ... vt63, then DNL and INL extremes, LSB and missing codes
-     - 38.4 s
+     - 6-bit mode, a 5 mV sweep from 0.6 V to 2.4 V that finds each output's 5 mV bracket, then
+       one sweep over a list of points that steps 0.5 mV through every bracket, in rising vin,
+       and only through the brackets (1054 points at tt instead of 2337)
+     - vt1 ... vt63, then DNL and INL extremes with their k, LSB, missing codes and the bound
+       ``vt_bound_mv`` (0.25 mV, half the fine step)
    * - supply
-     - vin swept from V_lo to V_hi in 2 mV steps in 6-bit and 4-bit mode
+     - vin swept from V_lo to V_hi in 10 mV steps in 6-bit and 4-bit mode, the two end points
+       counted at half weight so that the mean is that of a uniform sweep
      - i6_ma, i4_ma, i4_ratio_pct, i6_peak_ma
-     - 23.1 s
    * - parked
-     - en low, vin at 0 V, mid-range and VDD with each r1 r0 setting
-     - i_parked_ua
-     - 2.5 s
+     - en low, vin at 0 V, mid-range and VDD, each with a sweep of r0 inside r1 over both levels
+     - i_parked_ua, with the vin and r1 r0 of the worst case
    * - modes
-     - each r1 r0 setting with en high, 0.6 V to 2.4 V in 5 mV steps
-     - vt_error_lsb, parked_max_v
-     - 29.7 s
+     - 6-bit mode from V_lo - 0.1 V to V_hi + 0.1 V in 5 mV steps (0.3 V wider on each side when
+       an end threshold lies within two steps of the window's end), then each lower mode on the
+       same grid over its own active thresholds
+     - vt_error_lsb, the largest distance that the grid allows between an active output's crossing
+       and its 6-bit crossing, and parked_max_v
    * - step
-     - pre-pass 0.6 V to 2.4 V in 2 mV, then one 382 ns transient (100 ps step) of eight steps
-       from an ideal source through 100 ohm, 20 fF on every output: full scale up and down, and
-       one code up and down at k = 2, 32 and 62, each held 40 ns
-     - vt1 ... vt63, then t_<case>_ns of each step and t_valid_ns, the worst
-     - 55.8 s
+     - a 5 mV sweep that brackets every output, two list sweeps that narrow the brackets of
+       k = 1 to 3, 31 to 33 and 61 to 63 tenfold each to 50 uV, then one 187 ns transient of
+       eight steps, each timed in a window of 20 ns, with levels exactly half an LSB from their
+       transition
+     - vt and its bound (25 uV) of the nine outputs, coarse readings of all 63, then
+       t_<case>_ns of each step and t_valid_ns, the worst
    * - wake
-     - pre-pass as for step, then one 385 ns transient: en rising in 6-bit mode, and r1 r0 going
-       from 3-bit to 6-bit mode with en high, each with vin at the centre of code 2, 32 and 62
-     - vt1 ... vt63, then t_<case>_ns of each wake-up and t_valid_ns, the worst
-     - 64.3 s
+     - the same threshold reading, then one 282 ns transient of six wake-ups (en rising in 6-bit
+       mode after 5 ns parked, and r1 r0 going from 3-bit to 6-bit mode with en high after 10 ns
+       in 3-bit mode, with vin at the centre of code 2, 32 and 62), each timed in a window of
+       40 ns
+     - as for step, with t_<case>_ns of each wake-up
 
-The times are run ``bench-time-2`` of *Design review*, taken with other runs on the machine: one
-corner of the six benches costs 214 CPU-s, against about 3.8 CPU-min that the plan allows. One
-``signoff run signoff/tiq_bank.toml`` on the schematic runs the six benches at five corners
-(17.8 CPU-min), the transfer bench for 40 mismatch samples at tt (25.6 CPU-min) and the
-pmos_widened fault at five corners (3.2 CPU-min), about 47 CPU-min of ngspice, and took
-16.7 min with three jobs (run ``bank-signoff-2``). On the extracted bank the plan expects about
-1.4 times the schematic's run time, about 65 CPU-min or 33 min on two cores, so CI with the
-layout checks (at most 10 min) and its other stages (about 6 min) comes to about 49 min of the
-60 min allowed.
+A thermometer output swings within about 7 uV of vin, so a sweep reads each crossing only to
+half its step, however the points are interpolated. The short form therefore prints its bound,
+and the datasheet's figures come from the long form, ``bench/tiq_bank/transfer_long.sp``, which
+bisects every bracket on t_k alone in 13 levels to below 1 uV (``make transfer-long``, or
+``-D transfer=transfer_long``). The CI test ``test_short_form_against_bisection`` compares the two
+at k = 1, 32 and 63 at tt on the schematic: the short form was off by -0.155 mV, -0.078 mV and
+-0.123 mV against its bound of 0.25 mV. Over all 63 thresholds at tt the short form was off by up
+to 0.234 mV (rms 0.144 mV), as the uniform 0.5 mV sweep before it (0.233 mV, rms 0.148 mV), and
+both named every one of the four extremes at another code than the long form.
+
+The step and wake benches place every level from thresholds read on the outputs within 25 uV,
+so a grid step no longer moves the overdrive. The 2 mV pre-pass that they replace read the
+thresholds up to 0.93 mV off (vt31 at tt), and with exact levels t_valid reads 0.28 ns to 0.34 ns
+shorter at tt and ss 85 C. settle.py
+refuses a case whose outputs are not settled for the state before its control edge, so the short
+parked intervals cannot make a wake-up look faster. That check found the first schedule too
+short: parking the groups B to D pulls vin about 90 mV down through the 100 ohm source, and on the
+extracted-slice bank at ss 85 C t32 had not recovered 5 ns later, so each wake-up by r1 r0 now
+follows 10 ns in 3-bit mode. In the table below, the first two wake runs on the extracted-slice
+bank used the 5 ns interval and the third the 10 ns one. A 20 ps maximum time step reads every case
+2.8 ps to 19 ps faster than the bench's 100 ps (t_step 8.5759 ns against 8.5787 ns at ss 85 C).
+
+Extracted-slice bank and budgets
+--------------------------------
+
+Until the bank is laid out, the extracted-slice bank of ``make xslices`` stands in for it in
+budgets and estimates: each of the 63 slices and the decoder is extracted alone by ``signoff
+extract`` with wire resistance and capacitance, and the schematic's top cell joins them. It
+holds 1254 devices (Magic writes every finger as a device) and 15 172 resistors and capacitors,
+and no wiring between the slices, so its times and figures are lower bounds for the laid-out
+bank.
+
+One run of each bench at tt on one core with KLU (user CPU seconds of ``signoff sim ... --corner
+tt -j 1``, runs ``budget-old`` and ``budget`` of *Design review*) costs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Schematic, before
+     - Schematic, now
+     - Extracted-slice bank, before
+     - Extracted-slice bank, now
+     - Budget on the extracted-slice bank
+   * - transfer
+     - 30.6 s
+     - 21.3 s
+     - 73.4 s
+     - 49.3 s
+     - 30 s, missed
+   * - supply
+     - 17.0 s
+     - 8.5 s
+     - 39.0 s
+     - 16.7 s
+     - 30 s
+   * - parked
+     - 3.1 s
+     - 4.0 s
+     - 6.3 s
+     - 10.0 s
+     - 10 s, missed by 0.04 s
+   * - modes
+     - 21.3 s
+     - 16.9 s
+     - 55.8 s
+     - 42.9 s
+     - 50 s
+   * - step
+     - 49.8 s
+     - 42.0 s
+     - 111.2 s
+     - 95.6 s and 99.2 s
+     - 90 s, missed
+   * - wake
+     - 51.1 s
+     - 48.8 s
+     - 123.6 s
+     - 120.3 s, 116.8 s and 116.4 s
+     - 120 s, missed in one run of three
+
+KLU reads the same figures as the default solver and is 2.5 times faster on the extracted-slice
+bank (transfer 184.0 s against 73.4 s, step 272.6 s against 111.2 s, with the old decks), while
+on the schematic it gains nothing. The transfer's short form spends about 15 s of its 49 s in
+the coarse sweep and 30 s in the list sweep, whose every point lies beside a switching output.
+Every decoder-driven analysis also restarts once with gmin stepping on an internal gate node of
+the decoder's driver pmos (about 0.8 s each).
+
+One ``signoff run signoff/tiq_bank.toml`` runs every bench at five corners, the transfer for 40
+mismatch samples and the pmos_widened fault at five corners. With the figures above it costs
+about 28 CPU-min of ngspice on the schematic (14 min on two cores, and 13.5 min measured in the
+clean-clone CI of commit 2ec78ec, run ``ci-bench``) and about 65 CPU-min on the
+extracted-slice bank (32 min on two cores), half of it the mismatch samples. With the layout
+checks (up to 8 min) the laid-out bank's run would take at least 40 min against its budget of
+35 min, and CI about 54 min of its 60 once the column cells and the kit's LVS (5 min) and the
+other stages (about 9 min) are added, before the wiring between the slices adds its share. The misses stand on
+``signoff/pending`` with their figures.
 
 Corners beyond the five
 -----------------------

@@ -12,7 +12,8 @@ with comparators 1.25 um long, whose smaller device is 2 um wide, and S1 is a tr
 of 6 um per device in three fingers. The *Speed of the bank* study chose this point.
 
 The bank is built today as a schematic, ``views/tiq_bank.spice``. Its layout is not drawn yet,
-so every figure below is taken on the schematic before extraction.
+so every figure below is taken before the bank's extraction, on the schematic and on the
+extracted-slice bank.
 
 Ports
 -----
@@ -133,27 +134,36 @@ committed point, whose S1 of three fingers loads the lines, ``decoder_edges`` be
 Figures before extraction
 -------------------------
 
-The table below holds every row of the specification at the five corners on the bank's
-schematic, together with the figures that gate nothing. It was written by ``make presim``, which
-runs ``signoff sim signoff/tiq_bank.toml transfer supply parked modes step wake --schematic
---samples 0`` into ``build/presim``, and its header names the commit it ran on. The full-scale
-step up sets the step time at every corner, with t63 the last output to settle, and a wake-up
-with vin at the centre of code 62 sets the wake-up time. The step time leaves 1.09 ns to the
-10 ns limit at ss 85 C for the wiring of the layout.
+The tables below hold every row of the specification at the five corners, together with the
+figures that gate nothing, first on the bank's schematic and then on the extracted-slice bank,
+whose slices and decoder are each extracted alone (rc) and joined by the schematic's top cell,
+so it holds no wiring between the slices. They were written by ``make presim``, which runs
+``signoff sim signoff/tiq_bank.toml transfer supply parked modes step wake --schematic --samples 0
+-D transfer=transfer_long`` into ``build/presim`` and, with ``-D views=build/xslices``, into
+``build/presim_xslices`` (run ``presim-2`` of *Design review*). The linearity comes from the
+transfer's long form, which reads every threshold on its output within 0.31 uV. The step and
+wake levels come from thresholds read within 25 uV.
 
 .. include:: tiq_bank_presim.rst
 
-The largest INL magnitude, -0.385 LSB, lies at ff -40 C at code 32, where the thresholds
-bow down. ss 85 C bows the other way (+0.363 LSB at code 32). The steps of 0.037 LSB in the DNL
-are the 0.5 mV reading grid of the transfer bench, within which the outputs swing rail to rail.
+The full-scale step up sets the step time at every corner, with t63 the last output to settle,
+and a wake-up with vin at the centre of code 62 sets the wake-up time. At ss 85 C the step takes
+8.58 ns on the schematic and 8.51 ns on the extracted-slice bank, so 1.42 ns of the 10 ns limit
+remain for the wiring between the slices: the vin bus (at most 10 ohm, about 0.15 ns) and each
+output's own wiring (at most 5 fF beside the 20 fF load, a quarter of the 0.5 ns that 20 fF more
+costs the last booster). The largest INL
+magnitude, -0.381 LSB, lies at ff -40 C at code 38, where the thresholds bow down; ss 85 C bows
+the other way (+0.355 LSB at code 32). The extracted slices move every linearity extreme by at
+most 0.004 LSB.
 
 .. figure:: tiq_bank_presim_linearity.png
 
    DNL and INL against code at ff -40 C, the corner of the largest INL, on the schematic before
-   extraction (``make presim``).
+   extraction (``make presim``, long form).
 
 The mismatch row, with the 40 fixed-seed samples of ``signoff run signoff/tiq_bank.toml`` at
-tt, found all 40 samples free of missing codes on the schematic. The transfer at 3.0 V and 3.6 V and at the sf and
+tt, found 39 of the 40 samples free of missing codes on the schematic (clean-clone CI of commit
+2ec78ec). The transfer at 3.0 V and 3.6 V and at the sf and
 fs corners is summarised in *The comparator bank*, section Corners beyond the five: four of the
 28 conditions miss by INL, each away from 3.3 V. The 5-, 4- and 3-bit linearity in their own LSB
 and the current against vin are not reported yet.
