@@ -12,7 +12,7 @@ BINARY := target/release/ketiq
 VIEWS := build/views
 SIZING := build/size/tiq_sizing.csv
 
-.PHONY: all test rust-test bench-test sizing check-point signoff signoff-bank views presim crossings xslices check-gates transfer-long clean FORCE
+.PHONY: all test rust-test bench-test sizing check-point signoff signoff-bank views presim crossings xslices xcolumn check-gates check-ring transfer-long clean FORCE
 .NOTPARALLEL:
 
 all: $(VIEWS)/.built
@@ -30,7 +30,7 @@ $(VIEWS)/.built: $(BINARY) data/design_point.toml data/tiq_sizing.csv
 	$(BINARY) gen --out $(VIEWS)
 	touch $@
 
-test: all rust-test bench-test check-gates sizing check-point signoff signoff-bank
+test: all rust-test bench-test check-gates check-ring sizing check-point signoff signoff-bank
 
 # Size every slice afresh into build/size, for signoff to compare with the
 # committed table. `make sizing SIZING=data/tiq_sizing.csv` rewrites the committed one.
@@ -56,6 +56,17 @@ check-gates: all
 	else \
 		echo "check-gates: skipped build/xslices/tiq_bank.spice, which is not built (make xslices, outside CI)"; \
 	fi
+
+# Check the guard ring of the built column with KLayout's Python. The target builds nothing,
+# because a planted fault damages the built GDS and then runs it.
+PYTHON_KLAYOUT ?= $(PYTHON_EXE)
+check-ring:
+	@echo "== guard ring"
+	@if [ -z "$(PYTHON_KLAYOUT)" ]; then \
+		echo "check-ring: set PYTHON_EXE or PYTHON_KLAYOUT to a Python with the klayout module"; \
+		exit 1; \
+	fi
+	$(PYTHON_KLAYOUT) checks/guard_ring.py $(VIEWS)/tiq_column_ring.gds
 
 # Judge the verdict on the last line alone, because the lines above it name
 # checks that passed. Signoff follows the verdict with a tally on the same line
@@ -130,6 +141,18 @@ xslices: all
 	$(BINARY) gen --out $(XSLICES)/views $(XSLICE_CELLS) >/dev/null
 	$(SIGNOFF) extract bench/xslices/extract.toml
 	$(PYTHON) bench/xslices/join.py --schematic $(VIEWS)/tiq_bank.spice --extracted build/extracted --out $(XSLICES)/tiq_bank.spice
+
+# Extract the column and the decoder alone (rc), and join them by the schematic's top cell into the
+# extracted-column bank, outside CI. It holds the wiring between the slices, but none between the
+# column and the decoder. Run a bench on it with -D views=build/xcolumn.
+XCOLUMN := build/xcolumn
+xcolumn: all
+	@echo "== xcolumn"
+	rm -rf $(XCOLUMN)
+	rm -f build/extracted/tiq_column.spice build/extracted/tiq_decoder.spice
+	$(BINARY) gen --out $(XCOLUMN)/views tiq_column tiq_decoder >/dev/null
+	$(SIGNOFF) extract bench/xslices/extract_column.toml
+	$(PYTHON) bench/xslices/join.py --schematic $(VIEWS)/tiq_bank.spice --column $(XCOLUMN)/views/tiq_column.spice --extracted build/extracted --out $(XCOLUMN)/tiq_bank.spice
 
 # Read every threshold by bisection on its output at the five corners on the schematic, outside
 # CI, and print the DNL and INL extremes with their codes. A corner whose figures are missing fails.

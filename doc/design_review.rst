@@ -13,8 +13,9 @@ a fresh review of the bank schematic, the decoder, the bank's benches and their 
 findings Y1 to Y5 while the step and wake benches and the booster, mismatch and speed studies
 were built (no fresh review was held for these); findings Z1 to Z5 by the fresh review of the
 bench and layout plan, and P1 to P4, the repairs that the same review named in the generator and
-the studies; findings T1 to T3 while the benches were cut for the extracted bank (no fresh review
-was held for this work). A row
+the studies; findings T1 to T3 while the benches were cut for the extracted bank, and C1 to C6
+while the mirror, the guard ring, the column and the guard-ring check were built (no fresh review
+was held for these two pieces of work). A row
 whose part is not built yet names the part that will cover it, and that part stands on
 ``signoff/pending``.
 
@@ -90,6 +91,25 @@ Runs named below:
 * ``presim-2``: ``make presim`` of this tree with the long-form transfer on the schematic
   (``build/presim``) and on the extracted-slice bank (``build/presim_xslices``).
 
+* ``prim-14``: ``make signoff`` (two cores, ``taskset -c 0,1``) with the mirrors, ``ring_p_demo``,
+  ``tiq_column`` and ``tiq_column_ring``: ``SIGNOFF PASS`` in 269 s of wall time, sizing included
+  (drc 34 s, lvs 18 s, pex 33 s, spec 224 s, faults 24 s), against drc 14 s, lvs 6 s, pex 6 s and
+  spec 187 s in the clean-clone CI of commit 72e6bcc; ``ring_removed`` and ``ring_spacing_cut``
+  both caught.
+* ``xcolumn``: ``make xcolumn``, the extracted-column bank (``tiq_column`` and the decoder each
+  extracted alone, parasitics rc, joined by the schematic's top cell): 1254 devices, 22 839
+  resistors and capacitors, the wiring between the slices included, none between the column and
+  the decoder.
+* ``budget-column``: one ``signoff sim`` of the transfer and of the step at tt on one core with KLU
+  on the extracted-column bank (``build/budget/c_transfer``, ``build/budget/c_step``).
+* ``profile-column``: the coarse 5 mV sweep of the transfer alone, with ngspice's ``rusage all``, on
+  the extracted-slice bank, the extracted-column bank and the extracted-column bank without its
+  coupling capacitors (``build/prof_col``, scratch).
+* ``zoom-column``: a 2 mV DC sweep of vin up and down over 1.08 V to 1.17 V on the extracted-column
+  bank at tt (``build/prof_col/zoom``, scratch).
+* ``decoder-load``: the decoder's bench at ss 85 C and ss -40 C with 370 fF more on each group line
+  (``build/dec_load``, scratch copies of the sign-off's run decks).
+
 .. list-table::
    :header-rows: 1
    :widths: 5 7 30 30 28
@@ -164,8 +184,11 @@ Runs named below:
        build fails instead of DRC, and removing that check would weaken the design.
      - The fault is planted by a damage script in the built GDS; a cargo test shows the
        generator refusing the same gap with the rule's name.
-     - Not built yet: the guard ring (``ketiq:prim:guard_ring``) and the fault
-       (``ketiq:fault:ring_spacing_cut``).
+     - ``prim::guard_ring::tests::ring_refuses_activ_gap_below_act_b`` (0.10 um refused as
+       Act.b, 0.21 um drawn); the ``ring_spacing_cut`` entry of ``signoff/primitives.toml``,
+       whose damage script moves the ring's bottom side of the built ``tiq_column_ring.gds`` to
+       0.10 um from the column's Activ, failed drc at ``tiq_column_ring/Act.b`` in run
+       ``prim-14``. The entry moves to the bank's configuration with the bank's layout.
    * - R8
      - major
      - The plan took the exit status of ``signoff sim`` as the verdict before extraction,
@@ -528,7 +551,10 @@ Runs named below:
        42.9 s (50), step 95.6 s and 99.2 s (90), wake 120.3 s, 116.8 s and 116.4 s (120).
        Transfer, parked, step and wake miss and stand on ``signoff/pending``, and so does the
        projected sign-off of the laid-out bank, at least 40 min. ``.ci/run`` prints the stage
-       minutes (run ``ci-bench``: the bank's sign-off on the schematic 13.5 min).
+       minutes (run ``ci-bench``: the bank's sign-off on the schematic 13.5 min). The column
+       cells cost 1.0 min of the primitives' sign-off (drc, lvs and pex, run ``prim-14``) and
+       16 s of kit LVS in ``cargo test`` (7.8 s and 8.2 s, run of commit f60cb76), against the 5 min they share with the bank's
+       ``make klvs``. Their wiring moves the bank's factor again (C3).
    * - Z2
      - serious
      - Six wake-ups in windows of 40 ns cost about 89 CPU-s on the extracted-slice bank before any
@@ -558,7 +584,10 @@ Runs named below:
      - Run ``presim-2``: with exact levels the step takes 6.37 ns to 8.58 ns over the five
        corners on the schematic and 6.14 ns to 8.51 ns on the extracted-slice bank, worst at
        ss 85 C in both, where the 2 mV pre-pass had read 8.91 ns; 1.42 ns remain for the wiring
-       between the slices. After extraction: the layout (``ketiq:bank:layout``).
+       between the slices. Each output of ``tiq_column`` carries 0.71 fF to 1.74 fF of its own
+       wiring in the extraction of run ``xcolumn`` (under 5 fF, 1.2 fF by hand for the longest
+       Metal2 run).
+       After extraction: the layout (``ketiq:bank:layout``).
    * - Z5
      - minor
      - A test that compared the inner-node reading with a bisection ran outside CI.
@@ -619,3 +648,62 @@ Runs named below:
      - The bench steps plain sources: r0 inside r1 in one sweep at each of the three inputs. Its
        figure is unchanged on the schematic at tt (1.8543e-4 uA).
      - ``bench/tiq_bank/test_benches.py::test_parked_worst_of_twelve``; run ``presim-2``.
+   * - C1
+     - major
+     - On the first ``tiq_column_ring`` the ring lay under the Metal2 outputs, inside the column's
+       box, and vss was labelled only on the Metal4 strap, so the guard-ring check failed the
+       built cell (no contacts counted on the right side, no vss label on the ring).
+     - The ring encloses the column's whole box and clears the outputs' ends, which cross it on
+       Metal2, and vss has a second pin on the ring's bottom side. It cost 0.16 um of width.
+     - ``checks/test_guard_ring.py::test_built_cell_passes``; ``tests/column.rs``
+       ``ring_around_the_column``.
+   * - C2
+     - major
+     - The kit's KLayout LVS deck purges a device whose four terminals share one net from the
+       layout's netlist only, so a mirror with its tied-off dummies in the CDL did not match.
+     - ``CELL.cdl`` leaves tied-off devices out; ``CELL.spice`` keeps them for the benches and
+       for signoff's lvs, where netgen drops shorted dummies on both sides.
+     - ``tests/writers.rs`` (a dummy written into the CDL fails); the kit LVS of both mirrors in
+       ``cargo test``.
+   * - C3
+     - serious
+     - The wiring between the slices, which the extracted-slice bank lacks, makes one transfer
+       run cost 244.4 CPU-s and one step run 386.8 CPU-s at tt on one core with KLU, 11.5 and
+       9.2 times the schematic and 5.0 and 4.0 times the extracted-slice bank. KLU's fill-in
+       grows from 61 243 to 248 224 non-zeroes and its factor time on the coarse sweep from
+       3.2 s to 29.1 s, because the long lines, rails and straps join every slice in one matrix;
+       the coupling capacitors alone account for about half (137 573 non-zeroes and 29.2 s
+       without them). At this cost the laid-out bank's sign-off would take several times its
+       35 min.
+     - None yet. The budget rows stay on ``signoff/pending`` with these figures; the bank's
+       benches and layout must be cut to fit before its sign-off can run in CI.
+     - Runs ``budget-column`` and ``profile-column``; ``ketiq:bank:layout:budget_*``.
+   * - C4
+     - serious
+     - The column alone is fed at the middle of each 1 um Metal4 strap, about 22 ohm from either
+       end, and the bank's own current (2.1 mA at tt with vin at 1.11 V) drops its rails: t7 and t8
+       rest at 17 mV to 19 mV when low and at 3.281 V when high, and t7 switches near
+       1.110 V against its 1.0984 V target. The threshold also moves with the bank's state (t7
+       is mid-swing at 1.110 V sweeping up and high sweeping down), so the transfer's short form
+       found t7 and t11 crossing outside their coarse brackets and failed.
+     - The bank's TopMetal straps, fed from both ends with at most 0.2 ohm to the farthest
+       slice, are to hold the drop near 2 mV. The short form's bracket rule must be judged again
+       on the laid-out bank, because a threshold that moves with the sweep's history can still
+       leave a bracket whose edge it lies near.
+     - Runs ``zoom-column`` and ``budget-column``; the bank's layout (``ketiq:bank:layout``).
+   * - C5
+     - major
+     - Each group line of the column carries 239 fF to 367 fF of its own wiring, which the
+       decoder's bench does not load. With 370 fF more on every line, the slowest edge is
+       1.28 ns and the last line's delay 1.63 ns at ss 85 C, against 0.57 ns and 0.90 ns, within
+       the 2 ns limits.
+     - None in the library's rows yet; the bank's extraction carries the lines' own wiring into
+       every bank bench.
+     - Run ``decoder-load``; the bank's layout (``ketiq:bank:layout``).
+   * - C6
+     - minor
+     - The vin bus must stay under 10 ohm from the middle of the column to its farthest slice.
+     - A 4.2 um Metal4 line with two Via2 columns per stack: 6.8 ohm by hand at the kit's target
+       values and 9.5 ohm at its highest. One extraction of the column alone (scratch, not
+       kept) puts 5.15 ohm on the line between slice 32 and slice 1, against 5.24 ohm by hand.
+     - ``tests/column.rs`` ``vin_bus_stays_under_ten_ohm``.

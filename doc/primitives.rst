@@ -91,12 +91,299 @@ columns join on Metal1 buses along the rails, so a finger of 2 um adds 0.83 um t
 width, and both halves of a gate keep one finger count because they share their columns. A side's nmos closes when its ``on_`` input is high, its pmos when its ``off_``
 input is low.
 
+Mirror
+------
+
+A current mirror of whole units in one Activ. You give the flavour, the unit's width, length and
+fingers, the ratio as unit counts of the diode and the output, and the dummy gates at each end.
+The units are interdigitated on one gate pitch in a symmetric order (``O O D O O`` for 1:4) and
+share their source columns, which lie on the rail. A unit with an odd finger count would have to
+share a drain column with a unit of the other device, so it is drawn only in pairs of one device,
+and both counts must then be even. Each dummy gate is tied to the rail with its source and drain.
+The diode's drain strips contact the poly gate bar and rise to the ``in`` bus on Metal1, and the
+output drains join on a Metal2 ``out`` bus through Via1, because ``out`` would otherwise cross
+``in``. The cell carries its own tie (a p-tap for an nmos, an n-tap in NWell for a pmos) along
+its bottom edge.
+
+.. list-table:: Mirror ports
+   :header-rows: 1
+
+   * - Port
+     - Use
+     - Layer and place
+   * - in
+     - diode drain and every unit gate; the reference current flows into it (nmos) or out of
+       it (pmos)
+     - Metal1 bus along the top edge
+   * - out
+     - drains of the output units
+     - Metal2 bus below the ``in`` bus
+   * - vss (nmos), vdd (pmos)
+     - sources, body, dummies and tie
+     - Metal1 along the bottom edge, over the tie
+
+.. list-table:: Mirror parameters
+   :header-rows: 1
+
+   * - Parameter
+     - Values
+     - Refused as
+   * - flavour
+     - sg13_hv_nmos or sg13_hv_pmos
+     - kit devices
+   * - unit w, l
+     - as for Mos
+     - Act.a, Cnt.a and Cnt.c, Gat.a3 or Gat.a4, grid, library range
+   * - unit fingers
+     - at least one; odd only when both unit counts are even
+     - shared drain
+   * - diode units, output units
+     - whole counts of at least one, in a symmetric order, at most 200 gates in all
+     - whole ratio, symmetric order, library range
+   * - dummies
+     - gates at each end, 1 to 4
+     - dummy gates
+
+The kit's KLayout LVS deck purges a device whose four terminals share one net from the layout's
+netlist only, so ``CELL.cdl`` leaves the tied-off dummies out, while ``CELL.spice`` keeps them for
+the benches and for signoff's lvs, where netgen drops shorted dummies on both sides.
+
+``mirror_n1x4`` is a 1:4 hv nmos mirror of 4 um by 4 um units in two fingers, and ``mirror_p1x4``
+the same of 8 um by 4 um pmos units, so that its gate drive at 10 uA stays near the nmos one
+(VSG 1.26 V against VGS 1.06 V at tt). The 4 um length holds the output resistance: at 2 um the
+error with the output 1 V off its diode was 3.5 % (scratch sweep of unit sizes in
+``build/mirror_scratch``, not kept).
+
+GuardRing
+---------
+
+A closed ring of tie Activ around a clear inner box, with contacts in rows along every side and
+Metal1 over the whole Activ. A p-tap ring is p+ Activ under pSD in the substrate, tied to vss. An
+n-tap ring is Activ in an NWell band tagged with its net, tied to vdd, with no implant because no
+primitive draws nSD. You give the kind, the inner box and the width of the Activ. The ring has no
+parameter for an opening, so it is always closed, and a gap can only be planted in a built GDS
+(the ``ring_spacing_cut`` and ``ring_removed`` faults).
+
+``GuardRing::around`` returns the smallest ring that keeps every rule to anything lying up to the
+edge of a box. ``draw`` checks the ring against the shapes that the cell already holds, children
+included, refuses the first spacing below its rule with the rule's name, and returns the four
+sides, from which you draw straps to the ring. The cargo test
+``prim::guard_ring::tests::ring_refuses_activ_gap_below_act_b`` shows the refusal of a 0.10 um
+gap to an enclosed Activ (Act.b, 0.21 um).
+
+.. list-table:: Guard ring rules
+   :header-rows: 1
+
+   * - Parameter or space
+     - Rule
+     - Value
+   * - width, least
+     - Cnt.a, Cnt.c
+     - 0.30 um
+   * - width, most
+     - library range
+     - 10 um
+   * - contact rows across a side
+     - Cnt.b1
+     - at most 4
+   * - inner box, shortest side
+     - Cnt.a, Cnt.b1
+     - 0.43 um
+   * - inner box area, p-tap
+     - pSD.l
+     - at least 0.25 um2
+   * - inner box, n-tap
+     - NW.b
+     - at least 1.10 um
+   * - pSD beyond the Activ, p-tap
+     - pSD.c1
+     - 0.03 um
+   * - NWell beyond the Activ, n-tap
+     - NW.e
+     - 0.24 um
+   * - any Activ
+     - Act.b
+     - 0.21 um
+   * - NWell, p-tap
+     - NW.f
+     - 0.24 um
+   * - pSD to the ring's pSD, p-tap
+     - pSD.b
+     - 0.31 um
+   * - nmos gate to the ring's pSD, p-tap
+     - pSD.j, pSD.j1
+     - 0.30 um, 0.40 um
+   * - n+ Activ to the band, n-tap
+     - NW.d, NW.d1
+     - 0.31 um, 0.62 um
+   * - p+ Activ to the band, n-tap
+     - NW.f, NW.f1
+     - 0.24 um, 0.62 um
+   * - NWell of another net to the band, n-tap
+     - NW.b1
+     - 1.80 um
+   * - ThickGateOx, GatPoly, Cont on GatPoly
+     - TGO.b, Gat.d, Cnt.e
+     - 0.27 um, 0.07 um, 0.14 um
+   * - Metal1 of another net
+     - M1.b, M1.e beside a wide line
+     - 0.18 um, 0.22 um
+   * - clearance of ``around``
+     - pSD.b and pSD.c1 (p-tap), NW.b1 and NW.e (n-tap)
+     - 0.34 um, 2.04 um
+
+``ring_p_demo`` is a 0.5 um p-tap ring around ``hvn_w2_l1_f1``, whose body tie a Metal1 strap joins
+to the ring's bottom side (ports ``d g s vss``). An n-tap ring around ``hvp_w3_l1_f1``, and one
+around ``ring_p_demo``, were clean in the kit's DRC deck once, outside the catalogue (scratch
+configuration, run folder ``build/signoff/ring_ntap``, not kept); they were not run through LVS.
+
+Column
+------
+
+A column stacks slices of one height at the row pitch, with every second row mirrored about x so
+that neighbours share a rail. One parameter row per slice names the cell and the column net of
+each of its ports. The column refuses a slice whose height, bus pins or rails differ from the
+first, naming the slice and the pin, in either order. Above the slices it draws:
+
+* a Metal4 line for each shared bus (vin and the eight group lines of the TIQ column), with a
+  Via1, Via2 and Metal3 stub from each slice's pin to its line, so the buses cost no width;
+* each slice's output on Metal2 to the right edge, 0.5 um past the widest slice;
+* a Metal4 strap for each supply, with a via stack to every rail, so each supply is one net in
+  the column alone.
+
+At every rail, Metal2 and Metal3 stay clear for 0.835 um either side of the rail's centre over
+the selectors (x from 0.3 um to 5.6 um), and Metal4 and Metal5 are free there, for the TopMetal
+straps of the bank.
+
+.. list-table:: Column parameters
+   :header-rows: 1
+
+   * - Parameter
+     - Meaning
+     - tiq_column
+   * - pitch
+     - row height; every slice must be exactly this high, from its origin
+     - 8 um
+   * - rows
+     - per slice: instance name, cell, column net of each port
+     - s1 to s63, sel and selb on their group's lines
+   * - buses
+     - slice ports on shared Metal4 lines, whose pins must match in every slice
+     - vin, sel, selb
+   * - output
+     - slice port run on Metal2 to the right edge
+     - t
+   * - rails
+     - bottom and top rail of an unmirrored slice
+     - vss, vdd
+   * - lines
+     - net, width and extra Metal2 for a second Via2 column, left to right within the narrowest
+       slice
+     - vin 4.2 um, then a, ab, b, bb, c, cb, d, db at 0.3 um on a 0.54 um pitch
+   * - first line
+     - left edge of the first line
+     - 6.0 um
+   * - bus space
+     - Metal3 space between stubs of different buses, at least Mn.e
+     - 0.5 um
+   * - straps
+     - net and x range of each Metal4 supply strap
+     - vdd 14.76 um to 15.76 um, vss 16.0 um to 17.0 um
+   * - margin
+     - widest slice to the outputs' ends
+     - 0.5 um
+
+``tiq_column`` holds the 63 slices of the sizing table, slice k at y = 8(k - 1) um, with sel and
+selb on the lines of its group. ``tiq_column_ring`` places it inside a 0.3 um p-tap ring to vss,
+drawn flat in the top cell. The ring keeps the least space its rules need on the left, bottom and
+top (0.34 um for pSD.b, 0.24 um for NW.f at the top) and clears the outputs' ends on the right, so
+it encloses the column's whole box. 63 Metal1 bridges join it to the vss rails, the outputs cross
+it on Metal2, and vss has a second pin on the ring's bottom side.
+
+.. list-table:: Column ports (both cells)
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Layer and place
+   * - vin
+     - input
+     - Metal4 line, labelled at mid-height, where the bank will feed it
+   * - a ab b bb c cb d db
+     - input
+     - Metal4 group lines, labelled at mid-height
+   * - t1 to t63
+     - output
+     - Metal2 at the right edge, on the slice pitch (y = 8k - 4 um)
+   * - vdd, vss
+     - supply
+     - Metal4 straps; in ``tiq_column_ring`` vss also on the ring
+
+The vin line is 4.2 um wide so that the bus stays under 10 ohm from the middle of the column to
+either end. By hand from the kit's process specification (Metal4 88 mohm/sq, at most 103; a via 9
+ohm, at most 20), the 250.2 um of line, two Metal3 runs and the 90 Via3, 20 Via2 and 10 Via1 of
+the end slice's stack give 6.8 ohm, and 9.5 ohm at the highest values; the cargo test
+``vin_bus_stays_under_ten_ohm`` repeats this from the drawn geometry. In one extraction of
+``tiq_column`` (a scratch sign-off of the column alone, ``build/signoff/col``, not kept) the vin
+port is 4.8 to 6.5 ohm from slice 32's S1 terminals and 9.9 to 11.6 ohm from slice 1's, which
+include each slice's own contacts; their difference, 5.15 ohm, is the line, against 5.24 ohm by
+hand. Each output's own wiring is at most 16.14 um of 0.2 um Metal2 on the narrowest slices, 1.2
+fF by hand from the kit's extraction values (18.18 aF/um2 of area, 34.8 aF/um of edge). In the
+extraction of run ``xcolumn`` each t_k carries 0.71 fF to 1.74 fF, the slice's own wiring and
+every coupling included, under the bank's 5 fF.
+
+Primitive cells in sign-off
+---------------------------
+
+The sign-off run ``prim-14`` of *Design review* (``make signoff``, two cores) ended ``SIGNOFF
+PASS`` with every cell below clean in drc, lvs, pex and lef, and with both ring faults caught. The
+kit's KLayout LVS deck matched each of them in ``cargo test --release --test klvs_primitives --
+--nocapture`` of commit f60cb76, two kit runs at a time, which printed the times below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size
+     - Devices
+     - Wiring (pex)
+     - Kit LVS in cargo test
+   * - mirror_n1x4
+     - 53.54 um by 4.21 um, 225 um2
+     - 5 units and 2 dummies (12 gates)
+     - 25.3 fF
+     - match, 3.8 s
+   * - mirror_p1x4
+     - 54.10 um by 6.36 um, 344 um2
+     - 5 units and 2 dummies (12 gates)
+     - 33.6 fF
+     - match, 3.6 s
+   * - ring_p_demo
+     - 4.29 um by 5.64 um, 24 um2
+     - 1
+     - 1.2 fF
+     - match, 3.5 s
+   * - tiq_column
+     - 33.19 um by 504 um, 16 728 um2
+     - 693 (63 slices of 11)
+     - 2413 fF
+     - match, 7.8 s
+   * - tiq_column_ring
+     - 34.19 um by 505.24 um, 17 274 um2
+     - 693
+     - 2430 fF
+     - match, 8.2 s
+
+``tiq_column_ring`` takes 86 % of the bank's 20 000 um2 target, which leaves 2726 um2 for the
+decoder (596 um2 alone), its taps and the bank's wiring and straps.
+
 Characterisation
 ----------------
 
 The rows below are the library's own, in ``signoff/primitives.toml``. The figures come from
 the sign-off run ``signoff run signoff/primitives.toml`` on the layouts extracted for R and C
-(report in ``build/signoff/primitives/spec/values.csv``), which ended ``SIGNOFF PASS``.
+(report in ``build/signoff/primitives/spec/values.csv``), which ended ``SIGNOFF PASS``; the
+mirror rows come from run ``prim-14`` of *Design review*.
 
 .. list-table::
    :header-rows: 1
@@ -178,6 +465,47 @@ the sign-off run ``signoff run signoff/primitives.toml`` on the layouts extracte
      - 0.901
      - 0.575
      - 0.729
+   * - ratio error at 10 uA, output at the diode's voltage, % (mirror_n1x4)
+     - -1 to 1
+     - -0.0010
+     - -0.0011
+     - -0.0009
+     - -0.0011
+     - -0.0009
+   * - ratio error at 10 uA, output 1 V above the diode, % (mirror_n1x4)
+     - -5 to 5
+     - +1.240
+     - +1.299
+     - +1.075
+     - +1.446
+     - +1.202
+   * - ratio error at 10 uA, output at the diode's voltage, % (mirror_p1x4)
+     - -1 to 1
+     - -0.0014
+     - -0.0016
+     - -0.0013
+     - -0.0017
+     - -0.0013
+   * - ratio error at 10 uA, output 1 V below the diode, % (mirror_p1x4)
+     - -5 to 5
+     - +0.229
+     - +0.216
+     - +0.223
+     - +0.235
+     - +0.244
+
+The mirror bench (``bench/prim/mirror.sp``) drives 10 uA into each mirror's ``in`` and holds
+its output at the diode's voltage and then 1 V further into saturation, reading the ratio error
+Iout / (4 Iin) - 1. Without mismatch the error at equal drain voltages is only the extracted
+wiring's. The ratio is a figure that signoff simulates, and it was compared once with a hand
+calculation from the unit's own current: ``bench/prim/test_mirror.py`` runs each mirror's
+schematic at tt and a lone unit at the diode's voltage, and the output lies within 0.0001 % of four
+units' current and the input of one unit's (nmos at 1.0582 V, pmos at 2.0419 V). The same test
+fails a 1:2 netlist (0.50 of four units) and a mirror with in and out swapped (0.25).
+
+To run the mirror bench by hand, write in a folder that holds the kit's ``.spiceinit`` the title
+line, ``.lib cornerMOShv.lib mos_tt``, ``.include`` of both ``build/views/mirror_*.spice`` and the
+deck below its title, then run ``ngspice -b``.
 
 The decoder's bench (``bench/prim/decoder_edges.sp``) loads each group line of
 ``tiq_decoder`` with the selectors of its group, 7 on A, 8 on B, 16 on C and 32 on D, and steps

@@ -279,6 +279,23 @@ checks (up to 8 min) the laid-out bank's run would take at least 40 min against 
 other stages (about 9 min) are added, before the wiring between the slices adds its share. The misses stand on
 ``signoff/pending`` with their figures.
 
+The wiring between the slices was then measured on the extracted-column bank of ``make
+xcolumn``, in which ``tiq_column`` is extracted whole (22 839 resistors and capacitors). One
+transfer run costs 244.4 CPU-s and one step run 386.8 CPU-s at tt on one core with KLU (run
+``budget-column`` of *Design review*), 11.5 and 9.2 times the schematic and 5.0 and 4.0 times the
+extracted-slice bank. The long lines, rails and straps join every slice in one matrix, so KLU's
+fill-in grows four times and its factor time nine times, and the coupling capacitors account for
+about half of it (finding C3). At this cost the bank's benches do not fit the sign-off's 35 min,
+and they must be cut, or the bank's netlist made cheaper, before the bank's sign-off can run in CI.
+
+On the column alone each supply is fed at the middle of its 1 um Metal4 strap, about 22 ohm from
+either end, and the bank's own current (2.1 mA at tt with vin at 1.11 V) holds t7 and t8 at 17 mV to
+19 mV when low and at 3.281 V when high. t7 then switches near
+1.110 V against its 1.0984 V target, and the threshold moves with the state of the other slices,
+so the short form found two outputs outside their coarse brackets (finding C4). The bank's
+TopMetal straps, fed from both ends, must hold the drop near 2 mV, and the figures of the
+extracted-column bank are not those of the bank.
+
 Corners beyond the five
 -----------------------
 

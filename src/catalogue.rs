@@ -3,11 +3,12 @@
 use std::path::Path;
 use std::sync::Arc;
 
-use crate::cell::Cell;
+use crate::cell::{Cell, Direction, PortUse};
 use crate::error::{Error, Result};
-use crate::prim::row::Row;
-use crate::prim::{Mos, Switch, SwitchPair};
-use crate::tech::sg13g2::Flavour;
+use crate::geom::{Rect, Transform};
+use crate::prim::row::{Row, HEIGHT};
+use crate::prim::{column, guard_ring, Column, ColumnRow, GuardRing, Line, Mirror, Mos, RingKind, Strap, Switch, SwitchPair};
+use crate::tech::sg13g2::{rules::{MN_E, VN_A, VN_B}, Flavour, Layer};
 use crate::tiq::bank;
 use crate::tiq::decoder::Decoder;
 use crate::tiq::design::{self, DesignPoint};
@@ -61,6 +62,75 @@ fn fingered_pair(fingers: u32) -> Result<SwitchPair> {
     )
 }
 
+/// A p-tap ring on vss around the lone 2 um by 1 um nmos, whose body it ties.
+pub const RING_DEMO: &str = "ring_p_demo";
+const DEMO_RING_WIDTH: i64 = 500;
+
+fn ring_demo(name: &str) -> Result<Cell> {
+    let device = mos(Flavour::HvNmos, 2000, 1000, 1)?;
+    let device = Arc::new(device.cell(&device.default_name())?);
+    let mut cell = Cell::new(name);
+    cell.port("d", Direction::Inout, PortUse::Signal);
+    cell.port("g", Direction::Input, PortUse::Signal);
+    cell.port("s", Direction::Inout, PortUse::Signal);
+    cell.port("vss", Direction::Inout, PortUse::Ground);
+    let connections = [("d", "d"), ("g", "g"), ("s", "s"), ("b", "vss")];
+    cell.place("device", device.clone(), Transform::default(), &connections)?;
+
+    // ring the device
+    let ring = GuardRing::around(RingKind::PTap, cell.bbox(), DEMO_RING_WIDTH)?;
+    let geometry = ring.draw(&mut cell, "vss")?;
+
+    // join the body tie to the ring's bottom side
+    let pin = |port: &str| {
+        device.pins.iter().find(|p| p.port == port).map(|p| p.rect).ok_or_else(|| {
+            Error::Design(format!("{} has no pin {port}", device.name))
+        })
+    };
+    let tie = pin("b")?;
+    let bottom = geometry.metal[0];
+    cell.wire(Layer::Metal1, Rect::new(tie.x0, bottom.y0, tie.x1, tie.y1), "vss");
+
+    // label every port
+    for port in ["d", "g", "s"] {
+        cell.pin(port, Layer::Metal1, pin(port)?);
+    }
+    cell.pin("vss", Layer::Metal1, bottom);
+    cell.normalise();
+    Ok(cell)
+}
+
+/// 1:4 mirrors for 10 uA. Units 4 um long hold the ratio within 1.5 % with the output 1 V off
+/// the diode's voltage at every corner. The pmos unit is twice as wide, so its gate drive stays
+/// near the nmos one.
+pub const MIRRORS: [(&str, Flavour, i64); 2] = [("mirror_n1x4", Flavour::HvNmos, 4000), ("mirror_p1x4", Flavour::HvPmos, 8000)];
+
+fn mirror(flavour: Flavour, w: i64) -> Result<Mirror> {
+    Mirror::new(flavour, w, 4000, 2, 1, 4)
+}
+
+/// The column of every slice of the sizing table.
+pub const COLUMN: &str = "tiq_column";
+
+/// Width of the vin line, which holds the bus under 10 ohm from the middle of the column to
+/// either end at the kit's highest Metal4 and via resistance.
+pub const VIN_LINE: i64 = 4200;
+/// Width of a group line.
+pub const GROUP_LINE: i64 = 300;
+/// Left edge of the vin line, just right of the selector.
+pub const FIRST_LINE: i64 = 6000;
+/// Space between the Metal3 stubs of different buses.
+pub const BUS_SPACE: i64 = 500;
+/// Width of each supply strap.
+pub const STRAP: i64 = 1000;
+/// Distance from the widest slice to the outputs' ends.
+pub const COLUMN_MARGIN: i64 = 500;
+
+/// The column inside a p-tap guard ring to vss.
+pub const COLUMN_RING: &str = "tiq_column_ring";
+/// Width of the ring's Activ: one row of contacts, since the ring meets every vss rail by metal.
+pub const RING_WIDTH: i64 = guard_ring::MIN_WIDTH;
+
 /// A design point with its sizing table.
 #[derive(Clone, Debug)]
 pub struct Catalogue {
@@ -109,6 +179,9 @@ impl Catalogue {
                 return Ok(Arc::new(device.cell(name)?));
             }
         }
+        if let Some((_, flavour, w)) = MIRRORS.iter().find(|(mirror, _, _)| *mirror == name) {
+            return Ok(Arc::new(mirror(*flavour, *w)?.cell(name)?));
+        }
         let fingered = FINGERED_PAIRS.iter().find(|(pair, _)| *pair == name);
         let numbered = |prefix: &str| name.strip_prefix(prefix).and_then(|k| k.parse::<usize>().ok()).filter(|k| k.to_string() == name[prefix.len()..]);
         let cell = match name {
@@ -117,11 +190,46 @@ impl Catalogue {
             "sw_gate_pair" => gate_pair()?.cell(name, &row)?,
             _ if fingered.is_some() => fingered_pair(fingered.unwrap().1)?.cell(name, &row)?,
             "tiq_decoder" => Decoder::default().cell(name, &row)?,
+            RING_DEMO => ring_demo(name)?,
             _ if numbered("tiq_slice").is_some() => self.slice(numbered("tiq_slice").unwrap())?,
             _ if numbered("tiq_comp").is_some() => self.slice_design(numbered("tiq_comp").unwrap())?.comparator.cell(name, &row)?,
+            COLUMN => self.column()?.cell(name)?,
+            COLUMN_RING => column::ringed(name, self.build(COLUMN)?, RingKind::PTap, RING_WIDTH, "vss")?,
             _ => return Err(Error::Design(format!("no cell named {name} in the catalogue (ketiq list names them)"))),
         };
         Ok(Arc::new(cell))
+    }
+
+    /// The slices of the sizing table in one column, each on its group's lines. The lines start
+    /// right of the selectors and the straps follow them.
+    pub fn column(&self) -> Result<Column> {
+        let rows = (1..=crate::tiq::design::COUNT)
+            .map(|k| Ok(ColumnRow { name: format!("s{k}"), cell: Arc::new(self.slice(k)?), nets: bank::slice_nets(k) }))
+            .collect::<Result<Vec<_>>>()?;
+        let mut lines = vec![Line { net: "vin".into(), width: VIN_LINE, spread: VN_A + VN_B }];
+        for (sel, selb) in bank::LINES {
+            lines.push(Line { net: sel.into(), width: GROUP_LINE, spread: 0 });
+            lines.push(Line { net: selb.into(), width: GROUP_LINE, spread: 0 });
+        }
+        let mut column = Column {
+            pitch: HEIGHT,
+            buses: ["vin", "sel", "selb"].map(String::from).to_vec(),
+            output: "t".into(),
+            rails: ["vss".into(), "vdd".into()],
+            lines,
+            first_line: FIRST_LINE,
+            bus_space: BUS_SPACE,
+            straps: Vec::new(),
+            margin: COLUMN_MARGIN,
+            rows,
+        };
+        let vdd = column.lines_end() + MN_E;
+        let vss = vdd + STRAP + MN_E;
+        column.straps = vec![
+            Strap { net: "vdd".into(), x0: vdd, x1: vdd + STRAP },
+            Strap { net: "vss".into(), x0: vss, x1: vss + STRAP },
+        ];
+        Ok(column)
     }
 
     /// The whole bank as a schematic, from every row of the sizing table. It has no layout
@@ -162,8 +270,11 @@ pub fn names() -> Vec<String> {
     let mut names: Vec<String> = lone_devices().expect("catalogue sizes are legal").iter().map(Mos::default_name).collect();
     names.extend(["tiq_booster", "tiq_selector", "sw_gate_pair"].map(String::from));
     names.extend(FINGERED_PAIRS.iter().map(|(name, _)| name.to_string()));
+    names.extend(MIRRORS.iter().map(|(name, _, _)| name.to_string()));
     names.push("tiq_decoder".into());
     names.extend(SLICES.iter().map(|k| SliceNames::for_slice(*k).slice));
+    names.push(RING_DEMO.into());
+    names.extend([COLUMN, COLUMN_RING].map(String::from));
     names
 }
 

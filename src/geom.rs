@@ -1,6 +1,6 @@
 //! Points, rectangles and transforms
 
-use crate::units::Nm;
+use crate::units::{fmt_um, Nm};
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, Default)]
 pub struct Point {
@@ -80,6 +80,17 @@ impl Rect {
 
     pub fn overlaps(&self, other: &Rect) -> bool {
         self.x0 < other.x1 && other.x0 < self.x1 && self.y0 < other.y1 && other.y0 < self.y1
+    }
+
+    /// The common part of two overlapping rectangles.
+    pub fn intersection(&self, other: &Rect) -> Option<Rect> {
+        self.overlaps(other)
+            .then(|| Rect::new(self.x0.max(other.x0), self.y0.max(other.y0), self.x1.min(other.x1), self.y1.min(other.y1)))
+    }
+
+    /// The corners in micrometres, for messages: "(0.67, 0.82) to (0.93, 7.18) um".
+    pub fn um_text(&self) -> String {
+        format!("({}, {}) to ({}, {}) um", fmt_um(self.x0), fmt_um(self.y0), fmt_um(self.x1), fmt_um(self.y1))
     }
 
     /// True when the two rectangles overlap or share an edge.
@@ -174,5 +185,9 @@ mod tests {
         assert!(r.touches(&Rect::new(10, 0, 20, 5)));
         assert!(!r.overlaps(&Rect::new(10, 0, 20, 5)));
         assert_eq!(bbox([r, Rect::new(-5, 3, 2, 30)].iter()), Some(Rect::new(-5, 0, 10, 30)));
+        assert_eq!(r.intersection(&Rect::new(5, 10, 30, 40)), Some(Rect::new(5, 10, 10, 20)));
+        assert_eq!(Rect::new(5, 10, 30, 40).intersection(&r), Some(Rect::new(5, 10, 10, 20)));
+        assert_eq!(r.intersection(&Rect::new(10, 0, 20, 5)), None);
+        assert_eq!(Rect::new(670, 820, 930, 7180).um_text(), "(0.67, 0.82) to (0.93, 7.18) um");
     }
 }

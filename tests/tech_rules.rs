@@ -306,14 +306,33 @@ fn generator_rules() -> Vec<(&'static str, f64)> {
         ("M1_c1", um(M1_C1)),
         ("M1_d", M1_D as f64 / 1.0e6),
         ("V1_a", um(V1_A)),
+        ("V1_b", um(V1_B)),
+        ("V1_b1", um(V1_B1)),
         ("V1_c", um(V1_C)),
         ("V1_c1", um(V1_C1)),
+        ("Vn_a", um(VN_A)),
+        ("Vn_b", um(VN_B)),
+        ("Vn_b1", um(VN_B1)),
+        ("Vn_b1_nr", VN_B1_NR as f64),
+        ("Vn_c", um(VN_C)),
+        ("Vn_c1", um(VN_C1)),
         ("Mn_a", um(MN_A)),
         ("Mn_b", um(MN_B)),
+        ("Mn_c", um(MN_C)),
         ("Mn_c1", um(MN_C1)),
         ("Mn_d", MN_D as f64 / 1.0e6),
+        ("Mn_e", um(MN_E)),
         ("LU_a", um(LU_A)),
         ("LU_b", um(LU_B)),
+        ("NW_b", um(NW_B)),
+        ("NW_b1", um(NW_B1)),
+        ("NW_d", um(NW_D)),
+        ("NW_f1", um(NW_F1)),
+        ("Act_e", ACT_E as f64 / 1.0e6),
+        ("pSD_b", um(PSD_B)),
+        ("pSD_j", um(PSD_J)),
+        ("pSD_l", PSD_L as f64 / 1.0e6),
+        ("Cnt_b1", um(CNT_B1)),
     ]
 }
 
@@ -462,6 +481,10 @@ fn layer_numbers_match_the_kit() {
         (Layer::PSD, "psd_drw"),
         (Layer::Via1, "via1_drw"),
         (Layer::Metal2, "metal2_drw"),
+        (Layer::Via2, "via2_drw"),
+        (Layer::Metal3, "metal3_drw"),
+        (Layer::Via3, "via3_drw"),
+        (Layer::Metal4, "metal4_drw"),
         (Layer::NWell, "nwell_drw"),
         (Layer::ThickGateOx, "thickgateox_drw"),
     ];
@@ -480,10 +503,15 @@ fn layer_numbers_match_the_kit() {
     for (layer, name) in drawn {
         compare(format!("{layer:?}"), Some(layer.gds()), name);
     }
-    compare("Metal1 text".into(), Layer::Metal1.text_gds(), "metal1_text");
-    compare("Metal2 text".into(), Layer::Metal2.text_gds(), "metal2_text");
-    compare("Metal1 pin".into(), Layer::Metal1.pin_gds(), "metal1_pin");
-    compare("Metal2 pin".into(), Layer::Metal2.pin_gds(), "metal2_pin");
+    for (layer, name) in [
+        (Layer::Metal1, "metal1"),
+        (Layer::Metal2, "metal2"),
+        (Layer::Metal3, "metal3"),
+        (Layer::Metal4, "metal4"),
+    ] {
+        compare(format!("{layer:?} text"), layer.text_gds(), &format!("{name}_text"));
+        compare(format!("{layer:?} pin"), layer.pin_gds(), &format!("{name}_pin"));
+    }
     assert!(problems.is_empty(), "\n{}", problems.join("\n"));
 }
 

@@ -15,7 +15,8 @@ use ketiq::geom::Rect;
 use ketiq::tech::sg13g2::Layer;
 use ketiq::units::Nm;
 
-const PIN_LAYERS: [(i16, i16); 2] = [(8, 2), (10, 2)];
+const PIN_LAYERS: [(i16, i16); 4] = [(8, 2), (10, 2), (30, 2), (50, 2)];
+const METALS: [&str; 4] = ["Metal1", "Metal2", "Metal3", "Metal4"];
 const NSD: (i16, i16) = (7, 0);
 
 fn run_dir(test: &str) -> PathBuf {
@@ -487,11 +488,11 @@ fn check_lef(cell: &Cell, lib: &LefLibrary) -> Vec<String> {
     for pin in &view.pins {
         let layers: Vec<_> = pin.ports.iter().flat_map(|p| p.layers.clone()).collect();
         let rects = lef_rects(&layers, &mut problems);
-        if !rects.iter().any(|(l, _)| l == "Metal1" || l == "Metal2") {
-            problems.push(format!("pin {} has no rect on Metal1 or Metal2", pin.name));
+        if !rects.iter().any(|(l, _)| METALS.contains(&l.as_str())) {
+            problems.push(format!("pin {} has no rect on Metal1 to Metal4", pin.name));
         }
         for (layer, r) in &rects {
-            if layer != "Metal1" && layer != "Metal2" {
+            if !METALS.contains(&layer.as_str()) {
                 problems.push(format!("pin {} has a rect on {layer}", pin.name));
             }
             if !within(r) {
@@ -741,26 +742,50 @@ fn check_netlist(top: &Arc<Cell>, text: &str, form: Form) -> Vec<String> {
                 cell.port_names()
             ));
         }
-        if body.devices.len() != cell.devices.len() || body.calls.len() != cell.instances.len() {
+
+        // the LVS form leaves out tied-off dummies
+        let listed: Vec<usize> = (0..cell.devices.len())
+            .filter(|&i| form == Form::Simulation || !spice::tied_off(&cell.devices[i]))
+            .collect();
+        if body.devices.len() != listed.len() || body.calls.len() != cell.instances.len() {
             problems.push(format!(
                 "{}: {} devices and {} calls, the cell has {} and {}",
                 cell.name,
                 body.devices.len(),
                 body.calls.len(),
-                cell.devices.len(),
+                listed.len(),
                 cell.instances.len()
             ));
             continue;
         }
 
-        // match each device to its drawn Activ (ties carry a net, devices none)
+        // share each drawn Activ's gates among its devices in order (ties carry a net, devices none)
         let activs: Vec<&Rect> = cell
             .shapes
             .iter()
             .filter(|s| s.layer == Layer::Activ && s.net.is_none())
             .map(|s| &s.rect)
             .collect();
-        if activs.len() != cell.devices.len() {
+        let mut drawn: Vec<(Nm, Nm)> = Vec::new();
+        let mut devices = cell.devices.iter();
+        for activ in &activs {
+            let gates =
+                cell.shapes.iter().filter(|s| s.layer == Layer::GatPoly && s.rect.overlaps(activ)).count()
+                    as Nm;
+            let mut held = 0;
+            while held < gates {
+                let Some(device) = devices.next() else { break };
+                held += device.fingers as Nm;
+                drawn.push((device.fingers as Nm, activ.height()));
+            }
+            if held != gates {
+                problems.push(format!(
+                    "{}: an Activ of {gates} drawn gates holds devices of {held} fingers",
+                    cell.name
+                ));
+            }
+        }
+        if drawn.len() != cell.devices.len() {
             problems.push(format!(
                 "{}: {} device Activs for {} devices",
                 cell.name,
@@ -769,7 +794,9 @@ fn check_netlist(top: &Arc<Cell>, text: &str, form: Form) -> Vec<String> {
             ));
             continue;
         }
-        for ((line, device), activ) in body.devices.iter().zip(&cell.devices).zip(activs) {
+        for (line, &index) in body.devices.iter().zip(&listed) {
+            let device = &cell.devices[index];
+            let (gates, finger) = drawn[index];
             let expected = [&device.drain, &device.gate, &device.source, &device.body];
             if line.name != device.name || line.terminals.iter().zip(expected).any(|(a, b)| a != b) {
                 problems.push(format!(
@@ -780,22 +807,18 @@ fn check_netlist(top: &Arc<Cell>, text: &str, form: Form) -> Vec<String> {
             if line.model != device.flavour.model() || line.l != device.l {
                 problems.push(format!("{}: {} is {} l={} nm", cell.name, line.name, line.model, line.l));
             }
-            let gates =
-                cell.shapes.iter().filter(|s| s.layer == Layer::GatPoly && s.rect.overlaps(activ)).count()
-                    as Nm;
             if line.ng as Nm != gates {
                 problems.push(format!(
                     "{}: {} has ng={} over {gates} drawn gates",
                     cell.name, line.name, line.ng
                 ));
             }
-            if line.w != gates * activ.height() {
+            if line.w != gates * finger {
                 problems.push(format!(
-                    "{}: {} has w={} nm, the drawing {gates} fingers of {} nm",
+                    "{}: {} has w={} nm, the drawing {gates} fingers of {finger} nm",
                     cell.name,
                     line.name,
-                    line.w,
-                    activ.height()
+                    line.w
                 ));
             }
         }
@@ -817,6 +840,27 @@ fn netlists_hold_for_every_cell() {
         }
         problems
     });
+}
+
+#[test]
+fn netlist_check_shares_one_activ_among_the_mirror_units() {
+    let cell = build("mirror_n1x4");
+    let cdl = spice::netlist_as(&cell, Form::Lvs);
+    assert!(check_netlist(&cell, &cdl, Form::Lvs).is_empty());
+
+    // a dummy written into the LVS form
+    let with_dummy = cdl.replacen("M2 ", "M1 vss vss vss vss sg13_hv_nmos w=2u l=4u ng=1\nM2 ", 1);
+    let problems = check_netlist(&cell, &with_dummy, Form::Lvs);
+    eprintln!("mirror_netlist: dummy in the LVS form: {problems:?}");
+    assert!(problems.iter().any(|p| p.contains("6 devices and 0 calls, the cell has 5")), "{problems:?}");
+
+    // a unit drawn but not recorded
+    let mut short = (*cell).clone();
+    short.devices.remove(3);
+    let short = Arc::new(short);
+    let problems = check_netlist(&short, &spice::netlist(&short), Form::Simulation);
+    eprintln!("mirror_netlist: unit missing: {problems:?}");
+    assert!(problems.iter().any(|p| p.contains("holds devices of 10 fingers")), "{problems:?}");
 }
 
 #[test]

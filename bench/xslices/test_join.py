@@ -146,3 +146,72 @@ def test_script_fails_on_a_missing_schematic(tmp_path):
                            "--extracted", str(tmp_path), "--out", str(tmp_path / "out.spice")],
                           capture_output=True, text=True)
     assert done.returncode == 1 and "join:" in done.stderr
+
+
+COLUMN = """* column
+.subckt tiq_column vin en t1 t2 vdd vss
+Xs1 vin en en t1 vdd vss tiq_slice1
+Xs2 vin en en t2 vdd vss tiq_slice2
+.ends tiq_column
+"""
+
+
+def column_cells():
+    return {"tiq_column": extracted("tiq_column", ports="vin en t1 t2 vdd vss")}
+
+
+def test_column_takes_the_place_of_the_slices():
+    text = join.column_top(SCHEMATIC, COLUMN)
+    lines, parts = join.join(text, column_cells())
+    print("\n".join(lines))
+    assert [cell for cell, _, _ in parts] == ["tiq_column"]
+    assert lines[-3:] == [".subckt tiq_bank vin en t1 t2 vdd vss", "Xcol vin en t1 t2 vdd vss tiq_column", ".ends tiq_bank"]
+
+
+@pytest.mark.parametrize("column, reason", [
+    (COLUMN.replace("Xs2 vin en en t2", "Xs2 vin en en t1"), "differ in their slices"),
+    (COLUMN.replace("Xs1 vin en en t1", "Xs1 vin en en t2").replace("Xs2 vin en en t2", "Xs2 vin en en t1"),
+     "differ in their slices"),
+    (COLUMN.replace("Xs2 vin en en t2 vdd vss tiq_slice2\n", ""), "Xs2 of tiq_slice2 is neither in tiq_column"),
+    (COLUMN.replace("tiq_slice2\n.ends", "tiq_slice2\nXs3 vin en en t2 vdd vss tiq_slice2\n.ends"), "differ in their slices"),
+    (COLUMN.replace("vin en t1 t2 vdd vss\nXs1", "vin en t1 t2 vdd vss extra\nXs1"), "ports extra are no nets"),
+    (COLUMN.replace("tiq_column", "tiq_other"), "no subcircuit tiq_column"),
+    ("* column\n.subckt tiq_column vin\n.ends tiq_column\n", "instances no slice"),
+])
+def test_column_must_hold_the_top_slices(column, reason):
+    print(reason)
+    with pytest.raises(join.JoinError, match=reason):
+        join.column_top(SCHEMATIC, column)
+
+
+def test_script_joins_the_column(tmp_path):
+    (tmp_path / "bank.spice").write_text(SCHEMATIC)
+    (tmp_path / "column.spice").write_text(COLUMN)
+    (tmp_path / "tiq_column.spice").write_text(column_cells()["tiq_column"])
+    result = subprocess.run([sys.executable, str(SCRIPT), "--schematic", str(tmp_path / "bank.spice"),
+                             "--column", str(tmp_path / "column.spice"), "--extracted", str(tmp_path),
+                             "--out", str(tmp_path / "out.spice")], capture_output=True, text=True)
+    print(result.stdout, result.stderr)
+    assert result.returncode == 0
+    text = (tmp_path / "out.spice").read_text()
+    assert "extracted-column bank" in text and "Xcol vin en t1 t2 vdd vss tiq_column" in text
+
+
+def test_script_fails_on_a_missing_column(tmp_path):
+    (tmp_path / "bank.spice").write_text(SCHEMATIC)
+    result = subprocess.run([sys.executable, str(SCRIPT), "--schematic", str(tmp_path / "bank.spice"),
+                             "--column", str(tmp_path / "column.spice"), "--extracted", str(tmp_path),
+                             "--out", str(tmp_path / "out.spice")], capture_output=True, text=True)
+    print(result.stderr)
+    assert result.returncode == 1 and "column.spice" in result.stderr
+
+
+def test_column_keeps_the_decoder_beside_it():
+    decoder = ".subckt tiq_decoder en vdd vss\n.ends tiq_decoder\n\n"
+    schematic = SCHEMATIC.replace(".subckt tiq_bank", decoder + ".subckt tiq_bank").replace(
+        "Xs1 vin", "Xdec en vdd vss tiq_decoder\nXs1 vin")
+    text = join.column_top(schematic, COLUMN)
+    print(text)
+    assert "Xdec en vdd vss tiq_decoder\nXcol vin en t1 t2 vdd vss tiq_column\n.ends tiq_bank" in text
+    with pytest.raises(join.JoinError, match="Xdec of tiq_decoder is neither"):
+        join.column_top(schematic, COLUMN, keep=())

@@ -3,7 +3,7 @@
 use std::fmt::Write;
 use std::sync::Arc;
 
-use crate::cell::Cell;
+use crate::cell::{Cell, Device};
 use crate::error::{Error, Result};
 use crate::units::fmt_um;
 
@@ -57,6 +57,11 @@ pub fn library(title: &str, tops: &[Arc<Cell>], form: Form) -> Result<String> {
     Ok(out)
 }
 
+/// A dummy: drain, gate, source and body on one net.
+pub fn tied_off(device: &Device) -> bool {
+    [&device.gate, &device.source, &device.body].iter().all(|net| **net == device.drain)
+}
+
 pub fn subcircuit(cell: &Cell, form: Form) -> String {
     let prefix = match form {
         Form::Simulation => "X",
@@ -65,6 +70,11 @@ pub fn subcircuit(cell: &Cell, form: Form) -> String {
     let mut out = String::new();
     writeln!(out, ".subckt {} {}", cell.name, cell.port_names().join(" ")).unwrap();
     for d in &cell.devices {
+        // The kit's LVS deck purges a device whose terminals share one net from the extracted
+        // layout alone, so a tied-off dummy stays out of the LVS form to match.
+        if form == Form::Lvs && tied_off(d) {
+            continue;
+        }
         writeln!(
             out,
             "{prefix}{} {} {} {} {} {} w={}u l={}u ng={}",

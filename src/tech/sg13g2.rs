@@ -17,12 +17,16 @@ pub enum Layer {
     PSD,
     Via1,
     Metal2,
+    Via2,
+    Metal3,
+    Via3,
+    Metal4,
     NWell,
     ThickGateOx,
 }
 
 impl Layer {
-    pub const ALL: [Layer; 10] = [
+    pub const ALL: [Layer; 14] = [
         Layer::Activ,
         Layer::GatPoly,
         Layer::Cont,
@@ -31,6 +35,10 @@ impl Layer {
         Layer::PSD,
         Layer::Via1,
         Layer::Metal2,
+        Layer::Via2,
+        Layer::Metal3,
+        Layer::Via3,
+        Layer::Metal4,
         Layer::NWell,
         Layer::ThickGateOx,
     ];
@@ -45,6 +53,10 @@ impl Layer {
             Layer::PSD => (14, 0),
             Layer::Via1 => (19, 0),
             Layer::Metal2 => (10, 0),
+            Layer::Via2 => (29, 0),
+            Layer::Metal3 => (30, 0),
+            Layer::Via3 => (49, 0),
+            Layer::Metal4 => (50, 0),
             Layer::NWell => (31, 0),
             Layer::ThickGateOx => (44, 0),
         }
@@ -55,7 +67,7 @@ impl Layer {
     }
 
     pub fn is_metal(self) -> bool {
-        matches!(self, Layer::Metal1 | Layer::Metal2)
+        matches!(self, Layer::Metal1 | Layer::Metal2 | Layer::Metal3 | Layer::Metal4)
     }
 
     /// Pin and label purposes of a metal, as the kit's LVS deck reads them.
@@ -63,6 +75,8 @@ impl Layer {
         match self {
             Layer::Metal1 => Some((8, 2)),
             Layer::Metal2 => Some((10, 2)),
+            Layer::Metal3 => Some((30, 2)),
+            Layer::Metal4 => Some((50, 2)),
             _ => None,
         }
     }
@@ -71,6 +85,8 @@ impl Layer {
         match self {
             Layer::Metal1 => Some((8, 25)),
             Layer::Metal2 => Some((10, 25)),
+            Layer::Metal3 => Some((30, 25)),
+            Layer::Metal4 => Some((50, 25)),
             _ => None,
         }
     }
@@ -80,6 +96,10 @@ impl Layer {
             Layer::Metal1 => "Metal1",
             Layer::Metal2 => "Metal2",
             Layer::Via1 => "Via1",
+            Layer::Via2 => "Via2",
+            Layer::Metal3 => "Metal3",
+            Layer::Via3 => "Via3",
+            Layer::Metal4 => "Metal4",
             Layer::Activ => "Activ",
             Layer::GatPoly => "GatPoly",
             Layer::Cont => "Cont",
@@ -142,17 +162,46 @@ pub mod rules {
     pub const M1_D: i128 = 90_000;
 
     pub const V1_A: Nm = 190;
+    pub const V1_B: Nm = 220;
+    /// V1.b1: space in one direction within an array of more than V1.b1_nr rows and columns.
+    pub const V1_B1: Nm = 290;
     pub const V1_C: Nm = 10;
     pub const V1_C1: Nm = 50;
 
+    /// Vn (n = 2 to 4) for Via2 and Via3.
+    pub const VN_A: Nm = 190;
+    pub const VN_B: Nm = 220;
+    pub const VN_B1: Nm = 290;
+    /// Rows and columns that an array may hold at the plain via space (V1.b1, Vn.b1).
+    pub const VN_B1_NR: usize = 3;
+    pub const VN_C: Nm = 5;
+    pub const VN_C1: Nm = 50;
+
+    /// Mn (n = 2 to 5) for Metal2, Metal3 and Metal4.
     pub const MN_A: Nm = 200;
     pub const MN_B: Nm = 210;
+    pub const MN_C: Nm = 5;
     pub const MN_C1: Nm = 50;
     /// Mn.d, in square nanometres.
     pub const MN_D: i128 = 144_000;
+    /// Mn.e: space beside Metal(n) wider than 0.39 um over a parallel run of more than 1 um.
+    pub const MN_E: Nm = 240;
 
     pub const LU_A: Nm = 20_000;
     pub const LU_B: Nm = 20_000;
+
+    // guard ring
+    pub const NW_B: Nm = 620;
+    pub const NW_B1: Nm = 1800;
+    pub const NW_D: Nm = 310;
+    pub const NW_F1: Nm = 620;
+    /// Act.e, in square nanometres.
+    pub const ACT_E: i128 = 150_000;
+    pub const PSD_B: Nm = 310;
+    pub const PSD_J: Nm = 300;
+    /// pSD.l, in square nanometres.
+    pub const PSD_L: i128 = 250_000;
+    pub const CNT_B1: Nm = 200;
 
     /// Values that the kit's rule table does not hold and its DRC deck states only in a
     /// rule's message: name, the deck's rule, value in micrometres.
@@ -197,13 +246,32 @@ pub mod rules {
         ("M1_d", M1_D as f64 / 1.0e6),
         ("M1_e", M1_E as f64 / 1000.0),
         ("V1_a", V1_A as f64 / 1000.0),
+        ("V1_b", V1_B as f64 / 1000.0),
+        ("V1_b1", V1_B1 as f64 / 1000.0),
         ("V1_c", V1_C as f64 / 1000.0),
         ("V1_c1", V1_C1 as f64 / 1000.0),
+        ("Vn_a", VN_A as f64 / 1000.0),
+        ("Vn_b", VN_B as f64 / 1000.0),
+        ("Vn_b1", VN_B1 as f64 / 1000.0),
+        ("Vn_b1_nr", VN_B1_NR as f64),
+        ("Vn_c", VN_C as f64 / 1000.0),
+        ("Vn_c1", VN_C1 as f64 / 1000.0),
         ("Mn_a", MN_A as f64 / 1000.0),
         ("Mn_b", MN_B as f64 / 1000.0),
+        ("Mn_c", MN_C as f64 / 1000.0),
         ("Mn_d", MN_D as f64 / 1.0e6),
+        ("Mn_e", MN_E as f64 / 1000.0),
         ("LU_a", LU_A as f64 / 1000.0),
         ("LU_b", LU_B as f64 / 1000.0),
+        ("NW_b", NW_B as f64 / 1000.0),
+        ("NW_b1", NW_B1 as f64 / 1000.0),
+        ("NW_d", NW_D as f64 / 1000.0),
+        ("NW_f1", NW_F1 as f64 / 1000.0),
+        ("Act_e", ACT_E as f64 / 1.0e6),
+        ("pSD_b", PSD_B as f64 / 1000.0),
+        ("pSD_j", PSD_J as f64 / 1000.0),
+        ("pSD_l", PSD_L as f64 / 1.0e6),
+        ("Cnt_b1", CNT_B1 as f64 / 1000.0),
     ];
 }
 

@@ -19,6 +19,15 @@ pub fn ports() -> Vec<String> {
     names
 }
 
+/// The bank's net of each port of slice k: vin, its group's lines, its output and the supplies.
+pub fn slice_nets(k: usize) -> Vec<(String, String)> {
+    let (sel, selb) = LINES[group_of(k)];
+    [("vin", "vin"), ("sel", sel), ("selb", selb), ("t", &format!("t{k}")), ("vdd", "vdd"), ("vss", "vss")]
+        .iter()
+        .map(|(port, net)| (port.to_string(), net.to_string()))
+        .collect()
+}
+
 /// The bank as a schematic: the decoder and the 63 slices, each slice on its group's lines.
 /// `slices` holds slice 1 to 63 in order.
 pub fn schematic(name: &str, decoder: Arc<Cell>, slices: &[Arc<Cell>]) -> Result<Cell> {
@@ -42,10 +51,8 @@ pub fn schematic(name: &str, decoder: Arc<Cell>, slices: &[Arc<Cell>]) -> Result
 
     for (index, slice) in slices.iter().enumerate() {
         let k = index + 1;
-        let (sel, selb) = LINES[group_of(k)];
-        let t = format!("t{k}");
-        let connections =
-            [("vin", "vin"), ("sel", sel), ("selb", selb), ("t", t.as_str()), ("vdd", "vdd"), ("vss", "vss")];
+        let nets = slice_nets(k);
+        let connections: Vec<(&str, &str)> = nets.iter().map(|(port, net)| (port.as_str(), net.as_str())).collect();
         cell.place(&format!("s{k}"), slice.clone(), Transform::default(), &connections)?;
     }
     Ok(cell)

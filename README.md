@@ -1,6 +1,6 @@
 # Ketiq
 
-Ketiq is a Rust library and command of typed layout primitives for the thick-oxide devices of IHP SG13G2 (sg13_hv_nmos and sg13_hv_pmos at 3.3 V). You describe a primitive once, and Ketiq emits its SPICE subcircuit, its GDS and its LEF from that one description, so the three views are drawn from the same numbers. The first release proves the primitives on `tiq_bank`, the 63-inverter comparator bank of a power- and resolution-adaptive TIQ flash ADC for self-powered sensor nodes. Today it builds the MOS device, the inverter, the switch pair, the threshold sizing of the bank's 63 comparators, three of its slices, the resolution decoder and the bank's schematic with its DC testbenches.
+Ketiq is a Rust library and command of typed layout primitives for the thick-oxide devices of IHP SG13G2 (sg13_hv_nmos and sg13_hv_pmos at 3.3 V). You describe a primitive once, and Ketiq emits its SPICE subcircuit, its GDS and its LEF from that one description, so the three views are drawn from the same numbers. The first release proves the primitives on `tiq_bank`, the 63-inverter comparator bank of a power- and resolution-adaptive TIQ flash ADC for self-powered sensor nodes. Today it builds the MOS device, the inverter, the switch pair, the current mirror, the guard ring and the pitch-matched column, the threshold sizing of the bank's 63 comparators, its slices, the resolution decoder, the column of all 63 slices inside its guard ring, and the bank's schematic with its testbenches.
 
 ## Getting started
 
@@ -17,7 +17,7 @@ make
 make test
 ```
 
-`make` builds `target/release/ketiq` and writes the views of every cell into `build/views`. `make test` builds, then runs `cargo test --release`, the bench tests (`python -m pytest -v bench`), the sizing of every comparator afresh into `build/size`, the design point check (`make check-point`: worst INL and DNL of the committed point at most 0.40 LSB at the five corners on the schematic) and the two sign-off runs. The primitives' run compares the rebuilt table with the committed one and must end `SIGNOFF PASS`; the bank's run (`make signoff-bank`) may end `SIGNOFF OPEN` while its layout is missing, and fails on `FAIL` or `ERROR`. `.ci/run` does the same in a virtual environment under `build/venv`, prints `signoff/pending`, and prints the minutes of each stage.
+`make` builds `target/release/ketiq` and writes the views of every cell into `build/views`. `make test` builds, then runs `cargo test --release`, the bench and check tests (`python -m pytest -v bench checks`), the floating-gate and guard-ring checks (`make check-gates`, `make check-ring`), the sizing of every comparator afresh into `build/size`, the design point check (`make check-point`: worst INL and DNL of the committed point at most 0.40 LSB at the five corners on the schematic) and the two sign-off runs. The primitives' run compares the rebuilt table with the committed one and must end `SIGNOFF PASS`; the bank's run (`make signoff-bank`) may end `SIGNOFF OPEN` while its layout is missing, and fails on `FAIL` or `ERROR`. `.ci/run` does the same in a virtual environment under `build/venv`, prints `signoff/pending`, and prints the minutes of each stage.
 
 The machine must provide the tools below. They are not part of the repository and no registry serves them.
 
@@ -25,7 +25,7 @@ The machine must provide the tools below. They are not part of the repository an
 | --- | --- |
 | Rust (cargo) | the build and the Rust tests |
 | ngspice | the bench tests and the sign-off |
-| KLayout and the Python in `$PYTHON_EXE` | the kit's LVS deck in the Rust tests |
+| KLayout and the Python in `$PYTHON_EXE` | the kit's LVS deck in the Rust tests, and the guard-ring check |
 | the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2` | models, LVS and DRC decks |
 | `signoff` | the sign-off |
 
@@ -36,6 +36,7 @@ The make targets take these variables:
 | `PYTHON` | `python3` | the Python that has numpy and pytest |
 | `JOBS` | `2` | cores for cargo, the Rust test threads and the sign-off |
 | `CARGO`, `SIGNOFF` | `cargo`, `signoff` | the commands to run |
+| `PYTHON_KLAYOUT` | `$PYTHON_EXE` | the Python with the klayout module, for `make check-ring` |
 
 `make signoff` runs the sign-off alone, after building the views. `make clean` removes `build` and the cargo target folder.
 
@@ -55,6 +56,10 @@ The make targets take these variables:
 | `sw_gate_pair_f2`, `sw_gate_pair_f3` | a transmission gate of 2 um per finger per device in two or three fingers, L = 0.45 um, and a 1 um nmos on one common node |
 | `tiq_decoder` | resolution decoder: from `en`, `r1` and `r0` it drives a true and a complement line for each of the four slice groups (`a ab b bb c cb d db`) |
 | `tiq_slice1`, `tiq_slice32`, `tiq_slice63` | comparator slices at both ends and the middle of the range: the selector, the comparator `tiq_comp<k>` sized by the table, and the booster chain, with ports `vin sel selb t vdd vss` |
+| `mirror_n1x4`, `mirror_p1x4` | 1:4 current mirrors of 4 um long hv nmos and hv pmos units in one Activ, with a dummy gate at each end, ports `in out vss` and `in out vdd` |
+| `ring_p_demo` | a 0.5 um p-tap guard ring on vss around `hvn_w2_l1_f1`, whose body it ties, ports `d g s vss` |
+| `tiq_column` | the 63 slices of the sizing table stacked at the 8 um pitch, with vin and the group lines on Metal4 over the slices, the outputs on Metal2 to the right edge and the supplies on Metal4 straps, ports `vin a ab b bb c cb d db t1 ... t63 vdd vss` |
+| `tiq_column_ring` | `tiq_column` inside a p-tap guard ring to vss, same ports |
 
 `ketiq gen` also writes `tiq_bank.spice`, the schematic of the whole bank (the decoder and the 63 slices of the sizing table, ports `vin en r1 r0 t1 ... t63 vdd vss`), and `design.inc`, the range that the bank's benches read. The bank has no layout yet, so it has no GDS or LEF. `views/tiq_bank.spice`, `bench/tiq_bank/design.inc` and `bench/prim/slice_targets.inc` are committed copies of generated files; the sign-off compares each with the one just built, and `make views` copies the built ones over them after a change of the design point, the sizing table or the generator.
 
@@ -79,7 +84,7 @@ Sizes take a unit (`2.2u`, `450n`) or are given in nanometres, and a size that b
 
 ## Sign-off
 
-`signoff` is a tool that the project needs and that is installed on the machine, not kept in this repository. `signoff run signoff/primitives.toml` must be run from the root of the repository after the views are built, and `make signoff` does both. It checks the LEF, LVS, extraction and DRC of every cell, runs the benches of `bench/prim` against the limits in `signoff/primitives.toml` at its corners (tt, and ss and ff at -40 C and 85 C), and compares the rebuilt sizing table and slice targets with the committed ones. Its output is saved in `build/signoff.out` and its logs in `build/signoff/primitives`.
+`signoff` is a tool that the project needs and that is installed on the machine, not kept in this repository. `signoff run signoff/primitives.toml` must be run from the root of the repository after the views are built, and `make signoff` does both. It checks the LEF, LVS, extraction and DRC of every cell, runs the benches of `bench/prim` (among them the mirror bench `bench/prim/mirror.sp` and its four ratio rows) against the limits in `signoff/primitives.toml` at its corners (tt, and ss and ff at -40 C and 85 C), compares the rebuilt sizing table and slice targets with the committed ones, and plants the two guard-ring faults in a copy of the built `tiq_column_ring.gds`: `ring_removed` must make `make check-ring` print `guard ring missing`, and `ring_spacing_cut` must fail drc. Its output is saved in `build/signoff.out` and its logs in `build/signoff/primitives`.
 
 The last line of the output is the verdict. Only a last line that begins `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`, `PARTIAL`, `FAIL` and `ERROR` are not, and `make signoff` fails on each of them.
 
@@ -90,6 +95,10 @@ The last line of the output is the verdict. Only a last line that begins `SIGNOF
 The transfer bench that signoff runs is the short form: a 5 mV sweep over 0.6 V to 2.4 V finds each output's bracket, and one sweep over a list of points reads every output at 0.5 mV inside its own bracket, so each threshold is read within 0.25 mV (`vt_bound_mv`). The long form (`bench/tiq_bank/transfer_long.sp`) bisects every bracket on the outputs to below 1 uV and gives the datasheet's figures; `make transfer-long` runs it at the five corners into `build/transfer_long`, and `-D transfer=transfer_long` selects it in any `signoff sim` of `signoff/tiq_bank.toml`. A test in CI compares the two at k = 1, 32 and 63 at tt.
 
 `make xslices` (outside CI) builds the extracted-slice bank, which stands in for the laid-out bank in budgets and estimates: every slice and the decoder is extracted alone with `signoff extract bench/xslices/extract.toml` (parasitics rc), and `bench/xslices/join.py` joins them by the schematic's top cell into `build/xslices/tiq_bank.spice`, checking that each extracted cell has the schematic's ports in order. It holds no wiring between the slices, so its run times and figures are lower bounds for the laid-out bank. `-D views=build/xslices` runs any bench of `signoff/tiq_bank.toml` on it.
+
+`make xcolumn` (outside CI) builds the extracted-column bank the same way from `tiq_column` and the decoder (`bench/xslices/extract_column.toml`): `join.py --column` puts the column's extraction in place of the slices after checking that the column holds the schematic's slices on the same nets. It holds the wiring between the slices but none between the column and the decoder. `-D views=build/xcolumn` runs a bench on it.
+
+`make check-ring` (part of `make test`) runs `checks/guard_ring.py` on `build/views/tiq_column_ring.gds` with `$PYTHON_KLAYOUT`. It finds the one `tiq_column` instance and passes only when a closed p-tap ring (Activ under pSD, outside NWell) with closed Metal1 over it, contacts on every side and a `vss` label on its Metal1 encloses the instance's box. Otherwise it prints `guard ring missing`, where the ring or its Metal1 is open, or what else fails, and exits 1, as it does on a missing or unreadable GDS. It does not judge spacings, widths or latch-up distances, which drc does. It has no prerequisite, so it never rebuilds the GDS that a planted fault has damaged.
 
 `make check-gates` (part of `make test`) runs `checks/floating_gates.py` on the bank's schematic, and on the extracted-slice bank when `make xslices` has built it. Every MOS gate net must reach a port of the top cell through resistors and MOS channels, because a DC operating point parks a floating gate at a rail and no bench sees it. It exits 1 and names each floating net, and exits 2 on a netlist it cannot read (a missing file, an unbalanced `.subckt`, an unknown subcircuit, an `.include`).
 
@@ -106,11 +115,12 @@ The bench scripts drive ngspice in batch mode and read its printed output themse
 | Path | Contents |
 | --- | --- |
 | `Cargo.toml`, `src/` | the library and the `ketiq` command (`src/bin/ketiq.rs`), with the primitives in `src/prim`, the design point, sizing and slice in `src/tiq`, the ngspice runner in `src/sim` and the KLayout LVS runner in `src/klvs.rs` |
-| `tests/` | Rust tests, with the LVS cases and log fixtures they read |
+| `tests/` | Rust tests, with the LVS cases and log fixtures they read, and `tests/cases/ring/make_cases.py`, which builds the guard-ring check's test layouts |
 | `bench/prim/` | ngspice benches of the primitives, used by the sign-off, and their pytest tests |
 | `bench/tiq_bank/`, `bench/post/` | the bank's benches and their post scripts (`linearity.py`, `modes.py`, `settle.py` for step and wake, and `presim.py` for the datasheet), with their tests |
 | `views/` | the bank's committed schematic |
-| `faults/` | planted faults that the sign-off applies to a copy of the project |
+| `faults/` | planted faults that the sign-off applies to a copy of the project (a patch, or a damage script for a built GDS) |
+| `checks/` | the project's own checks of netlists and layouts (`floating_gates.py`, `guard_ring.py`) and their tests |
 | `bench/fit/` | `fit_hv.py`, the square-law fit of the hv devices, and its tests |
 | `bench/study/` | the studies of the bank, on the generator's netlists, with their tests: range, booster, mismatch and speed (reports `doc/study_*.rst`); `point.py` runs a candidate point on the bank's own benches |
 | `data/` | `hv_fit.toml`, the committed fit that the threshold estimate uses, `design_point.toml` and the generated sizing table `tiq_sizing.csv` |
