@@ -12,7 +12,7 @@ BINARY := target/release/ketiq
 VIEWS := build/views
 SIZING := build/size/tiq_sizing.csv
 
-.PHONY: all test rust-test bench-test sizing check-point signoff signoff-bank views presim crossings xslices xcolumn check-gates check-ring transfer-long clean FORCE
+.PHONY: all test rust-test bench-test sizing check-point signoff signoff-bank views presim crossings xslices xcolumn check-gates check-ring klvs transfer-long clean FORCE
 .NOTPARALLEL:
 
 all: $(VIEWS)/.built
@@ -30,7 +30,7 @@ $(VIEWS)/.built: $(BINARY) data/design_point.toml data/tiq_sizing.csv
 	$(BINARY) gen --out $(VIEWS)
 	touch $@
 
-test: all rust-test bench-test check-gates check-ring sizing check-point signoff signoff-bank
+test: all rust-test bench-test check-gates check-ring klvs sizing check-point signoff signoff-bank
 
 # Size every slice afresh into build/size, for signoff to compare with the
 # committed table. `make sizing SIZING=data/tiq_sizing.csv` rewrites the committed one.
@@ -67,6 +67,15 @@ check-ring:
 		exit 1; \
 	fi
 	$(PYTHON_KLAYOUT) checks/guard_ring.py $(VIEWS)/tiq_column_ring.gds
+
+# Compare the bank's layout with its CDL netlist in the kit's KLayout LVS deck. The deck's script
+# exits 0 on a mismatch too, so ketiq reads the verdict from the deck's log. Run another cell of
+# the views with make klvs KLVS_CELL=tiq_column_ring.
+KLVS_CELL ?= tiq_bank
+KLVS := build/klvs
+klvs: all
+	@echo "== kit lvs"
+	$(BINARY) klvs --gds $(VIEWS)/$(KLVS_CELL).gds --netlist $(VIEWS)/$(KLVS_CELL).cdl --top $(KLVS_CELL) --out $(KLVS)
 
 # Judge the verdict on the last line alone, because the lines above it name
 # checks that passed. Signoff follows the verdict with a tally on the same line

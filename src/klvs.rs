@@ -207,6 +207,22 @@ impl fmt::Display for KlvsError {
     }
 }
 
+impl KlvsError {
+    /// Deck log the error names, if the deck was started.
+    pub fn log(&self) -> Option<&Path> {
+        use KlvsError::*;
+        match self {
+            TimedOut { log, .. }
+            | ToolFailed { log, .. }
+            | UnreadableLog { log, .. }
+            | NoVerdict { log }
+            | SeveralVerdicts { log }
+            | Mismatch { log, .. } => Some(log),
+            _ => None,
+        }
+    }
+}
+
 impl Error for KlvsError {
     fn source(&self) -> Option<&(dyn Error + 'static)> {
         match self {
@@ -368,6 +384,11 @@ pub fn run_lvs_with(
     }
 }
 
+/// Log the deck writes for `gds` in `run_dir`.
+pub fn log_path(gds: &Path, run_dir: &Path) -> Option<PathBuf> {
+    layout_stem(gds).map(|stem| run_dir.join(format!("{stem}.log")))
+}
+
 fn existing_file(what: &'static str, path: &Path) -> Result<PathBuf, KlvsError> {
     let missing = || KlvsError::MissingInput {
         what,
@@ -526,6 +547,25 @@ mod tests {
             Some("hvn1")
         );
         assert_eq!(layout_stem(Path::new("run/.gds")), None);
+    }
+
+    #[test]
+    fn log_is_named_before_the_run() {
+        eprintln!("name the log of a layout and the errors that carry it");
+        let log = log_path(Path::new("build/views/tiq_bank.gds"), Path::new("build/klvs"));
+        assert_eq!(log, Some(PathBuf::from("build/klvs/tiq_bank.log")));
+        assert_eq!(log_path(Path::new(".gds"), Path::new("build/klvs")), None);
+        let missing = KlvsError::MissingInput {
+            what: "layout",
+            path: PathBuf::from("absent.gds"),
+        };
+        assert!(missing.log().is_none());
+        let mismatch = KlvsError::Mismatch {
+            cell: "hvn1".to_string(),
+            log: PathBuf::from("build/klvs/hvn1.log"),
+            lvsdb: PathBuf::from("build/klvs/hvn1.lvsdb"),
+        };
+        assert_eq!(mismatch.log(), Some(Path::new("build/klvs/hvn1.log")));
     }
 
     #[test]

@@ -695,3 +695,113 @@ fn named_files_win_over_the_defaults() {
     ));
     assert_none(problems);
 }
+
+const KLVS_CELL: &str = "hvn_w2_l1_f1";
+
+/// Writes the views of a small catalogue cell into `views` of a case folder.
+fn cell_views(dir: &Path) {
+    project(dir);
+    let output = Command::new(env!("CARGO_BIN_EXE_ketiq"))
+        .args(["gen", "--out", "views", KLVS_CELL])
+        .current_dir(dir)
+        .output()
+        .unwrap();
+    assert!(output.status.success(), "ketiq gen {KLVS_CELL}: {}", String::from_utf8_lossy(&output.stderr));
+}
+
+fn klvs_case(file: &str) -> String {
+    repository(&format!("tests/cases/klvs/{file}"))
+}
+
+/// Runs ketiq klvs on the cell's layout against `netlist`, in run folder `lvs` of the case folder.
+fn kit_lvs(case: &str, gds: &str, netlist: &str) -> Run {
+    let args = ["klvs", "--gds", gds, "--netlist", netlist, "--top", KLVS_CELL, "--out", "lvs"];
+    let result = run_after(case, cell_views, &args);
+    let said = if result.code == Some(0) { &result.stdout } else { &result.stderr };
+    eprintln!("cli: {case}: exit {:?}: {}", result.code, said.trim());
+    result
+}
+
+/// Checks that a kit run failed naming every fragment and the log of the run folder.
+fn kit_lvs_failed(case: &str, result: &Run, fragments: &[&str]) -> Vec<String> {
+    let mut problems = Vec::new();
+    if result.code != Some(1) {
+        problems.push(format!("{case}: exit {:?}, expected 1", result.code));
+    }
+    if !result.stderr.starts_with("ketiq: klvs ") || result.stderr.trim().lines().count() != 1 {
+        problems.push(format!("{case}: stderr is not one ketiq klvs line: {:?}", result.stderr));
+    }
+    for fragment in fragments.iter().chain(&["lvs/", ".log", " s: "]) {
+        if !result.stderr.contains(fragment) {
+            problems.push(format!("{case}: stderr does not name '{fragment}'"));
+        }
+    }
+    if !result.stdout.is_empty() {
+        problems.push(format!("{case}: stdout is not empty: {:?}", result.stdout));
+    }
+    problems
+}
+
+#[test]
+fn kit_lvs_matches_a_cell_and_fails_a_wider_device() {
+    let gds = format!("views/{KLVS_CELL}.gds");
+    let mut problems = Vec::new();
+
+    // the cell matches its own netlist
+    let result = kit_lvs("klvs_match", &gds, &format!("views/{KLVS_CELL}.cdl"));
+    let log = result.dir.join(format!("lvs/{KLVS_CELL}.log"));
+    if result.code != Some(0) {
+        problems.push(format!("klvs_match: exit {:?}: {}", result.code, result.stderr.trim()));
+    }
+    let line = result.stdout.trim();
+    if !line.starts_with(&format!("ketiq: klvs {KLVS_CELL}: match after ")) || !line.ends_with(&log.display().to_string()) {
+        problems.push(format!("klvs_match: stdout is not the verdict line with the log: {line:?}"));
+    }
+    if !log.is_file() {
+        problems.push(format!("klvs_match: no {}", log.display()));
+    }
+
+    // the same layout against its netlist with the device 0.2 um wider fails
+    let wide = klvs_case(&format!("{KLVS_CELL}_wide.cdl"));
+    let result = kit_lvs("klvs_wide_device", &gds, &wide);
+    let generated = read(&result.dir, &format!("views/{KLVS_CELL}.cdl"));
+    let widened = generated.replace("sg13_hv_nmos w=2u ", "sg13_hv_nmos w=2.2u ");
+    let body = |text: &str| text.lines().filter(|l| !l.starts_with('*')).collect::<Vec<_>>().join("\n");
+    if widened == generated || body(&widened) != body(&committed(&format!("tests/cases/klvs/{KLVS_CELL}_wide.cdl"))) {
+        problems.push(format!("klvs_wide_device: {wide} is not the generated netlist with w=2.2u"));
+    }
+    problems.extend(kit_lvs_failed("klvs_wide_device", &result, &["mismatch after", "LVS mismatch", "lvsdb"]));
+    assert_none(problems);
+}
+
+#[test]
+fn kit_lvs_fails_on_missing_and_garbled_input() {
+    let gds = format!("views/{KLVS_CELL}.gds");
+    let cdl = format!("views/{KLVS_CELL}.cdl");
+    let mut problems = Vec::new();
+
+    // missing files stop the run before the deck starts
+    let result = kit_lvs("klvs_missing_gds", "views/absent.gds", &cdl);
+    problems.extend(kit_lvs_failed("klvs_missing_gds", &result, &["layout views/absent.gds not found", "lvs/absent.log not written"]));
+    if result.dir.join("lvs").exists() {
+        problems.push("klvs_missing_gds: the run folder was made".to_string());
+    }
+    let result = kit_lvs("klvs_missing_netlist", &gds, "views/absent.cdl");
+    problems.extend(kit_lvs_failed(
+        "klvs_missing_netlist",
+        &result,
+        &["netlist views/absent.cdl not found", &format!("lvs/{KLVS_CELL}.log not written")],
+    ));
+
+    // a garbled netlist crashes the deck
+    let garbled = klvs_case(&format!("{KLVS_CELL}_garbled.cdl"));
+    let result = kit_lvs("klvs_garbled_netlist", &gds, &garbled);
+    problems.extend(kit_lvs_failed("klvs_garbled_netlist", &result, &["no verdict after", "LVS deck failed", "run_lvs.out"]));
+
+    // the run needs every option
+    let args = ["klvs", "--gds", &gds, "--netlist", &cdl, "--out", "lvs"];
+    problems.extend(refused_after("klvs_without_top", cell_views, &args, &["--top", "required"]));
+    let args = ["klvs", "--gds", &gds, "--netlist", &cdl, "--top", KLVS_CELL];
+    problems.extend(refused_after("klvs_without_out", cell_views, &args, &["--out", "required"]));
+    assert_none(problems);
+}

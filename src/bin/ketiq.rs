@@ -33,6 +33,10 @@ usage:
                                                sizes the comparators with ngspice and writes the sizing table
   ketiq slices [--design FILE] [--sizing FILE] --out FILE
                                                writes one SPICE netlist of every slice of the sizing table
+  ketiq klvs --gds FILE --netlist FILE --top CELL --out DIR
+                                               compares a layout with its CDL netlist in the kit's KLayout LVS
+                                               deck, in run folder DIR ($PDK_ROOT and $PYTHON_EXE), and fails
+                                               unless they match
   ketiq --help                                 prints this text
 sizes take a unit (2.2u, 450n) or are nanometres; flavours are sg13_hv_nmos and sg13_hv_pmos;
 the design point, fit and sizing table are read when the command runs, by default from
@@ -426,6 +430,40 @@ fn slices(args: &[String]) -> Result<()> {
     Ok(())
 }
 
+fn kit_lvs(args: &[String]) -> Result<()> {
+    use ketiq::klvs::{self, KlvsError};
+
+    let o = parse_options(args)?;
+    o.only(&["gds", "netlist", "top"])?;
+    o.no_words()?;
+    let out = o.out.clone().ok_or_else(|| Error::Design(format!("option --out is required\n{USAGE}")))?;
+    let (gds, netlist, top) = (Path::new(o.require("gds")?), Path::new(o.require("netlist")?), o.require("top")?);
+
+    // Run the deck
+    let started = Instant::now();
+    let result = klvs::run_lvs(gds, netlist, top, &out);
+    let seconds = started.elapsed().as_secs_f64();
+
+    // Report the verdict with its log
+    match result {
+        Ok(verdict) => {
+            println!("ketiq: klvs {top}: match after {seconds:.1} s, log {}", verdict.log.display());
+            Ok(())
+        }
+        Err(error) => {
+            let verdict = if matches!(error, KlvsError::Mismatch { .. }) { "mismatch" } else { "no verdict" };
+            let mut message = format!("klvs {top}: {verdict} after {seconds:.1} s: {error}");
+            if error.log().is_none() {
+                match klvs::log_path(gds, &out) {
+                    Some(log) => message.push_str(&format!(" (log {} not written)", log.display())),
+                    None => message.push_str(" (no log, because the layout file name gives the deck none)"),
+                }
+            }
+            Err(Error::Io(message))
+        }
+    }
+}
+
 fn main() -> ExitCode {
     let args: Vec<String> = std::env::args().skip(1).collect();
     if args.iter().any(|a| a == "--help" || a == "-h") || args.first().map(String::as_str) == Some("help") {
@@ -436,6 +474,7 @@ fn main() -> ExitCode {
         Some("gen") => generate(&args[1..]),
         Some("size") => size(&args[1..]),
         Some("slices") => slices(&args[1..]),
+        Some("klvs") => kit_lvs(&args[1..]),
         Some("list") => {
             catalogue::names().iter().for_each(|n| println!("{n}"));
             Ok(())

@@ -17,7 +17,7 @@ make
 make test
 ```
 
-`make` builds `target/release/ketiq` and writes the views of every cell into `build/views`. `make test` builds, then runs `cargo test --release`, the bench and check tests (`python -m pytest -v bench checks`), the floating-gate and guard-ring checks (`make check-gates`, `make check-ring`), the sizing of every comparator afresh into `build/size`, the design point check (`make check-point`: worst INL and DNL of the committed point at most 0.40 LSB at the five corners on the schematic) and the two sign-off runs. The primitives' run compares the rebuilt table with the committed one and must end `SIGNOFF PASS`; the bank's run (`make signoff-bank`) may end `SIGNOFF OPEN` while its layout is missing, and fails on `FAIL` or `ERROR`. `.ci/run` does the same in a virtual environment under `build/venv`, prints `signoff/pending`, and prints the minutes of each stage.
+`make` builds `target/release/ketiq` and writes the views of every cell into `build/views`. `make test` builds, then runs `cargo test --release`, the bench and check tests (`python -m pytest -v bench checks`), the floating-gate and guard-ring checks (`make check-gates`, `make check-ring`), the kit's KLayout LVS of the bank (`make klvs`), the sizing of every comparator afresh into `build/size`, the design point check (`make check-point`: worst INL and DNL of the committed point at most 0.40 LSB at the five corners on the schematic) and the two sign-off runs. The primitives' run compares the rebuilt table with the committed one and must end `SIGNOFF PASS`; the bank's run (`make signoff-bank`) may end `SIGNOFF OPEN` while its layout is missing, and fails on `FAIL` or `ERROR`. `.ci/run` does the same in a virtual environment under `build/venv`, prints `signoff/pending`, and prints the minutes of each stage.
 
 The machine must provide the tools below. They are not part of the repository and no registry serves them.
 
@@ -25,7 +25,7 @@ The machine must provide the tools below. They are not part of the repository an
 | --- | --- |
 | Rust (cargo) | the build and the Rust tests |
 | ngspice | the bench tests and the sign-off |
-| KLayout and the Python in `$PYTHON_EXE` | the kit's LVS deck in the Rust tests, and the guard-ring check |
+| KLayout and the Python in `$PYTHON_EXE` | the kit's LVS deck in the Rust tests and in `make klvs`, and the guard-ring check |
 | the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2` | models, LVS and DRC decks |
 | `signoff` | the sign-off |
 
@@ -37,6 +37,7 @@ The make targets take these variables:
 | `JOBS` | `2` | cores for cargo, the Rust test threads and the sign-off |
 | `CARGO`, `SIGNOFF` | `cargo`, `signoff` | the commands to run |
 | `PYTHON_KLAYOUT` | `$PYTHON_EXE` | the Python with the klayout module, for `make check-ring` |
+| `KLVS_CELL` | `tiq_bank` | the cell of `build/views` that `make klvs` compares |
 
 `make signoff` runs the sign-off alone, after building the views. `make clean` removes `build` and the cargo target folder.
 
@@ -99,6 +100,8 @@ The transfer bench that signoff runs is the short form: a 5 mV sweep over 0.6 V 
 `make xcolumn` (outside CI) builds the extracted-column bank the same way from `tiq_column` and the decoder (`bench/xslices/extract_column.toml`): `join.py --column` puts the column's extraction in place of the slices after checking that the column holds the schematic's slices on the same nets. It holds the wiring between the slices but none between the column and the decoder. `-D views=build/xcolumn` runs a bench on it.
 
 `make check-ring` (part of `make test`) runs `checks/guard_ring.py` on `build/views/tiq_column_ring.gds` with `$PYTHON_KLAYOUT`. It finds the one `tiq_column` instance and passes only when a closed p-tap ring (Activ under pSD, outside NWell) with closed Metal1 over it, contacts on every side and a `vss` label on its Metal1 encloses the instance's box. Otherwise it prints `guard ring missing`, where the ring or its Metal1 is open, or what else fails, and exits 1, as it does on a missing or unreadable GDS. It does not judge spacings, widths or latch-up distances, which drc does. It has no prerequisite, so it never rebuilds the GDS that a planted fault has damaged.
+
+`make klvs` (part of `make test`) compares `build/views/tiq_bank.gds` with `build/views/tiq_bank.cdl` in the kit's KLayout LVS deck (`run_lvs.py`, deep mode) through `ketiq klvs`, with its outputs in `build/klvs`. The deck's script exits 0 on a mismatch too, so `ketiq klvs` reads the verdict line from the deck's log `build/klvs/tiq_bank.log`. It prints the verdict and the run's seconds on one line, and exits 1 on a mismatch, a missing file, a failed or killed deck (after 600 s) and a log without exactly one verdict, always naming the log. `make klvs KLVS_CELL=tiq_column_ring` runs another cell of the views, which takes about 8 s on one core. You can open `build/klvs/tiq_bank.lvsdb` in KLayout's netlist browser to find a mismatch.
 
 `make check-gates` (part of `make test`) runs `checks/floating_gates.py` on the bank's schematic, and on the extracted-slice bank when `make xslices` has built it. Every MOS gate net must reach a port of the top cell through resistors and MOS channels, because a DC operating point parks a floating gate at a rail and no bench sees it. It exits 1 and names each floating net, and exits 2 on a netlist it cannot read (a missing file, an unbalanced `.subckt`, an unknown subcircuit, an `.include`).
 
