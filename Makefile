@@ -12,7 +12,7 @@ BINARY := target/release/ketiq
 VIEWS := build/views
 SIZING := build/size/tiq_sizing.csv
 
-.PHONY: all test rust-test bench-test sizing check-point signoff signoff-bank views presim crossings xslices xcolumn check-gates check-ring klvs transfer-long clean FORCE
+.PHONY: all test rust-test bench-test sizing check-point signoff signoff-bank views presim crossings xslices xcolumn check-gates check-ring klvs check-lef transfer-long clean FORCE
 .NOTPARALLEL:
 
 all: $(VIEWS)/.built
@@ -30,7 +30,7 @@ $(VIEWS)/.built: $(BINARY) data/design_point.toml data/tiq_sizing.csv
 	$(BINARY) gen --out $(VIEWS)
 	touch $@
 
-test: all rust-test bench-test check-gates check-ring klvs sizing check-point signoff signoff-bank
+test: all rust-test bench-test check-gates check-ring klvs check-lef sizing check-point signoff signoff-bank
 
 # Size every slice afresh into build/size, for signoff to compare with the
 # committed table. `make sizing SIZING=data/tiq_sizing.csv` rewrites the committed one.
@@ -76,6 +76,13 @@ KLVS := build/klvs
 klvs: all
 	@echo "== kit lvs"
 	$(BINARY) klvs --gds $(VIEWS)/$(KLVS_CELL).gds --netlist $(VIEWS)/$(KLVS_CELL).cdl --top $(KLVS_CELL) --out $(KLVS)
+
+# Read the bank's LEF in OpenROAD after the kit's technology LEF. Any warning fails, because
+# OpenROAD only warns about a layer that the technology lacks and still creates the macro.
+KIT_LEF ?= $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
+check-lef: all
+	@echo "== lef"
+	$(PYTHON) checks/lef_read.py $(KIT_LEF) $(VIEWS)/tiq_bank.lef
 
 # Judge the verdict on the last line alone, because the lines above it name
 # checks that passed. Signoff follows the verdict with a tally on the same line

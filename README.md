@@ -17,7 +17,7 @@ make
 make test
 ```
 
-`make` builds `target/release/ketiq` and writes the views of every cell into `build/views`. `make test` builds, then runs `cargo test --release`, the bench and check tests (`python -m pytest -v bench checks`), the floating-gate and guard-ring checks (`make check-gates`, `make check-ring`), the kit's KLayout LVS of the bank (`make klvs`), the sizing of every comparator afresh into `build/size`, the design point check (`make check-point`: worst INL and DNL of the committed point at most 0.40 LSB at the five corners on the schematic) and the two sign-off runs. The primitives' run compares the rebuilt table with the committed one and must end `SIGNOFF PASS`; the bank's run (`make signoff-bank`) may end `SIGNOFF OPEN` while its layout is missing, and fails on `FAIL` or `ERROR`. `.ci/run` does the same in a virtual environment under `build/venv`, prints `signoff/pending`, and prints the minutes of each stage.
+`make` builds `target/release/ketiq` and writes the views of every cell into `build/views`. `make test` builds, then runs `cargo test --release`, the bench and check tests (`python -m pytest -v bench checks`), the floating-gate and guard-ring checks (`make check-gates`, `make check-ring`), the kit's KLayout LVS of the bank (`make klvs`), the read of the bank's LEF in OpenROAD (`make check-lef`), the sizing of every comparator afresh into `build/size`, the design point check (`make check-point`: worst INL and DNL of the committed point at most 0.40 LSB at the five corners on the schematic) and the two sign-off runs. The primitives' run compares the rebuilt table with the committed one and must end `SIGNOFF PASS`; the bank's run (`make signoff-bank`) may end `SIGNOFF OPEN` while its layout is missing, and fails on `FAIL` or `ERROR`. `.ci/run` does the same in a virtual environment under `build/venv`, prints `signoff/pending`, and prints the minutes of each stage.
 
 The machine must provide the tools below. They are not part of the repository and no registry serves them.
 
@@ -27,6 +27,7 @@ The machine must provide the tools below. They are not part of the repository an
 | ngspice | the bench tests and the sign-off |
 | KLayout and the Python in `$PYTHON_EXE` | the kit's LVS deck in the Rust tests and in `make klvs`, and the guard-ring check |
 | the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2` | models, LVS and DRC decks |
+| OpenROAD (`openroad`) | `make check-lef` |
 | `signoff` | the sign-off |
 
 The make targets take these variables:
@@ -38,6 +39,7 @@ The make targets take these variables:
 | `CARGO`, `SIGNOFF` | `cargo`, `signoff` | the commands to run |
 | `PYTHON_KLAYOUT` | `$PYTHON_EXE` | the Python with the klayout module, for `make check-ring` |
 | `KLVS_CELL` | `tiq_bank` | the cell of `build/views` that `make klvs` compares |
+| `KIT_LEF` | the kit's `sg13g2_tech.lef` | the technology LEF that `make check-lef` reads first |
 
 `make signoff` runs the sign-off alone, after building the views. `make clean` removes `build` and the cargo target folder.
 
@@ -103,6 +105,8 @@ The transfer bench that signoff runs is the short form: a 5 mV sweep over 0.6 V 
 
 `make klvs` (part of `make test`) compares `build/views/tiq_bank.gds` with `build/views/tiq_bank.cdl` in the kit's KLayout LVS deck (`run_lvs.py`, deep mode) through `ketiq klvs`, with its outputs in `build/klvs`. The deck's script exits 0 on a mismatch too, so `ketiq klvs` reads the verdict line from the deck's log `build/klvs/tiq_bank.log`. It prints the verdict and the run's seconds on one line, and exits 1 on a mismatch, a missing file, a failed or killed deck (after 600 s) and a log without exactly one verdict, always naming the log. `make klvs KLVS_CELL=tiq_column_ring` runs another cell of the views, which takes about 8 s on one core. You can open `build/klvs/tiq_bank.lvsdb` in KLayout's netlist browser to find a mismatch.
 
+`make check-lef` (part of `make test`) runs `checks/lef_read.py`, which reads the kit's technology LEF and then `build/views/tiq_bank.lef` in OpenROAD and passes only when OpenROAD exits 0 with no warning or error and creates exactly one macro, `tiq_bank`. OpenROAD reads a pin on a layer that the kit lacks with a warning and still creates the macro, so every warning fails the check. It prints each offending line and exits 1, also when `openroad` is missing, crashes, prints nothing or runs longer than 120 s. You can check any cell of the views with `python3 checks/lef_read.py TECH.lef build/views/CELL.lef`.
+
 `make check-gates` (part of `make test`) runs `checks/floating_gates.py` on the bank's schematic, and on the extracted-slice bank when `make xslices` has built it. Every MOS gate net must reach a port of the top cell through resistors and MOS channels, because a DC operating point parks a floating gate at a rail and no bench sees it. It exits 1 and names each floating net, and exits 2 on a netlist it cannot read (a missing file, an unbalanced `.subckt`, an unknown subcircuit, an `.include`).
 
 You can run a bench of the bank by hand with the models and the netlist in front of it, as `bench/deckrun.py` does for the tests: the deck's title line, then `.lib cornerMOShv.lib mos_tt`, `.include build/views/tiq_bank.spice`, `.param vdd=3.3` and the rest of the deck, in a folder that holds the kit's `.spiceinit`.
@@ -123,7 +127,7 @@ The bench scripts drive ngspice in batch mode and read its printed output themse
 | `bench/tiq_bank/`, `bench/post/` | the bank's benches and their post scripts (`linearity.py`, `modes.py`, `settle.py` for step and wake, and `presim.py` for the datasheet), with their tests |
 | `views/` | the bank's committed schematic |
 | `faults/` | planted faults that the sign-off applies to a copy of the project (a patch, or a damage script for a built GDS) |
-| `checks/` | the project's own checks of netlists and layouts (`floating_gates.py`, `guard_ring.py`) and their tests |
+| `checks/` | the project's own checks of netlists and layouts (`floating_gates.py`, `guard_ring.py`, `lef_read.py`) and their tests |
 | `bench/fit/` | `fit_hv.py`, the square-law fit of the hv devices, and its tests |
 | `bench/study/` | the studies of the bank, on the generator's netlists, with their tests: range, booster, mismatch and speed (reports `doc/study_*.rst`); `point.py` runs a candidate point on the bank's own benches |
 | `data/` | `hv_fit.toml`, the committed fit that the threshold estimate uses, `design_point.toml` and the generated sizing table `tiq_sizing.csv` |
