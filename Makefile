@@ -46,10 +46,14 @@ bench-test: all
 	@echo "== pytest"
 	$(PYTHON) -m pytest -v -p no:cacheprovider bench checks
 
-# Check the gates of the extracted-slice bank too when make xslices has built it, outside CI.
+# Check the gates of the bank's schematic and of its extraction from the layout, which signoff
+# writes to build/extracted. Check the extracted-slice bank too when make xslices has built it, outside CI.
 check-gates: all
 	@echo "== floating gates"
 	$(PYTHON) checks/floating_gates.py $(VIEWS)/tiq_bank.spice
+	rm -f build/extracted/tiq_bank.spice
+	$(SIGNOFF) extract signoff/primitives.toml tiq_bank
+	$(PYTHON) checks/floating_gates.py build/extracted/tiq_bank.spice
 	@if [ -f build/xslices/tiq_bank.spice ]; then \
 		echo "$(PYTHON) checks/floating_gates.py build/xslices/tiq_bank.spice"; \
 		$(PYTHON) checks/floating_gates.py build/xslices/tiq_bank.spice; \
@@ -57,7 +61,7 @@ check-gates: all
 		echo "check-gates: skipped build/xslices/tiq_bank.spice, which is not built (make xslices, outside CI)"; \
 	fi
 
-# Check the guard ring of the built column with KLayout's Python. The target builds nothing,
+# Check the guard ring around the column of the built bank with KLayout's Python. The target builds nothing,
 # because a planted fault damages the built GDS and then runs it.
 PYTHON_KLAYOUT ?= $(PYTHON_EXE)
 check-ring:
@@ -66,7 +70,7 @@ check-ring:
 		echo "check-ring: set PYTHON_EXE or PYTHON_KLAYOUT to a Python with the klayout module"; \
 		exit 1; \
 	fi
-	$(PYTHON_KLAYOUT) checks/guard_ring.py $(VIEWS)/tiq_column_ring.gds
+	$(PYTHON_KLAYOUT) checks/guard_ring.py $(VIEWS)/tiq_bank.gds
 
 # Compare the bank's layout with its CDL netlist in the kit's KLayout LVS deck. The deck's script
 # exits 0 on a mismatch too, so ketiq reads the verdict from the deck's log. Run another cell of
@@ -119,6 +123,7 @@ signoff-bank: all
 # the design point, the sizing table or the generator.
 views: all
 	cp $(VIEWS)/tiq_bank.spice views/tiq_bank.spice
+	cp $(VIEWS)/tiq_bank.lef views/tiq_bank.lef
 	cp $(VIEWS)/slice_targets.inc bench/prim/slice_targets.inc
 	cp $(VIEWS)/design.inc bench/tiq_bank/design.inc
 

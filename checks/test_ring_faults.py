@@ -15,6 +15,7 @@ CASES = ROOT / "tests" / "cases" / "ring" / "make_cases.py"
 REMOVED = ROOT / "faults" / "ring_removed.py"
 SPACING = ROOT / "faults" / "ring_spacing_cut.py"
 BUILT = ROOT / "build" / "views" / "tiq_column_ring.gds"
+BANK = ROOT / "build" / "views" / "tiq_bank.gds"
 
 
 @pytest.fixture(scope="session")
@@ -184,3 +185,31 @@ def test_spacing_cut_without_a_ring_is_refused(klayout_python, stand_in):
     result = run([klayout_python, SPACING, stand_in])
     assert result.returncode == 1
     assert "found no ring" in result.stdout
+
+
+@pytest.fixture
+def bank_copy(tmp_path):
+    if not BANK.is_file():
+        pytest.fail(f"{BANK.relative_to(ROOT)} is missing; make all builds it")
+    path = tmp_path / "tiq_bank.gds"
+    shutil.copy(BANK, path)
+    return path
+
+
+def test_bank_ring_passes_the_check(klayout_python, bank_copy):
+    result = run([klayout_python, CHECK, bank_copy])
+    assert result.returncode == 0
+
+
+def test_bank_ring_removed_is_missing(klayout_python, bank_copy):
+    assert run([klayout_python, REMOVED, bank_copy]).returncode == 0
+    result = run([klayout_python, CHECK, bank_copy])
+    assert result.returncode == 1
+    assert "guard ring missing" in result.stdout + result.stderr
+    assert "beyond its bottom side" in result.stdout + result.stderr
+
+
+def test_bank_ring_spacing_cut_moves_the_ring_cell(klayout_python, bank_copy):
+    result = run([klayout_python, SPACING, bank_copy])
+    assert result.returncode == 0
+    assert "0.100 um from tiq_column's Activ" in result.stdout

@@ -2,8 +2,9 @@
 # Deliberate test bug: guard ring removed
 #
 # This is a deliberate test bug, planted by signoff in a copy of the project. It deletes the guard
-# ring of a built tiq_column_ring in place: every part of the top cell's own shapes on Activ, pSD,
-# Cont and Metal1 (with their pin and label purposes) that lies outside the tiq_column instance's box.
+# ring of a built bank or tiq_column_ring in place: every part of the ring cell's own shapes on Activ,
+# pSD, Cont and Metal1 (with their pin and label purposes) that lies outside the tiq_column instance's
+# box. The ring cell is the one that places tiq_column.
 # make check-ring must then print "guard ring missing".
 
 import sys
@@ -51,6 +52,17 @@ def clip(cell, index, box):
     return changed
 
 
+def ring_cell(layout, top):
+    """The one cell that places tiq_column: the ring's own cell, which the bank places in turn."""
+    column = layout.cell(COLUMN)
+    if column is None:
+        return top
+    parents = [layout.cell(index) for index in column.each_parent_cell()]
+    if len(parents) != 1:
+        fail(f"{len(parents)} cells place {COLUMN}, not one")
+    return parents[0]
+
+
 def main(arguments):
     if len(arguments) != 1:
         fail("usage: ring_removed.py LAYOUT.gds")
@@ -66,7 +78,7 @@ def main(arguments):
         fail(f"cannot read {path} as GDS: {str(error).splitlines()[0]}")
     if len(layout.top_cells()) != 1:
         fail(f"{path} holds {len(layout.top_cells())} top cells, not one")
-    top = layout.top_cells()[0]
+    top = ring_cell(layout, layout.top_cells()[0])
     box = column_box(layout, top)
     corners = box.to_dtype(layout.dbu)
     print(f"ring_removed: {COLUMN} in {top.name} spans ({corners.left:.3f}, {corners.bottom:.3f}) "

@@ -2,9 +2,9 @@
 # Deliberate test bug: guard ring too close
 #
 # This is a deliberate test bug, planted by signoff in a copy of the project. It moves the bottom
-# side of the guard ring of a built tiq_column_ring up, in place, until its Activ lies 0.10 um from
-# the column's nearest Activ, under Act.b (0.21 um), so that signoff's drc must fail. The bottom side
-# is the top cell's own Activ, pSD, Cont and Metal1 (pin and label included) that lies wholly below
+# side of the guard ring of a built bank or tiq_column_ring up, in place, until its Activ lies 0.10 um
+# from the column's nearest Activ, under Act.b (0.21 um), so that signoff's drc must fail. The bottom
+# side is the ring cell's own Activ, pSD, Cont and Metal1 (pin and label included) that lies wholly below
 # the tiq_column instance's box, less what lies within the width of the left or right side. The
 # ring's generator refuses such a gap, so the fault is planted in the built GDS.
 
@@ -46,6 +46,17 @@ def least_gap(moved, column_activ, limit):
     return min((pair.distance() for pair in pairs.each()), default=None)
 
 
+def ring_cell(layout, top):
+    """The one cell that places tiq_column: the ring's own cell, which the bank places in turn."""
+    column = layout.cell(COLUMN)
+    if column is None:
+        return top
+    parents = [layout.cell(index) for index in column.each_parent_cell()]
+    if len(parents) != 1:
+        fail(f"{len(parents)} cells place {COLUMN}, not one")
+    return parents[0]
+
+
 def main(arguments):
     parser = argparse.ArgumentParser(prog="ring_spacing_cut.py",
                                      description="Move the guard ring's bottom side up to a gap under Act.b.")
@@ -67,7 +78,7 @@ def main(arguments):
         fail(f"cannot read {path} as GDS: {str(error).splitlines()[0]}")
     if len(layout.top_cells()) != 1:
         fail(f"{path} holds {len(layout.top_cells())} top cells, not one")
-    top = layout.top_cells()[0]
+    top = ring_cell(layout, layout.top_cells()[0])
     column, placement = column_placement(layout, top)
     box = placement.bbox()
     activ = layout.find_layer(db.LayerInfo(*ACTIV))

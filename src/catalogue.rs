@@ -9,7 +9,7 @@ use crate::geom::{Rect, Transform};
 use crate::prim::row::{Row, HEIGHT};
 use crate::prim::{column, guard_ring, Column, ColumnRow, GuardRing, Line, Mirror, Mos, RingKind, Strap, Switch, SwitchPair};
 use crate::tech::sg13g2::{rules::{MN_E, VN_A, VN_B}, Flavour, Layer};
-use crate::tiq::bank;
+use crate::tiq::{bank, floorplan};
 use crate::tiq::decoder::Decoder;
 use crate::tiq::design::{self, DesignPoint};
 use crate::tiq::sizing::{microvolts, parse_table, SliceSize};
@@ -126,6 +126,9 @@ pub const STRAP: i64 = 1000;
 /// Distance from the widest slice to the outputs' ends.
 pub const COLUMN_MARGIN: i64 = 500;
 
+/// The bank, whose schematic and layout are written by `ketiq gen` beside the catalogue.
+pub const BANK: &str = "tiq_bank";
+
 /// The column inside a p-tap guard ring to vss.
 pub const COLUMN_RING: &str = "tiq_column_ring";
 /// Width of the ring's Activ: one row of contacts, since the ring meets every vss rail by metal.
@@ -238,6 +241,12 @@ impl Catalogue {
         let decoder = self.build("tiq_decoder")?;
         let slices = (1..=crate::tiq::design::COUNT).map(|k| self.slice(k).map(Arc::new)).collect::<Result<Vec<_>>>()?;
         Ok(Arc::new(bank::schematic("tiq_bank", decoder, &slices)?))
+    }
+
+    /// The whole bank laid out: the column in its ring, the decoder below, and the straps.
+    pub fn bank_layout(&self) -> Result<Arc<Cell>> {
+        let layout = floorplan::bank_layout(BANK, self.build(COLUMN_RING)?, self.build("tiq_decoder")?)?;
+        Ok(Arc::new(layout))
     }
 
     /// The range that the bank's testbenches read.

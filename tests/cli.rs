@@ -322,7 +322,7 @@ fn catalogue_names_are_listed_and_built() {
         problems.push(format!("every_cell: exit {:?}: {}", all.code, all.stderr));
     }
     let written: Vec<String> = all.written().into_iter().filter(|path| path.starts_with("views")).collect();
-    let mut expected: Vec<String> = ["views", "views/design.inc", "views/slice_targets.inc", "views/tiq_bank.spice"].map(String::from).to_vec();
+    let mut expected: Vec<String> = ["views", "views/design.inc", "views/slice_targets.inc", "views/tiq_bank.spice", "views/tiq_bank.cdl", "views/tiq_bank.gds", "views/tiq_bank.lef"].map(String::from).to_vec();
     for name in &names {
         expected.extend(VIEWS.iter().map(|e| format!("views/{name}.{e}")));
     }

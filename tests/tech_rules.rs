@@ -485,6 +485,10 @@ fn layer_numbers_match_the_kit() {
         (Layer::Metal3, "metal3_drw"),
         (Layer::Via3, "via3_drw"),
         (Layer::Metal4, "metal4_drw"),
+        (Layer::Via4, "via4_drw"),
+        (Layer::Metal5, "metal5_drw"),
+        (Layer::TopVia1, "topvia1_drw"),
+        (Layer::TopMetal1, "topmetal1_drw"),
         (Layer::NWell, "nwell_drw"),
         (Layer::ThickGateOx, "thickgateox_drw"),
     ];
@@ -508,6 +512,8 @@ fn layer_numbers_match_the_kit() {
         (Layer::Metal2, "metal2"),
         (Layer::Metal3, "metal3"),
         (Layer::Metal4, "metal4"),
+        (Layer::Metal5, "metal5"),
+        (Layer::TopMetal1, "topmetal1"),
     ] {
         compare(format!("{layer:?} text"), layer.text_gds(), &format!("{name}_text"));
         compare(format!("{layer:?} pin"), layer.pin_gds(), &format!("{name}_pin"));

@@ -288,11 +288,16 @@ fn generate(args: &[String]) -> Result<()> {
                     sizing_path.display()
                 );
                 let bank = spice::library(&title, &[catalogue.bank()?], spice::Form::Simulation)?;
-                vec![
+                let mut extra = vec![
                     ("slice_targets.inc".to_string(), catalogue.targets_include()?.into_bytes()),
                     ("design.inc".to_string(), catalogue.range_include().into_bytes()),
                     ("tiq_bank.spice".to_string(), bank.into_bytes()),
-                ]
+                ];
+
+                // take the layout's views but its netlist, because the schematic is the bank's netlist
+                let spice_name = format!("{}.spice", catalogue::BANK);
+                extra.extend(views(&catalogue.bank_layout()?)?.into_iter().filter(|(name, _)| *name != spice_name));
+                extra
             } else {
                 Vec::new()
             };

@@ -12,7 +12,7 @@ use lef21::{
 
 use crate::cell::{Cell, Direction, PortUse};
 use crate::error::{Error, Result};
-use crate::geom::Rect;
+use crate::geom::{bbox, Rect};
 use crate::tech::sg13g2::Layer;
 use crate::units::Nm;
 
@@ -42,18 +42,58 @@ fn layers(shapes: &[(Layer, Rect)]) -> Vec<LefLayerGeometries> {
         .collect()
 }
 
-/// The cell's abstract: its size, every port's metal as the pin, all other metal as
-/// obstruction.
+/// The part of an area outside some holes, as rectangles in bands of equal height, each band
+/// joined to the one below where their spans agree.
+pub fn cut_out(area: &Rect, holes: &[Rect]) -> Vec<Rect> {
+    let holes: Vec<Rect> = holes.iter().filter_map(|h| h.intersection(area)).collect();
+    let mut edges: Vec<Nm> = holes.iter().flat_map(|h| [h.y0, h.y1]).chain([area.y0, area.y1]).collect();
+    edges.sort_unstable();
+    edges.dedup();
+    let mut out: Vec<Rect> = Vec::new();
+    let mut below: Vec<usize> = Vec::new();
+    for band in edges.windows(2) {
+        let (y0, y1) = (band[0], band[1]);
+        let mut spans: Vec<(Nm, Nm)> = holes.iter().filter(|h| h.y0 <= y0 && h.y1 >= y1).map(|h| (h.x0, h.x1)).collect();
+        spans.sort_unstable();
+        let mut pieces = Vec::new();
+        let mut x = area.x0;
+        for (a, b) in spans {
+            if a > x {
+                pieces.push((x, a));
+            }
+            x = x.max(b);
+        }
+        if x < area.x1 {
+            pieces.push((x, area.x1));
+        }
+        let mut here = Vec::new();
+        for (a, b) in pieces {
+            match below.iter().find(|&&i| out[i].x0 == a && out[i].x1 == b && out[i].y1 == y0) {
+                Some(&i) => {
+                    out[i].y1 = y1;
+                    here.push(i);
+                }
+                None => {
+                    out.push(Rect::new(a, y0, b, y1));
+                    here.push(out.len() - 1);
+                }
+            }
+        }
+        below = here;
+    }
+    out
+}
+
+/// The cell's abstract: its size, every port's labelled metal as the pin, and on each metal layer
+/// an obstruction over the extent of that layer's metal less the pins, which keeps the view of a
+/// whole bank small and leaves every pin open.
 pub fn abstract_view(cell: &Cell) -> LefMacro {
     let size = cell.bbox();
     let flat = cell.flat_shapes();
     let mut pins = Vec::new();
     for port in &cell.ports {
-        let shapes: Vec<(Layer, Rect)> = flat
-            .iter()
-            .filter(|s| s.layer.is_metal() && s.net.as_deref() == Some(port.name.as_str()))
-            .map(|s| (s.layer, s.rect))
-            .collect();
+        let shapes: Vec<(Layer, Rect)> =
+            cell.pins.iter().filter(|p| p.port == port.name && p.layer.is_metal()).map(|p| (p.layer, p.rect)).collect();
         let mut pin = LefPin {
             name: port.name.clone(),
             ports: vec![LefPort { class: None, layers: layers(&shapes) }],
@@ -71,12 +111,13 @@ pub fn abstract_view(cell: &Cell) -> LefMacro {
         });
         pins.push(pin);
     }
-    let obstruction: Vec<(Layer, Rect)> = flat
-        .iter()
-        .filter(|s| s.layer.is_metal())
-        .filter(|s| !s.net.as_deref().is_some_and(|n| cell.has_port(n)))
-        .map(|s| (s.layer, s.rect))
-        .collect();
+    let mut obstruction: Vec<(Layer, Rect)> = Vec::new();
+    for layer in Layer::ALL.into_iter().filter(|l| l.is_metal()) {
+        if let Some(extent) = bbox(flat.iter().filter(|s| s.layer == layer).map(|s| &s.rect)) {
+            let holes: Vec<Rect> = cell.pins.iter().filter(|p| p.layer == layer).map(|p| p.rect).collect();
+            obstruction.extend(cut_out(&extent, &holes).into_iter().map(|r| (layer, r)));
+        }
+    }
     let mut lef = LefMacro::new(cell.name.clone());
     lef.class = Some(LefMacroClass::Block { tp: None });
     lef.foreign = Some(LefForeign {
@@ -126,4 +167,42 @@ pub fn text(cell: &Arc<Cell>) -> Result<String> {
 
 pub fn write(cell: &Arc<Cell>, path: &Path) -> Result<()> {
     std::fs::write(path, text(cell)?).map_err(|e| Error::Io(format!("cannot write {}: {e}", path.display())))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn area_of(rects: &[Rect]) -> i128 {
+        rects.iter().map(Rect::area).sum()
+    }
+
+    fn disjoint(rects: &[Rect]) -> bool {
+        rects.iter().enumerate().all(|(i, a)| rects[i + 1..].iter().all(|b| !a.overlaps(b)))
+    }
+
+    #[test]
+    fn cut_out_leaves_the_holes_open() {
+        let area = Rect::new(0, 0, 100, 100);
+        assert_eq!(cut_out(&area, &[]), [area]);
+
+        // one hole in the middle leaves four pieces around it
+        let hole = Rect::new(40, 40, 60, 60);
+        let pieces = cut_out(&area, &[hole]);
+        eprintln!("lef: a middle hole leaves {pieces:?}");
+        assert_eq!(pieces.len(), 4);
+        assert!(disjoint(&pieces) && pieces.iter().all(|p| !p.overlaps(&hole)));
+        assert_eq!(area_of(&pieces), area.area() - hole.area());
+
+        // holes at an edge, overlapping each other and reaching outside the area
+        let holes = [Rect::new(90, 10, 120, 20), Rect::new(80, 15, 95, 30), Rect::new(-10, 95, 10, 110)];
+        let pieces = cut_out(&area, &holes);
+        let covered: i128 = 10 * 10 + 15 * 15 - 5 * 5 + 10 * 5;
+        eprintln!("lef: edge holes leave {} pieces", pieces.len());
+        assert!(disjoint(&pieces) && pieces.iter().all(|p| holes.iter().all(|h| !p.overlaps(h))));
+        assert_eq!(area_of(&pieces), area.area() - covered);
+
+        // a hole over the whole area leaves nothing
+        assert!(cut_out(&area, &[Rect::new(-5, -5, 105, 105)]).is_empty());
+    }
 }

@@ -68,7 +68,7 @@ pub struct Column {
 }
 
 /// Space between two rectangles along the axis that separates them; negative when they overlap.
-fn gap(a: &Rect, b: &Rect) -> Nm {
+pub(crate) fn gap(a: &Rect, b: &Rect) -> Nm {
     (b.x0 - a.x1).max(a.x0 - b.x1).max(b.y0 - a.y1).max(a.y0 - b.y1)
 }
 
@@ -102,12 +102,12 @@ pub fn via_array(area: &Rect, size: Nm, space: Nm, array_space: Nm) -> Vec<Rect>
 
 /// Shapes already drawn, in column coordinates, that new wiring must keep clear of.
 #[derive(Default)]
-struct Drawn {
+pub(crate) struct Drawn {
     shapes: Vec<Shape>,
 }
 
 impl Drawn {
-    fn add(&mut self, layer: Layer, rect: Rect, net: &str) {
+    pub(crate) fn add(&mut self, layer: Layer, rect: Rect, net: &str) {
         self.shapes.push(Shape { layer, rect, net: Some(net.to_string()) });
     }
 
@@ -119,7 +119,7 @@ impl Drawn {
     }
 
     /// The first shape of another net closer than `space`.
-    fn clash(&self, layer: Layer, rect: &Rect, net: &str, space: Nm) -> Option<&Shape> {
+    pub(crate) fn clash(&self, layer: Layer, rect: &Rect, net: &str, space: Nm) -> Option<&Shape> {
         self.shapes
             .iter()
             .find(|s| s.layer == layer && s.net.as_deref() != Some(net) && gap(&s.rect, rect) < space)

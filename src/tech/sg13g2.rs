@@ -21,12 +21,16 @@ pub enum Layer {
     Metal3,
     Via3,
     Metal4,
+    Via4,
+    Metal5,
+    TopVia1,
+    TopMetal1,
     NWell,
     ThickGateOx,
 }
 
 impl Layer {
-    pub const ALL: [Layer; 14] = [
+    pub const ALL: [Layer; 18] = [
         Layer::Activ,
         Layer::GatPoly,
         Layer::Cont,
@@ -39,6 +43,10 @@ impl Layer {
         Layer::Metal3,
         Layer::Via3,
         Layer::Metal4,
+        Layer::Via4,
+        Layer::Metal5,
+        Layer::TopVia1,
+        Layer::TopMetal1,
         Layer::NWell,
         Layer::ThickGateOx,
     ];
@@ -57,6 +65,10 @@ impl Layer {
             Layer::Metal3 => (30, 0),
             Layer::Via3 => (49, 0),
             Layer::Metal4 => (50, 0),
+            Layer::Via4 => (66, 0),
+            Layer::Metal5 => (67, 0),
+            Layer::TopVia1 => (125, 0),
+            Layer::TopMetal1 => (126, 0),
             Layer::NWell => (31, 0),
             Layer::ThickGateOx => (44, 0),
         }
@@ -67,7 +79,7 @@ impl Layer {
     }
 
     pub fn is_metal(self) -> bool {
-        matches!(self, Layer::Metal1 | Layer::Metal2 | Layer::Metal3 | Layer::Metal4)
+        matches!(self, Layer::Metal1 | Layer::Metal2 | Layer::Metal3 | Layer::Metal4 | Layer::Metal5 | Layer::TopMetal1)
     }
 
     /// Pin and label purposes of a metal, as the kit's LVS deck reads them.
@@ -77,6 +89,8 @@ impl Layer {
             Layer::Metal2 => Some((10, 2)),
             Layer::Metal3 => Some((30, 2)),
             Layer::Metal4 => Some((50, 2)),
+            Layer::Metal5 => Some((67, 2)),
+            Layer::TopMetal1 => Some((126, 2)),
             _ => None,
         }
     }
@@ -87,6 +101,8 @@ impl Layer {
             Layer::Metal2 => Some((10, 25)),
             Layer::Metal3 => Some((30, 25)),
             Layer::Metal4 => Some((50, 25)),
+            Layer::Metal5 => Some((67, 25)),
+            Layer::TopMetal1 => Some((126, 25)),
             _ => None,
         }
     }
@@ -100,6 +116,10 @@ impl Layer {
             Layer::Metal3 => "Metal3",
             Layer::Via3 => "Via3",
             Layer::Metal4 => "Metal4",
+            Layer::Via4 => "Via4",
+            Layer::Metal5 => "Metal5",
+            Layer::TopVia1 => "TopVia1",
+            Layer::TopMetal1 => "TopMetal1",
             Layer::Activ => "Activ",
             Layer::GatPoly => "GatPoly",
             Layer::Cont => "Cont",
@@ -202,6 +222,12 @@ pub mod rules {
     /// pSD.l, in square nanometres.
     pub const PSD_L: i128 = 250_000;
     pub const CNT_B1: Nm = 200;
+    pub const TV1_A: Nm = 420;
+    pub const TV1_B: Nm = 420;
+    pub const TV1_C: Nm = 100;
+    pub const TV1_D: Nm = 420;
+    pub const TM1_A: Nm = 1640;
+    pub const TM1_B: Nm = 1640;
 
     /// Values that the kit's rule table does not hold and its DRC deck states only in a
     /// rule's message: name, the deck's rule, value in micrometres.
@@ -272,6 +298,12 @@ pub mod rules {
         ("pSD_j", PSD_J as f64 / 1000.0),
         ("pSD_l", PSD_L as f64 / 1.0e6),
         ("Cnt_b1", CNT_B1 as f64 / 1000.0),
+        ("TV1_a", TV1_A as f64 / 1000.0),
+        ("TV1_b", TV1_B as f64 / 1000.0),
+        ("TV1_c", TV1_C as f64 / 1000.0),
+        ("TV1_d", TV1_D as f64 / 1000.0),
+        ("TM1_a", TM1_A as f64 / 1000.0),
+        ("TM1_b", TM1_B as f64 / 1000.0),
     ];
 }
 

@@ -1,6 +1,6 @@
 # Ketiq
 
-Ketiq is a Rust library and command of typed layout primitives for the thick-oxide devices of IHP SG13G2 (sg13_hv_nmos and sg13_hv_pmos at 3.3 V). You describe a primitive once, and Ketiq emits its SPICE subcircuit, its GDS and its LEF from that one description, so the three views are drawn from the same numbers. The first release proves the primitives on `tiq_bank`, the 63-inverter comparator bank of a power- and resolution-adaptive TIQ flash ADC for self-powered sensor nodes. Today it builds the MOS device, the inverter, the switch pair, the current mirror, the guard ring and the pitch-matched column, the threshold sizing of the bank's 63 comparators, its slices, the resolution decoder, the column of all 63 slices inside its guard ring, and the bank's schematic with its testbenches.
+Ketiq is a Rust library and command of typed layout primitives for the thick-oxide devices of IHP SG13G2 (sg13_hv_nmos and sg13_hv_pmos at 3.3 V). You describe a primitive once, and Ketiq emits its SPICE subcircuit, its GDS and its LEF from that one description, so the three views are drawn from the same numbers. The first release proves the primitives on `tiq_bank`, the 63-inverter comparator bank of a power- and resolution-adaptive TIQ flash ADC for self-powered sensor nodes. Today it builds the MOS device, the inverter, the switch pair, the current mirror, the guard ring and the pitch-matched column, the threshold sizing of the bank's 63 comparators, its slices, the resolution decoder, the column of all 63 slices inside its guard ring, and the whole bank as schematic and layout, with its testbenches.
 
 ## Getting started
 
@@ -57,14 +57,14 @@ The make targets take these variables:
 | `tiq_selector` | mode selector of every slice: S1, a transmission gate from `vin` to the comparator, and S2, a single nmos that parks the comparator input at `vss` |
 | `sw_gate_pair` | two transmission gates of different sizes on one common node |
 | `sw_gate_pair_f2`, `sw_gate_pair_f3` | a transmission gate of 2 um per finger per device in two or three fingers, L = 0.45 um, and a 1 um nmos on one common node |
-| `tiq_decoder` | resolution decoder: from `en`, `r1` and `r0` it drives a true and a complement line for each of the four slice groups (`a ab b bb c cb d db`) |
+| `tiq_decoder` | resolution decoder in three rows: from `en`, `r1` and `r0` it drives a true and a complement line for each of the four slice groups (`a ab b bb c cb d db`) |
 | `tiq_slice1`, `tiq_slice32`, `tiq_slice63` | comparator slices at both ends and the middle of the range: the selector, the comparator `tiq_comp<k>` sized by the table, and the booster chain, with ports `vin sel selb t vdd vss` |
 | `mirror_n1x4`, `mirror_p1x4` | 1:4 current mirrors of 4 um long hv nmos and hv pmos units in one Activ, with a dummy gate at each end, ports `in out vss` and `in out vdd` |
 | `ring_p_demo` | a 0.5 um p-tap guard ring on vss around `hvn_w2_l1_f1`, whose body it ties, ports `d g s vss` |
 | `tiq_column` | the 63 slices of the sizing table stacked at the 8 um pitch, with vin and the group lines on Metal4 over the slices, the outputs on Metal2 to the right edge and the supplies on Metal4 straps, ports `vin a ab b bb c cb d db t1 ... t63 vdd vss` |
 | `tiq_column_ring` | `tiq_column` inside a p-tap guard ring to vss, same ports |
 
-`ketiq gen` also writes `tiq_bank.spice`, the schematic of the whole bank (the decoder and the 63 slices of the sizing table, ports `vin en r1 r0 t1 ... t63 vdd vss`), and `design.inc`, the range that the bank's benches read. The bank has no layout yet, so it has no GDS or LEF. `views/tiq_bank.spice`, `bench/tiq_bank/design.inc` and `bench/prim/slice_targets.inc` are committed copies of generated files; the sign-off compares each with the one just built, and `make views` copies the built ones over them after a change of the design point, the sizing table or the generator.
+`ketiq gen` also writes `tiq_bank.spice`, the schematic of the whole bank (the decoder and the 63 slices of the sizing table, ports `vin en r1 r0 t1 ... t63 vdd vss`), the bank's layout as `tiq_bank.gds`, `.lef` and `.cdl` (`tiq_column_ring` with the decoder below it and the supplies on TopMetal1 straps, described in *The comparator bank*), and `design.inc`, the range that the bank's benches read. `views/tiq_bank.spice`, `views/tiq_bank.lef`, `bench/tiq_bank/design.inc` and `bench/prim/slice_targets.inc` are committed copies of generated files; the sign-off compares each with the one just built, and `make views` copies the built ones over them after a change of the design point, the sizing table or the generator.
 
 Instances connect by port name: a misspelled, missing or doubled port of the subcell is refused with the instance and the port named.
 
@@ -87,11 +87,11 @@ Sizes take a unit (`2.2u`, `450n`) or are given in nanometres, and a size that b
 
 ## Sign-off
 
-`signoff` is a tool that the project needs and that is installed on the machine, not kept in this repository. `signoff run signoff/primitives.toml` must be run from the root of the repository after the views are built, and `make signoff` does both. It checks the LEF, LVS, extraction and DRC of every cell, runs the benches of `bench/prim` (among them the mirror bench `bench/prim/mirror.sp` and its four ratio rows) against the limits in `signoff/primitives.toml` at its corners (tt, and ss and ff at -40 C and 85 C), compares the rebuilt sizing table and slice targets with the committed ones, and plants the two guard-ring faults in a copy of the built `tiq_column_ring.gds`: `ring_removed` must make `make check-ring` print `guard ring missing`, and `ring_spacing_cut` must fail drc. Its output is saved in `build/signoff.out` and its logs in `build/signoff/primitives`.
+`signoff` is a tool that the project needs and that is installed on the machine, not kept in this repository. `signoff run signoff/primitives.toml` must be run from the root of the repository after the views are built, and `make signoff` does both. It checks the LEF, LVS, extraction and DRC of every cell, runs the benches of `bench/prim` (among them the mirror bench `bench/prim/mirror.sp` and its four ratio rows) against the limits in `signoff/primitives.toml` at its corners (tt, and ss and ff at -40 C and 85 C), compares the rebuilt sizing table and slice targets with the committed ones, and plants four faults in a copy of the built bank, `tiq_bank.gds`: `ring_removed` must make `make check-ring` print `guard ring missing`, `ring_spacing_cut` must fail drc, and `thermo_short` (a Metal2 bridge between the t31 and t32 wires) and `standby_open` (the contacts between S2 and g_32 removed) must fail lvs. The bank's own layout is signed off here, in drc, lvs, pex and lef, beside the primitives. Its output is saved in `build/signoff.out` and its logs in `build/signoff/primitives`.
 
 The last line of the output is the verdict. Only a last line that begins `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`, `PARTIAL`, `FAIL` and `ERROR` are not, and `make signoff` fails on each of them.
 
-`signoff run signoff/tiq_bank.toml` runs the bank's benches in `bench/tiq_bank` (transfer, supply, parked, modes, step and wake) at the five corners, the 40 mismatch samples of the transfer bench at tt, and the planted fault `faults/pmos_widened.patch`, which must make `dnl6_max` fail. Until the bank's layout exists, each row is held to the schematic and stands in `signoff/pending`. `make signoff-bank` runs it and prints its minutes; it took 13.5 min on two cores in the clean-clone CI of commit 2ec78ec.
+`signoff run signoff/tiq_bank.toml` runs the bank's benches in `bench/tiq_bank` (transfer, supply, parked, modes, step and wake) at the five corners, the 40 mismatch samples of the transfer bench at tt, and the planted fault `faults/pmos_widened.patch`, which must make `dnl6_max` fail. Each row is held to the schematic and stands in `signoff/pending`, because one run of the benches on the laid-out bank's extraction costs several times the CI budget; `make postsim` runs them on it outside CI. `make signoff-bank` runs it and prints its minutes; it took 13.5 min on two cores in the clean-clone CI of commit 2ec78ec.
 
 `make presim` runs every bench of the bank at the five corners with `signoff sim --schematic --samples 0`, on its schematic (folder `build/presim`) and on the extracted-slice bank (folder `build/presim_xslices`), with the transfer's long form, and writes the datasheet's pre-extraction tables `doc/tiq_bank_presim.rst` and plot. It runs outside CI and exits 1 when a row is missed, pending or not. `make crossings` runs the transfer bench at the 28 conditions of `bench/tiq_bank/crossings.toml` and the step and wake benches at the slow ones with 3.0 V (`bench/tiq_bank/crossings_slow.toml`). signoff runs the post scripts as `python3` from PATH, so the Makefile puts `build/venv/bin` first; when you run `signoff sim` by hand, do the same, because `settle.py` needs spicelib.
 
@@ -101,7 +101,7 @@ The transfer bench that signoff runs is the short form: a 5 mV sweep over 0.6 V 
 
 `make xcolumn` (outside CI) builds the extracted-column bank the same way from `tiq_column` and the decoder (`bench/xslices/extract_column.toml`): `join.py --column` puts the column's extraction in place of the slices after checking that the column holds the schematic's slices on the same nets. It holds the wiring between the slices but none between the column and the decoder. `-D views=build/xcolumn` runs a bench on it.
 
-`make check-ring` (part of `make test`) runs `checks/guard_ring.py` on `build/views/tiq_column_ring.gds` with `$PYTHON_KLAYOUT`. It finds the one `tiq_column` instance and passes only when a closed p-tap ring (Activ under pSD, outside NWell) with closed Metal1 over it, contacts on every side and a `vss` label on its Metal1 encloses the instance's box. Otherwise it prints `guard ring missing`, where the ring or its Metal1 is open, or what else fails, and exits 1, as it does on a missing or unreadable GDS. It does not judge spacings, widths or latch-up distances, which drc does. It has no prerequisite, so it never rebuilds the GDS that a planted fault has damaged.
+`make check-ring` (part of `make test`) runs `checks/guard_ring.py` on the bank's `build/views/tiq_bank.gds` with `$PYTHON_KLAYOUT`. It finds the one `tiq_column` instance and passes only when a closed p-tap ring (Activ under pSD, outside NWell) with closed Metal1 over it, contacts on every side and a `vss` label on its Metal1 encloses the instance's box. Otherwise it prints `guard ring missing` (also when p-tap lies beside one side of the column alone, as the decoder's taps do), where the ring or its Metal1 is open, or what else fails, and exits 1, as it does on a missing or unreadable GDS. It does not judge spacings, widths or latch-up distances, which drc does. It has no prerequisite, so it never rebuilds the GDS that a planted fault has damaged.
 
 `make klvs` (part of `make test`) compares `build/views/tiq_bank.gds` with `build/views/tiq_bank.cdl` in the kit's KLayout LVS deck (`run_lvs.py`, deep mode) through `ketiq klvs`, with its outputs in `build/klvs`. The deck's script exits 0 on a mismatch too, so `ketiq klvs` reads the verdict line from the deck's log `build/klvs/tiq_bank.log`. It prints the verdict and the run's seconds on one line, and exits 1 on a mismatch, a missing file, a failed or killed deck (after 600 s) and a log without exactly one verdict, always naming the log. `make klvs KLVS_CELL=tiq_column_ring` runs another cell of the views, which takes about 8 s on one core. You can open `build/klvs/tiq_bank.lvsdb` in KLayout's netlist browser to find a mismatch.
 
