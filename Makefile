@@ -12,7 +12,7 @@ BINARY := target/release/ketiq
 VIEWS := build/views
 SIZING := build/size/tiq_sizing.csv
 
-.PHONY: all test rust-test bench-test sizing check-point signoff signoff-bank views presim crossings xslices xcolumn check-gates check-ring klvs check-lef transfer-long clean FORCE
+.PHONY: all test rust-test bench-test sizing check-point signoff signoff-bank views presim postsim crossings xslices xcolumn check-gates check-ring klvs check-lef transfer-long clean FORCE
 .NOTPARALLEL:
 
 all: $(VIEWS)/.built
@@ -134,6 +134,24 @@ presim: all xslices
 	$(SIGNOFF) sim signoff/tiq_bank.toml $(PRESIM_BENCHES) --schematic --samples 0 -j $(JOBS) -D transfer=transfer_long --out $(PRESIM) || status=$$?; \
 	$(SIGNOFF) sim signoff/tiq_bank.toml $(PRESIM_BENCHES) --schematic --samples 0 -j $(JOBS) -D transfer=transfer_long -D views=build/xslices --out $(PRESIM)_xslices || status=$$?; \
 	$(PYTHON) bench/post/presim.py --values $(PRESIM)/spec/values.csv --extracted-values $(PRESIM)_xslices/spec/values.csv --out doc/tiq_bank_presim.rst --plot doc/tiq_bank_presim_linearity.png || status=1; \
+	exit $$status
+
+# Extract the laid-out bank whole (rc) and run the same benches on it and on the schematic, outside
+# CI, both with the transfer's short form, and write the laid-out bank's figures with their
+# differences from the schematic. As in presim, the page is written before the target fails.
+POSTSIM := build/postsim
+XBANK := build/xbank
+postsim: all
+	@echo "== postsim"
+	rm -f build/extracted/tiq_bank.spice
+	$(SIGNOFF) extract signoff/primitives.toml tiq_bank
+	rm -rf $(XBANK)
+	mkdir -p $(XBANK)
+	cp build/extracted/tiq_bank.spice $(XBANK)/tiq_bank.spice
+	@status=0; \
+	$(SIGNOFF) sim signoff/tiq_bank.toml $(PRESIM_BENCHES) --schematic --samples 0 -j $(JOBS) -D views=$(XBANK) --out $(POSTSIM) || status=$$?; \
+	$(SIGNOFF) sim signoff/tiq_bank.toml $(PRESIM_BENCHES) --schematic --samples 0 -j $(JOBS) --out $(POSTSIM)_schematic || status=$$?; \
+	$(PYTHON) bench/post/presim.py --values $(POSTSIM)_schematic/spec/values.csv --laid-out-values $(POSTSIM)/spec/values.csv --out doc/tiq_bank_postsim.rst || status=1; \
 	exit $$status
 
 # Run the bank's transfer at the crossings of process, temperature and supply, and its step and
