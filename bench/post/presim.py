@@ -107,11 +107,14 @@ def read_log_figures(folder):
 
 def row_table(values):
     """Table rows: label, limit, unit and one formatted value per corner."""
+    absent = [row for row, *_ in ROWS if row not in values]
+    if len(absent) == 1:
+        raise PresimError(f"row {absent[0]} has no value")
+    if absent:
+        raise PresimError(f"rows {', '.join(absent[:-1])} and {absent[-1]} have no value")
     table = []
     for row, label, limit, unit, form in ROWS:
-        corners = values.get(row)
-        if corners is None:
-            raise PresimError(f"row {row} has no value")
+        corners = values[row]
         missing = [corner for corner in CORNERS if corner not in corners]
         if missing:
             raise PresimError(f"row {row} has no value at {', '.join(missing)}")
