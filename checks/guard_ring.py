@@ -285,7 +285,7 @@ def check(path):
     report.step(f"{ptap.count()} p-tap pieces drawn outside the {COLUMN} cell (Activ under pSD, outside NWell)")
 
     # Find the p-tap around the column. Taps beyond one side alone, such as the decoder's below
-    # the column in the bank, are another block's and no ring.
+    # the column in the bank, make no ring.
     if (ptap - db.Region(box)).is_empty():
         report.fail(f"guard ring missing: no p-tap Activ around {COLUMN}; "
                     + describe_activ(report, activ - db.Region(box), psd, nwell))
@@ -294,7 +294,7 @@ def check(path):
     beside = [side for side, strip in strips.items() if not (ptap & db.Region(strip)).is_empty()]
     if len(beside) < 2:
         where = f"only beyond its {beside[0]} side" if beside else "only diagonally off its corners"
-        report.fail(f"guard ring missing: p-tap Activ lies {where}, as taps of other blocks do")
+        report.fail(f"guard ring missing: p-tap Activ lies {where}")
         return False
     centre = box.center()
     rings = enclosing(ptap, centre)

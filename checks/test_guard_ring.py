@@ -112,6 +112,9 @@ def test_metal_with_a_gap_fails_naming_it(klayout_python, built, tmp_path):
     pytest.param("no_label", "guard ring not tied to vss: no label of the top cell lies on its Metal1", id="no_label"),
     pytest.param("other_label", "guard ring not tied to vss: its Metal1 carries vdd", id="other_label"),
     pytest.param("vss_and_vdd", "guard ring Metal1 carries vss and vdd", id="vss_and_vdd"),
+    pytest.param("bottom_only", "guard ring missing: p-tap Activ lies only beyond its bottom side", id="bottom_only"),
+    pytest.param("corners_only", "guard ring missing: p-tap Activ lies only diagonally off its corners", id="corners_only"),
+    pytest.param("left_top_removed", "guard ring open: gap at", id="left_top_removed"),
 ])
 def test_damaged_ring_fails(klayout_python, built, tmp_path, case, message):
     path, _ = damaged(klayout_python, tmp_path, case, built)

@@ -4,9 +4,9 @@ The comparator bank
 ``tiq_bank`` is the comparator bank of a threshold-inverter-quantisation (TIQ) flash converter
 with power and resolution control, after *A Power and Resolution Adaptive Flash
 Analog-to-Digital Converter*, sections 2 and 3. It holds 63 slices and ends at the
-thermometer outputs. The sizing of all 63 comparators, the slices 1, 32 and 63 as layout, the
-resolution decoder and the bank's schematic with its DC testbenches are built today; the figures
-are in *tiq_bank datasheet*. The parts below that are not built yet stand on
+thermometer outputs. The sizing of all 63 comparators, the slices, the resolution decoder and
+the whole bank, as schematic and as layout, are built today with the bank's testbenches; the
+figures are in *tiq_bank datasheet*. The parts below that are not built yet stand on
 ``signoff/pending``, and this page states the rules they are built to.
 
 Slice
@@ -115,11 +115,16 @@ is low. The decoder drives a true and a complement line for each group.
      - 32
      - en and r1 and r0
 
-The decoder ``tiq_decoder`` is one row cell of static CMOS gates: an inverter, an OAI21, a NAND2
-and a NAND3 give the complement of each group's enable, and two drivers per group follow, one for
-the true line and one, driven by the true line, for the complement. Each column of the cell holds
-one nmos and one pmos on a shared gate strip, and the nets are joined by Metal2 tracks over the
-Metal1 strips, so the netlist comes from the same calls that draw the devices. In the bank's
+The decoder ``tiq_decoder`` is built of static CMOS gates: an inverter, an OAI21, a NAND2 and a
+NAND3 give the complement of each group's enable, and two drivers per group follow, one for the
+true line and one, driven by the true line, for the complement. Each column of a row holds one
+nmos and one pmos on a shared gate strip, and the nets are joined by Metal2 tracks over the
+Metal1 strips, so the netlist comes from the same calls that draw the devices. The gates are
+placed in three rows, so that the decoder is no wider than the column's ring above it: group D
+at the bottom, then B, then A beside C on top. Alternate rows are mirrored to share a rail, and
+the top row ends on vss against the ring. en, r1 and r0 run on Metal3 lines over all three rows
+at the left edge, and a Metal1 strap at the right end joins the two vdd rails. The cell is
+33.61 um by 24 um (806.64 um2). In the bank's
 schematic every slice takes the lines of its group, and its ports follow the decoder's by name.
 
 A wrong decoder passes every linearity, speed and current row, because those rows run in
@@ -132,6 +137,43 @@ microvolts, so the row takes the largest distance that the two grid intervals of
 allow, about 0.35 LSB on a sound bank, and a shift just past one LSB always fails. The
 decoder's own truth table is checked on its schematic for all eight input settings
 (``bench/prim/test_decoder.py``).
+
+Layout
+------
+
+The laid-out bank is ``tiq_column_ring`` with the decoder abutting its bottom edge. The bank is
+34.19 um by 529.24 um, 18 095 um2 against the 20 000 um2 target, of which the ring with its
+column takes 17 274 um2 and the decoder 807 um2. ``ketiq gen`` writes its GDS, LEF and CDL
+(``tiq_bank.gds``, ``.lef``, ``.cdl``) from ``src/tiq/floorplan.rs``, while ``tiq_bank.spice``
+stays the schematic, against which the layout is compared.
+
+The group lines leave the column on Metal4 through the ring's bottom side and run down over the
+decoder to their outputs, where a Metal3 joint with one Via3 meets each line and a Via1 and Via2
+land on the output's Metal1 strip. vin enters on a 4 um Metal4 feed from the left edge at the
+middle of the column, so the farthest slice lies half a column away on the 4.2 um line. Both
+supplies run on TopMetal1 straps over the whole bank, vdd over x 0 to 15.73 um and vss over x
+17.37 um to 34.19 um, each labelled at both ends. Every rail of the column is lifted to its strap
+by via stacks along its free length under that strap and by a Metal5 bar, which also lands on the
+column's Metal4 strap; the decoder's rails are lifted by stacks of their own.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Where
+   * - vin
+     - Metal4
+     - left edge, 4 um high, centred on the column's middle (y 276.67 um)
+   * - en, r1, r0
+     - Metal3
+     - 0.3 um lines at x 0.3, 0.84 and 1.38 um over the decoder, from the bottom edge to y 24 um
+   * - t1 ... t63
+     - Metal2
+     - right edge, 0.5 um long, t_k centred at y 28.67 + 8 (k - 1) um
+   * - vdd, vss
+     - TopMetal1
+     - the straps' first and last 2 um at the bottom and top edges; vss also on the ring's Metal1
 
 Testbenches
 -----------

@@ -84,9 +84,20 @@ pub fn cut_out(area: &Rect, holes: &[Rect]) -> Vec<Rect> {
     out
 }
 
+/// Metals from the lowest up.
+const METALS: [Layer; 6] = [Layer::Metal1, Layer::Metal2, Layer::Metal3, Layer::Metal4, Layer::Metal5, Layer::TopMetal1];
+
+/// True when a pin on `pin` must stay open on `layer`: its own layer and the metals just below
+/// and above it, so that a via can reach the pin from either side.
+fn neighbours(pin: Layer, layer: Layer) -> bool {
+    let level = |l: Layer| METALS.iter().position(|m| *m == l);
+    matches!((level(pin), level(layer)), (Some(a), Some(b)) if a.abs_diff(b) <= 1)
+}
+
 /// The cell's abstract: its size, every port's labelled metal as the pin, and on each metal layer
-/// an obstruction over the extent of that layer's metal less the pins, which keeps the view of a
-/// whole bank small and leaves every pin open.
+/// an obstruction over the extent of that layer's metal less the pins on it and, where that layer
+/// is bare over them, the pins on the metals next to it. This keeps the view of a whole bank small
+/// and leaves a pin open to a via wherever nothing else lies there.
 pub fn abstract_view(cell: &Cell) -> LefMacro {
     let size = cell.bbox();
     let flat = cell.flat_shapes();
@@ -114,7 +125,13 @@ pub fn abstract_view(cell: &Cell) -> LefMacro {
     let mut obstruction: Vec<(Layer, Rect)> = Vec::new();
     for layer in Layer::ALL.into_iter().filter(|l| l.is_metal()) {
         if let Some(extent) = bbox(flat.iter().filter(|s| s.layer == layer).map(|s| &s.rect)) {
-            let holes: Vec<Rect> = cell.pins.iter().filter(|p| p.layer == layer).map(|p| p.rect).collect();
+            // open a pin on the metals next to it only where they hold no metal over it
+            let holes: Vec<Rect> = cell
+                .pins
+                .iter()
+                .filter(|p| p.layer == layer || (neighbours(p.layer, layer) && !flat.iter().any(|s| s.layer == layer && s.rect.overlaps(&p.rect))))
+                .map(|p| p.rect)
+                .collect();
             obstruction.extend(cut_out(&extent, &holes).into_iter().map(|r| (layer, r)));
         }
     }
@@ -204,5 +221,14 @@ mod tests {
 
         // a hole over the whole area leaves nothing
         assert!(cut_out(&area, &[Rect::new(-5, -5, 105, 105)]).is_empty());
+    }
+
+    #[test]
+    fn pins_stay_open_on_the_metals_next_to_them() {
+        assert!(neighbours(Layer::Metal3, Layer::Metal3));
+        assert!(neighbours(Layer::Metal3, Layer::Metal4) && neighbours(Layer::Metal3, Layer::Metal2));
+        assert!(!neighbours(Layer::Metal3, Layer::Metal5) && !neighbours(Layer::Metal3, Layer::Metal1));
+        assert!(neighbours(Layer::TopMetal1, Layer::Metal5) && !neighbours(Layer::TopMetal1, Layer::Metal4));
+        assert!(!neighbours(Layer::Via1, Layer::Metal1));
     }
 }

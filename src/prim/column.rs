@@ -135,7 +135,7 @@ fn ceil_div(value: Nm, step: Nm) -> Nm {
 }
 
 /// Removes the open interval (from, to) from a set of closed intervals.
-fn cut(free: Vec<(Nm, Nm)>, from: Nm, to: Nm) -> Vec<(Nm, Nm)> {
+pub(crate) fn cut(free: Vec<(Nm, Nm)>, from: Nm, to: Nm) -> Vec<(Nm, Nm)> {
     let mut out = Vec::new();
     for (a, b) in free {
         if to <= a || from >= b {

@@ -2,7 +2,7 @@
 
 use std::sync::Arc;
 
-use crate::cell::{Cell, Direction, PortUse};
+use crate::cell::{Cell, Direction, PortUse, Shape};
 use crate::error::{Error, Result};
 use crate::geom::{bbox, Point, Rect, Transform};
 use crate::prim::column::{via_array, Drawn};
@@ -62,24 +62,53 @@ fn column_track(column: &Cell, net: &str, height: Nm) -> Result<Rect> {
         .ok_or_else(|| Error::Design(format!("{}: no Metal4 line or strap of {net}", column.name)))
 }
 
-/// Via3 stacks of a supply on its strap, one box per rail, from the bottom.
-fn rail_stacks(column: &Cell, net: &str, strap: &Rect) -> Vec<Rect> {
-    let mut vias: Vec<Rect> = column
-        .shapes
+/// Each rail of a supply in the column as the band that its vias may take, with the x extent
+/// where Metal1 lies under the whole band: a shared rail where both rows' rails lie, an outer one
+/// over its own. The band keeps Vn.c1 inside the rails.
+fn rail_bands(shapes: &[Shape], net: &str, bottom: Nm, pitch: Nm) -> Vec<(Rect, (Nm, Nm))> {
+    let rails: Vec<Rect> = shapes
         .iter()
-        .filter(|s| s.layer == Layer::Via3 && s.net.as_deref() == Some(net))
-        .filter(|s| s.rect.x0 >= strap.x0 && s.rect.x1 <= strap.x1)
+        .filter(|s| s.layer == Layer::Metal1 && s.net.as_deref() == Some(net) && s.rect.height() == crate::prim::row::RAIL)
+        .filter(|s| (s.rect.y0 - bottom) % pitch == 0 || (s.rect.y1 - bottom) % pitch == 0)
         .map(|s| s.rect)
         .collect();
-    vias.sort_by_key(|r| (r.y0, r.x0));
-    let mut stacks: Vec<Rect> = Vec::new();
-    for via in vias {
-        match stacks.last_mut() {
-            Some(last) if via.y0 - last.y1 < VN_B1 + VN_A => *last = last.union(&via),
-            _ => stacks.push(via),
-        }
+    let mut edges: Vec<Nm> = rails.iter().map(|r| if (r.y0 - bottom) % pitch == 0 { r.y0 } else { r.y1 }).collect();
+    edges.sort_unstable();
+    edges.dedup();
+    let mut bands = Vec::new();
+    for edge in edges {
+        let below: Vec<&Rect> = rails.iter().filter(|r| r.y1 == edge).collect();
+        let above: Vec<&Rect> = rails.iter().filter(|r| r.y0 == edge).collect();
+        let extent = |side: &[&Rect]| side.iter().fold(None, |acc: Option<(Nm, Nm)>, r| match acc {
+            None => Some((r.x0, r.x1)),
+            Some((a, b)) => Some((a.min(r.x0), b.max(r.x1))),
+        });
+        let (low, high, reach) = match (extent(&below), extent(&above)) {
+            (Some(b), Some(a)) => (edge - crate::prim::row::RAIL, edge + crate::prim::row::RAIL, (a.0.max(b.0), a.1.min(b.1))),
+            (Some(b), None) => (edge - crate::prim::row::RAIL, edge, b),
+            (None, Some(a)) => (edge, edge + crate::prim::row::RAIL, a),
+            (None, None) => continue,
+        };
+        bands.push((Rect::new(reach.0, low + VN_C1, reach.1, high - VN_C1), reach));
     }
-    stacks
+    bands
+}
+
+/// Spans of an area's x extent where Metal2 to Metal4 of other nets keep Mn.e clear of it.
+fn free_spans(shapes: &[Shape], extra: &[(&str, Rect)], net: &str, area: &Rect) -> Vec<(Nm, Nm)> {
+    let mut free = vec![(area.x0, area.x1)];
+    let others = shapes
+        .iter()
+        .filter(|s| matches!(s.layer, Layer::Metal2 | Layer::Metal3 | Layer::Metal4) && s.net.as_deref() != Some(net))
+        .map(|s| s.rect)
+        .chain(extra.iter().filter(|(n, _)| *n != net).map(|(_, r)| *r));
+    for other in others {
+        if other.y0 >= area.y1 + MN_E || other.y1 + MN_E <= area.y0 {
+            continue;
+        }
+        free = crate::prim::column::cut(free, other.x0 - MN_E, other.x1 + MN_E);
+    }
+    free.into_iter().filter(|(a, b)| b - a >= V1_A + 2 * V1_C1).collect()
 }
 
 /// A via stack from Metal1 up to TopMetal1 over one area of a rail.
@@ -162,7 +191,6 @@ pub fn bank_layout(name: &str, ring: Arc<Cell>, decoder: Arc<Cell>) -> Result<Ce
     let column_height = column.bbox().height();
     let track = |net: &str| column_track(&column, net, column_height).map(|r| column_at.rect(&r));
     let (vdd_strap, vss_strap) = (track("vdd")?, track("vss")?);
-    let own_straps = [column_track(&column, "vdd", column_height)?, column_track(&column, "vss", column_height)?];
 
     // shapes that new wiring must keep clear of: the decoder's, which the lines run over
     let mut drawn = Drawn::default();
@@ -189,7 +217,6 @@ pub fn bank_layout(name: &str, ring: Arc<Cell>, decoder: Arc<Cell>) -> Result<Ce
     let bridge = Rect::new(top_rail.x0.max(ring_vss.x0), top_rail.y0, top_rail.x1.min(ring_vss.x1), ring_vss.y1);
     cell.wire(Layer::Metal1, bridge, "vss");
     cell.wire(Layer::Metal1, ring_vss, "vss");
-    cell.pin("vss", Layer::Metal1, ring_vss);
 
     // run each group line down to its decoder output and join them by a Metal3 joint
     for (line_net, complement) in OUTPUTS {
@@ -222,17 +249,45 @@ pub fn bank_layout(name: &str, ring: Arc<Cell>, decoder: Arc<Cell>) -> Result<Ce
         lift(&mut cell, &mut drawn, &Rect::new(x0, rail.y0, x1, rail.y1), &topmetal, &pin.port)?;
     }
 
-    // lift every rail of the column from its Metal4 strap to TopMetal1 on a Metal5 bar
-    for ((net, strap, tm), own) in [("vdd", vdd_strap, vdd_tm), ("vss", vss_strap, vss_tm)].into_iter().zip(own_straps) {
-        let stacks = rail_stacks(&column, net, &own);
-        if stacks.is_empty() {
-            return Err(Error::Design(format!("{name}: the column's {net} strap holds no rail stack")));
+    // lift every rail of the column to TopMetal1: via stacks along the rail's free length under
+    // its own strap, and a Metal5 bar over them and the Metal4 strap with TopVia1 all along
+    let placed_shapes: Vec<Shape> = column
+        .flat_shapes()
+        .into_iter()
+        .map(|s| Shape { layer: s.layer, rect: column_at.rect(&s.rect), net: s.net })
+        .collect();
+    let vin = track("vin")?;
+    let middle = vin.centre().y;
+    let vin_feed = Rect::new(0, middle - VIN_FEED / 2, vin.x1, middle + VIN_FEED / 2);
+    let bottom = column_at.point(Point::new(0, 0)).y;
+    for (net, strap, tm) in [("vdd", vdd_strap, vdd_tm), ("vss", vss_strap, vss_tm)] {
+        let bands = rail_bands(&placed_shapes, net, bottom, crate::prim::row::HEIGHT);
+        if bands.is_empty() {
+            return Err(Error::Design(format!("{name}: the column has no {net} rail")));
         }
-        for stack in stacks {
-            let stack = column_at.rect(&stack);
-            let y = stack.centre().y;
-            let (x0, x1) = if net == "vdd" { (strap.x0 - LIFT_REACH, strap.x1) } else { (strap.x0, strap.x1 + LIFT_REACH) };
-            let bar = Rect::new(x0, y - LIFT_HEIGHT / 2, x1, y + LIFT_HEIGHT / 2);
+        for (band, reach) in bands {
+            let usable = Rect::new(reach.0.max(tm.x0 + TV1_D + TV1_C), band.y0, reach.1.min(tm.x1 - TV1_D - TV1_C), band.y1);
+            let mut extent = (strap.x0, strap.x1);
+            if usable.width() > 0 {
+                for span in free_spans(&placed_shapes, &[("vin", vin_feed)], net, &usable) {
+                    let landing = Rect::new(span.0, usable.y0, span.1, usable.y1);
+                    let cuts = via_array(&landing.grow(-V1_C1), V1_A, V1_B, V1_B1);
+                    if cuts.is_empty() {
+                        continue;
+                    }
+                    for via in &cuts {
+                        for layer in [Layer::Via1, Layer::Via2, Layer::Via3, Layer::Via4] {
+                            cell.rect(layer, *via, Some(net));
+                        }
+                    }
+                    for layer in [Layer::Metal2, Layer::Metal3, Layer::Metal4] {
+                        cell.wire(layer, landing, net);
+                    }
+                    extent = (extent.0.min(landing.x0), extent.1.max(landing.x1));
+                }
+            }
+            let y = band.centre().y;
+            let bar = Rect::new(extent.0, y - LIFT_HEIGHT / 2, extent.1, y + LIFT_HEIGHT / 2);
             cell.wire(Layer::Metal5, bar, net);
             let landing = bar.intersection(&strap).ok_or_else(|| {
                 Error::Design(format!("{name}: the {net} bar at {} misses its Metal4 strap", bar.um_text()))
@@ -240,12 +295,13 @@ pub fn bank_layout(name: &str, ring: Arc<Cell>, decoder: Arc<Cell>) -> Result<Ce
             for via in via_array(&landing.grow(-VN_C1), VN_A, VN_B, VN_B1) {
                 cell.rect(Layer::Via4, via, Some(net));
             }
-            let under = bar.grow(-TV1_C).intersection(&tm.grow(-TV1_D)).ok_or_else(|| {
-                Error::Design(format!("{name}: the {net} bar at {} does not reach its TopMetal1 strap", bar.um_text()))
-            })?;
-            let cuts = via_array(&under, TV1_A, TV1_B, TV1_B);
+            let cuts = bar
+                .grow(-TV1_C)
+                .intersection(&tm.grow(-TV1_D))
+                .map(|r| via_array(&r, TV1_A, TV1_B, TV1_B))
+                .unwrap_or_default();
             if cuts.is_empty() {
-                return Err(Error::Design(format!("{name}: the {net} bar at {} holds no TopVia1", bar.um_text())));
+                return Err(Error::Design(format!("{name}: the {net} bar at {} holds no TopVia1 under its strap", bar.um_text())));
             }
             for via in cuts {
                 cell.rect(Layer::TopVia1, via, Some(net));
@@ -260,12 +316,13 @@ pub fn bank_layout(name: &str, ring: Arc<Cell>, decoder: Arc<Cell>) -> Result<Ce
         cell.pin(net, Layer::TopMetal1, Rect::new(tm.x0, height - SUPPLY_PIN, tm.x1, height));
     }
 
+    // label the ring's Metal1 too, for the guard-ring check, after the straps' pins, because the
+    // extraction feeds each supply at its first label
+    cell.pin("vss", Layer::Metal1, ring_vss);
+
     // feed vin at the middle of the column from the left edge
-    let vin = track("vin")?;
-    let middle = vin.centre().y;
-    let feed = Rect::new(0, middle - VIN_FEED / 2, vin.x1, middle + VIN_FEED / 2);
-    cell.wire(Layer::Metal4, feed, "vin");
-    cell.pin("vin", Layer::Metal4, Rect::new(0, feed.y0, VIN_PIN, feed.y1));
+    cell.wire(Layer::Metal4, vin_feed, "vin");
+    cell.pin("vin", Layer::Metal4, Rect::new(0, vin_feed.y0, VIN_PIN, vin_feed.y1));
 
     // label the controls at the decoder and the outputs at the right edge
     for pin in &decoder.pins {

@@ -266,10 +266,19 @@ def damage(case, source):
         "gap_corner": db.Box(frame.left - 1000, frame.bottom - 1000, box.left, box.bottom),
         "metal_gap_top": db.Box(middle.x - half, box.top, middle.x + half, frame.top + 1000),
         "left_side_removed": db.Box(frame.left - 1000, box.bottom, box.left, box.top),
+        "right_side_removed": db.Box(box.right, box.bottom, frame.right + 1000, box.top),
+        "top_side_removed": db.Box(box.left, box.top, box.right, frame.top + 1000),
+        "bottom_side_removed": db.Box(box.left, frame.bottom - 1000, box.right, box.bottom),
     }
-    if case in cuts or case == "gaps_bottom_top":
+    sides = {
+        "gaps_bottom_top": ("gap_bottom", "gap_top"),
+        "left_top_removed": ("left_side_removed", "top_side_removed"),
+        "bottom_only": ("left_side_removed", "top_side_removed", "right_side_removed"),
+        "corners_only": ("left_side_removed", "top_side_removed", "right_side_removed", "bottom_side_removed"),
+    }
+    if case in cuts or case in sides:
         pairs = (METAL1, METAL1_PIN) if case.startswith("metal") else RING_LAYERS
-        for name in ("gap_bottom", "gap_top") if case == "gaps_bottom_top" else (case,):
+        for name in sides.get(case, (case,)):
             cut_layers(layout, top, cuts[name], pairs)
             print(f"make_cases: cut {um_box(layout, cuts[name])}")
     elif case == "ring_removed":
@@ -330,7 +339,8 @@ SYNTHETIC = ("stand_in", "no_column", "two_columns", "column_array", "two_tops",
              "two_rings_untied", "gap_5nm", "metal_gap_5nm", "empty")
 DAMAGES = ("ring_removed", "gap_bottom", "gap_top", "gap_left", "gap_right", "gap_corner", "gaps_bottom_top",
            "left_side_removed", "metal_gap_top",
-           "no_contacts_left", "no_psd", "ntap_ring", "no_label", "other_label", "vss_and_vdd")
+           "no_contacts_left", "no_psd", "ntap_ring", "no_label", "other_label", "vss_and_vdd",
+           "bottom_only", "corners_only", "left_top_removed")
 
 
 def main(arguments):
