@@ -72,10 +72,10 @@ MODE = (("v(r1)", "v(r0)"), ("v(en)",))
 
 SCHEDULES = {
     "step": (
-        _step("fs_up", 2, True), _step("down62", 27, False),
-        _step("up62", 47, True), _step("fs_down", 72, False),
-        _step("up2", 97, True), _step("down2", 117, False),
-        _step("up32", 147, True), _step("down32", 167, False),
+        _step("fs_up", 2, True), _step("down62", 32, False),
+        _step("up62", 52, True), _step("fs_down", 82, False),
+        _step("up2", 112, True), _step("down2", 132, False),
+        _step("up32", 162, True), _step("down32", 182, False),
     ),
     "wake": (
         _wake("en2", 2, *EN), _wake("mode2", 52, *MODE),

@@ -23,7 +23,7 @@ THRESHOLDS = [1.0 + k * LSB for k in range(1, 64)]
 RAMP = 0.1
 SETTLE = 1.0
 EXACT = (1, 2, 3, 31, 32, 33, 61, 62, 63)
-STEP_END = 187.0
+STEP_END = 202.0
 WAKE_END = 282.0
 
 
@@ -44,9 +44,9 @@ def active(k, bits):
 
 def step_schedule():
     low, high = vt(1) - HALF, vt(63) + HALF
-    moves = [(2, high), (22, vt(62) + HALF), (27, vt(62) - HALF), (47, vt(62) + HALF), (67, high), (72, low),
-             (92, vt(2) - HALF), (97, vt(2) + HALF), (117, vt(2) - HALF), (137, vt(32) - HALF),
-             (147, vt(32) + HALF), (167, vt(32) - HALF)]
+    moves = [(2, high), (22, vt(62) + HALF), (32, vt(62) - HALF), (52, vt(62) + HALF), (72, high), (82, low),
+             (102, vt(2) - HALF), (112, vt(2) + HALF), (132, vt(2) - HALF), (152, vt(32) - HALF),
+             (162, vt(32) + HALF), (182, vt(32) - HALF)]
     return {"v(src)": (low, moves)}, STEP_END
 
 
@@ -165,7 +165,7 @@ def refused(done, *words):
 
 STEP_CASES = ["fs_up", "down62", "up62", "fs_down", "up2", "down2", "up32", "down32"]
 WAKE_CASES = ["en2", "mode2", "en32", "mode32", "en62", "mode62"]
-START = dict(zip(STEP_CASES, (2, 27, 47, 72, 97, 117, 147, 167)))
+START = dict(zip(STEP_CASES, (2, 32, 52, 82, 112, 132, 162, 182)))
 
 
 # Settling of synthetic runs
@@ -185,9 +185,9 @@ def test_every_case_reads_its_ramp(tmp_path, schedule, cases):
 
 @pytest.mark.parametrize("early, settled", [(0.01, True), (-0.01, False)])
 def test_settling_at_the_window_end(tmp_path, early, settled):
-    # t32 of the last step crosses 0.1 VDD 10 ps before or after the window end at 187 ns
+    # t32 of the last step crosses 0.1 VDD 10 ps before or after the window end at 202 ns
     t50 = START["down32"] + RAMP / 2
-    write_run(tmp_path, changes={(167, 32): {"delay": STEP_END - early - 0.9 - t50}})
+    write_run(tmp_path, changes={(182, 32): {"delay": STEP_END - early - 0.9 - t50}})
     done, figures = run(tmp_path)
     if settled:
         assert done.returncode == 0
@@ -199,7 +199,7 @@ def test_settling_at_the_window_end(tmp_path, early, settled):
 
 @pytest.mark.parametrize("level, settled", [(0.901 * VDD, True), (0.899 * VDD, False)])
 def test_final_level_at_the_band_edge(tmp_path, level, settled):
-    write_run(tmp_path, changes={(147, 32): {"level": level}})
+    write_run(tmp_path, changes={(162, 32): {"level": level}})
     done, figures = run(tmp_path)
     if settled:
         assert done.returncode == 0
@@ -209,7 +209,7 @@ def test_final_level_at_the_band_edge(tmp_path, level, settled):
 
 
 def test_output_that_never_settles_fails(tmp_path):
-    write_run(tmp_path, changes={(97, 2): {"level": VDD / 2}})
+    write_run(tmp_path, changes={(112, 2): {"level": VDD / 2}})
     done, _ = run(tmp_path)
     refused(done, "up2", "t2 never settles", "expected high")
 
@@ -227,7 +227,7 @@ def test_wake_output_left_parked_fails(tmp_path):
     refused(done, "mode32", "wrong final code", "t31")
 
 
-@pytest.mark.parametrize("first, second", [((97, 2), (167, 32)), ((2, 10), (2, 50))])
+@pytest.mark.parametrize("first, second", [((112, 2), (182, 32)), ((2, 10), (2, 50))])
 @pytest.mark.parametrize("order", ["first slower", "second slower"])
 def test_worst_of_unequal_times_in_either_order(tmp_path, first, second, order):
     slow, fast = (first, second) if order == "first slower" else (second, first)
@@ -245,7 +245,7 @@ def test_worst_of_unequal_times_in_either_order(tmp_path, first, second, order):
 
 def test_case_that_moves_nothing_fails(tmp_path):
     # t32 switches within the 50 ps between the source's start and its 50 % crossing
-    write_run(tmp_path, changes={(147, 32): {"delay": -0.05, "duration": 0.04}})
+    write_run(tmp_path, changes={(162, 32): {"delay": -0.05, "duration": 0.04}})
     done, _ = run(tmp_path)
     refused(done, "up32 moves nothing")
 
@@ -274,10 +274,10 @@ def test_source_near_a_coarse_threshold(tmp_path, distance, decided):
 
 @pytest.mark.parametrize("early, settled", [(0.01, True), (-0.01, False)])
 def test_step_output_settled_before_the_edge(tmp_path, early, settled):
-    # t20 rises after the move to below32 at 137 ns and crosses 0.9 VDD 10 ps before or after
-    # the moment that up32 reads its state, 0.5 ns ahead of its start at 147 ns
+    # t20 rises after the move to below32 at 152 ns and crosses 0.9 VDD 10 ps before or after
+    # the moment that up32 reads its state, 0.5 ns ahead of its start at 162 ns
     ready = START["up32"] - 0.5
-    write_run(tmp_path, changes={(137, 20): {"delay": ready - early - 0.9 - (137 + RAMP / 2)}})
+    write_run(tmp_path, changes={(152, 20): {"delay": ready - early - 0.9 - (152 + RAMP / 2)}})
     done, figures = run(tmp_path)
     if settled:
         assert done.returncode == 0
@@ -314,19 +314,19 @@ def shift(start, offset):
 @pytest.mark.parametrize("offset, kept", [(0.2, True), (0.3, False), (-0.3, True), (-0.4, False)])
 def test_edge_near_the_tolerance(tmp_path, offset, kept):
     # The 50 % crossing lies 50 ps after the ramp's start, and the limit is 0.3 ns from the start
-    write_run(tmp_path, edit=shift(147, offset))
+    write_run(tmp_path, edit=shift(162, offset))
     done, figures = run(tmp_path)
     if kept:
         assert done.returncode == 0
         assert figures["t_up32_ns"] == pytest.approx(0.9, abs=1e-4)
     else:
-        refused(done, "schedule mismatch in up32", "v(src) must rise at 147 ns")
+        refused(done, "schedule mismatch in up32", "v(src) must rise at 162 ns")
 
 
 def test_edge_of_the_wrong_sense_fails(tmp_path):
     def edit(controls):
         first, moves = controls["v(src)"]
-        controls["v(src)"] = (first, [(time, vt(62) - 3 * HALF if time == 47 else level) for time, level in moves])
+        controls["v(src)"] = (first, [(time, vt(62) - 3 * HALF if time == 52 else level) for time, level in moves])
     write_run(tmp_path, edit=edit)
     done, _ = run(tmp_path)
     refused(done, "schedule mismatch in up62", "must rise")
@@ -335,7 +335,7 @@ def test_edge_of_the_wrong_sense_fails(tmp_path):
 def test_second_edge_in_a_window_fails(tmp_path):
     def edit(controls):
         first, moves = controls["v(src)"]
-        controls["v(src)"] = (first, sorted(moves + [(125, vt(2) - HALF - 0.002)]))
+        controls["v(src)"] = (first, sorted(moves + [(140, vt(2) - HALF - 0.002)]))
     write_run(tmp_path, edit=edit)
     done, _ = run(tmp_path)
     refused(done, "schedule mismatch in down2", "v(src) moves by 2.000 mV")
@@ -627,12 +627,12 @@ def test_step_deck_on_a_lagged_bank(tmp_path):
     assert f"worst case {worst[1]} at t{worst[2]}" in report
 
     # Measure t32 in down32 with ngspice on the same raw file. The source crosses vt32 at
-    # 167.0500 ns and t32 last crosses 0.33 V at 169.5126 ns, so ngspice reads 2.4626 ns, and
+    # 182.0500 ns and t32 last crosses 0.33 V at 184.5126 ns, so ngspice reads 2.4626 ns, and
     # settle.py 2.4626 ns.
     deck = tmp_path / "measure.sp"
     deck.write_text("Settling of t32 after the down32 step\n.control\nset num_threads=1\nload step.raw\n"
-                    f"meas tran edge_time when v(src)={figures['vt32']} fall=1 from=166.5n to=187n\n"
-                    f"meas tran valid_time when v(t32)={0.1 * VDD} cross=last from=166.5n to=187n\n"
+                    f"meas tran edge_time when v(src)={figures['vt32']} fall=1 from=181.5n to=202n\n"
+                    f"meas tran valid_time when v(t32)={0.1 * VDD} cross=last from=181.5n to=202n\n"
                     "let settle_ns = (valid_time - edge_time) * 1e9\nprint settle_ns\n.endc\n.end\n")
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True,
                           env=dict(os.environ, OMP_NUM_THREADS="1"))

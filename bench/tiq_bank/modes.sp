@@ -8,6 +8,11 @@ Bank outputs in every resolution mode
 * 0.3 V further out on either side, so that each lower mode finds its whole span on the
 * grid. Over the five corners, sf, fs and tt with VDD from 3.0 V to 3.6 V, VT_1 stays above
 * V_lo - 0.10 V and VT_63 below V_hi + 0.26 V.
+* Tie every node to ground through 1 Tohm. On the laid-out bank's extraction at ff -40 C the
+* 3-bit sweep's first point found no operating point without it (gmin and source stepping both
+* failed at slice 44), and it adds a few picoamperes per node, nothing that a crossing or a
+* parked level can show.
+.option rshunt=1e12
 .param grid=5m
 .csparam grid={grid}
 .csparam near_lo={v_lo - 0.1}

@@ -41,14 +41,15 @@ bpoints listed 0 v = pwl(v(index), 0, 0,
 + 96, {low63 - 10 * pitch}, 97, {low63 + pitch}, 98, {low63 + 2 * pitch}, 99, {low63 + 3 * pitch}, 100, {low63 + 4 * pitch},
 + 101, {low63 + 5 * pitch}, 102, {low63 + 6 * pitch}, 103, {low63 + 7 * pitch}, 104, {low63 + 8 * pitch}, 105, {low63 + 9 * pitch})
 vsweep base listed 0
-* Give every step a window of 20 ns. The source moves one code to the start of down62,
-* fs_down and up2 5 ns ahead of them, and to below32 10 ns ahead of up32, outside any window.
+* Give every step a window of 20 ns. The source moves one code to the start of down62, fs_down,
+* up2 and up32 10 ns ahead of them, outside any window. Such a move crosses one threshold by half an
+* LSB and took 4.3 ns at ss 85 C on the laid-out bank, too long for the 5 ns it had before.
 vstep src base pwl(
 + 0 {lo} 2n {lo} 2.1n {hi} 22n {hi} 22.1n {above62}
-+ 27n {above62} 27.1n {below62} 47n {below62} 47.1n {above62} 67n {above62} 67.1n {hi}
-+ 72n {hi} 72.1n {lo} 92n {lo} 92.1n {below2} 97n {below2} 97.1n {above2}
-+ 117n {above2} 117.1n {below2} 137n {below2} 137.1n {below32} 147n {below32} 147.1n {above32}
-+ 167n {above32} 167.1n {below32} )
++ 32n {above62} 32.1n {below62} 52n {below62} 52.1n {above62} 72n {above62} 72.1n {hi}
++ 82n {hi} 82.1n {lo} 102n {lo} 102.1n {below2} 112n {below2} 112.1n {above2}
++ 132n {above2} 132.1n {below2} 152n {below2} 152.1n {below32} 162n {below32} 162.1n {above32}
++ 182n {above32} 182.1n {below32} )
 rsource src vin 100
 
 xbank vin en r1 r0
@@ -253,7 +254,7 @@ if failed = 0
   reset
 
 * run every step in one transient
-  tran 100p 187n 0 100p
+  tran 100p 202n 0 100p
   write step.raw v(src) v(vin) v(vdd)
 + v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12)
 + v(t13) v(t14) v(t15) v(t16) v(t17) v(t18) v(t19) v(t20) v(t21) v(t22) v(t23) v(t24)

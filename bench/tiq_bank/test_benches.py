@@ -386,8 +386,8 @@ def test_step_levels_half_an_lsb_from_the_thresholds(tmp_path):
     read = {k: figures[f"vt{k}"] for k in EXACT}
     half = (read[63] - read[1]) / 124
     true_half = (truth(63) - truth(1)) / 124
-    plateaus = {1: (1, -1), 12: (63, 1), 25: (62, 1), 37: (62, -1), 70: (63, 1), 82: (1, -1), 95: (2, -1),
-                107: (2, 1), 145: (32, -1), 157: (32, 1), 177: (32, -1)}
+    plateaus = {1: (1, -1), 12: (63, 1), 27: (62, 1), 42: (62, -1), 77: (63, 1), 92: (1, -1), 107: (2, -1),
+                122: (2, 1), 157: (32, -1), 172: (32, 1), 192: (32, -1)}
     levels = read_source(tmp_path, "step", plateaus)
     for (moment, (k, sign)), level in zip(plateaus.items(), levels):
         print(f"{moment} ns: {level:.9f} V, vt{k} {sign:+d} h")
