@@ -15,7 +15,8 @@ were built (no fresh review was held for these); findings Z1 to Z5 by the fresh 
 bench and layout plan, and P1 to P4, the repairs that the same review named in the generator and
 the studies; findings T1 to T3 while the benches were cut for the extracted bank, and C1 to C6
 while the mirror, the guard ring, the column and the guard-ring check were built (no fresh review
-was held for these two pieces of work). A row
+was held for these two pieces of work); findings L1 to L6 while the bank was laid out, and F1 to
+F5 by a fresh review of the bank's layout, its sign-off and the changes they made to the plan. A row
 whose part is not built yet names the part that will cover it, and that part stands on
 ``signoff/pending``.
 
@@ -110,6 +111,43 @@ Runs named below:
 * ``decoder-load``: the decoder's bench at ss 85 C and ss -40 C with 370 fF more on each group line
   (``build/dec_load``, scratch copies of the sign-off's run decks).
 
+* ``prim-15``: ``make signoff`` (two cores) with the laid-out bank ``tiq_bank`` among the cells and
+  the four layout faults planted in its GDS, on the first floorplan (commit 76b18c6): ``SIGNOFF
+  PASS``, the bank clean in drc, lvs, pex and lef (drc 69 s, lvs 100 s, pex 128 s for all 19
+  cells), 18 095 um2, 2837 fF of wiring; ``ring_removed`` printed ``guard ring missing``,
+  ``ring_spacing_cut`` failed ``drc:tiq_bank``, ``thermo_short`` failed ``lvs:tiq_bank`` (t31 and
+  t32 shorted) and ``standby_open`` failed ``lvs:tiq_bank`` (an unmatched net at S2's diffusion in
+  slice 32, (4.76, 278.52) um).
+* ``prim-15b``: the same on the floorplan with the rails lifted along their length (commit
+  bc50436): every check passed but lef, whose obstructions left two Metal5 pieces under a
+  TopMetal1 pin uncovered; after the fix ``signoff run signoff/primitives.toml --only lef``
+  passed 57 of 57.
+* ``klvs-bank``: ``make klvs`` on the bank, a match in 6.8 s on one core; ``klvs-15``: ``cargo test
+  --release --test klvs_primitives -- --nocapture`` on commit 76b18c6, two kit runs at a time
+  sharing one core, every cell a match in 7.3 s to 19.1 s.
+* ``budget-bank``: one ``signoff sim signoff/tiq_bank.toml transfer --schematic --corner tt
+  --samples 0 -D views=build/xbank`` on one core, where ``build/xbank/tiq_bank.spice`` is signoff's
+  rc extraction of the first floorplan (16 174 resistors): 269 CPU-s, DNL +0.035 / -0.072 LSB and
+  INL +0.119 / -0.005 LSB.
+* ``profile-bank``: the run deck of ``budget-bank`` in ngspice directly on one core, as extracted
+  (279 s), without the extraction's capacitors (161 s), without its resistors above 1 Mohm (249 s)
+  and without both (159 s) (``build/prof_bank``, scratch).
+* ``postsim-first``: every bank bench at the five corners on the first floorplan's extraction with
+  ``signoff sim ... -D views=build/xbank`` on six cores (``build/postsim``); runs of one bench took
+  180 s to 243 s (transfer), 69 s to 87 s (supply), 25 s to 43 s (parked), 62 s to 181 s (modes),
+  347 s to 442 s (step) and 423 s to 535 s (wake) of wall time, one core each.
+* ``rails``: ``bench/post/rails.py --without-bulk --each-slice`` on the extraction of the first
+  floorplan (``build/xbank``) and of the final one (``build/xbank_final``), with the hand
+  calculation of the straps, stacks and vin bus in *The comparator bank*, section Layout.
+* ``postsim-steps``: the step bench at the five corners (``build/postsim2_step``) and the modes
+  bench at ff -40 C with and without ``rshunt`` (``build/postsim2_modes``, ``build/modes_try``) on
+  the final floorplan's extraction.
+* ``postsim-15``: ``make postsim`` on commit 248e8bf (six cores): every bank bench at the five
+  corners on the final floorplan's extraction (``build/postsim``) and on the schematic
+  (``build/postsim_schematic``), both with the transfer's short form, written to
+  ``doc/tiq_bank_postsim.rst``; every row met on the extraction.
+* ``review-layout``: the fresh review's scripts and decks in ``/work/review15`` (scratch, not kept).
+
 .. list-table::
    :header-rows: 1
    :widths: 5 7 30 30 28
@@ -177,7 +215,11 @@ Runs named below:
      - S2's drain is its own diffusion, joined to g only by metal. The fault's damage script
        will remove every contact, or the Metal1, between S2's drain and g.
      - ``tests/slice_structure.rs`` checks that no two device diffusions of the selector touch.
-       The fault itself is not built yet (``ketiq:fault:standby_open``).
+       The ``standby_open`` entry of ``signoff/primitives.toml`` removes the three contacts on S2's
+       g side of slice 32 in the built bank and failed ``lvs:tiq_bank`` in run ``prim-15``, with an
+       unmatched net at S2's diffusion; ``signoff extract`` of a damaged ``tiq_slice32`` alone left
+       S2's terminal on a floating net of its own (a throwaway configuration, not kept).
+       ``checks/test_layout_faults.py`` checks that only slice 32 changes.
    * - R7
      - major
      - Planting ring_spacing_cut in the generator meets the generator's own rule check, so the
@@ -188,7 +230,8 @@ Runs named below:
        Act.b, 0.21 um drawn); the ``ring_spacing_cut`` entry of ``signoff/primitives.toml``,
        whose damage script moves the ring's bottom side of the built ``tiq_column_ring.gds`` to
        0.10 um from the column's Activ, failed drc at ``tiq_column_ring/Act.b`` in run
-       ``prim-14``. The entry moves to the bank's configuration with the bank's layout.
+       ``prim-14``. It now damages the ring cell of the built bank and failed ``drc:tiq_bank`` in
+       run ``prim-15``.
    * - R8
      - major
      - The plan took the exit status of ``signoff sim`` as the verdict before extraction,
@@ -205,7 +248,10 @@ Runs named below:
      - vin and the group lines run over the slices on Metal3 and Metal4; the budget counts the
        ring and the decoder.
      - The first slice is 18.62 um by 8 um, 148.96 um2 (run ``prim-rc``), so 63 slices take
-       about 9 400 um2. The bank's area row is not measured yet (``ketiq:stretch:area``).
+       about 9 400 um2. The laid-out bank is 34.19 um by 529.24 um, 18 095 um2, with the decoder
+       folded into three rows under the ring (run ``prim-15``, L1). The row of
+       ``signoff/tiq_bank.toml`` is judged once that configuration names the layout
+       (``ketiq:stretch:area``).
    * - R10
      - minor
      - A 0/1 missing-code figure has no spread at full yield, so the mismatch row might read as
@@ -553,8 +599,11 @@ Runs named below:
        projected sign-off of the laid-out bank, at least 40 min. ``.ci/run`` prints the stage
        minutes (run ``ci-bench``: the bank's sign-off on the schematic 13.5 min). The column
        cells cost 1.0 min of the primitives' sign-off (drc, lvs and pex, run ``prim-14``) and
-       16 s of kit LVS in ``cargo test`` (7.8 s and 8.2 s, run of commit f60cb76), against the 5 min they share with the bank's
-       ``make klvs``. Their wiring moves the bank's factor again (C3).
+       37 s of kit LVS in ``cargo test`` (17.7 s and 19.1 s, run ``klvs-15``), and the bank's
+       ``make klvs`` 6.8 s (run ``klvs-bank``), against the 5 min they share. Their wiring moves the
+       bank's factor again (C3): the laid-out bank's rows cost about 280 CPU-min for one sign-off
+       run (runs ``budget-bank`` and ``postsim-first``), so ``signoff/tiq_bank.toml`` holds them to
+       the schematic (F1). ``.ci/run`` prints the stage minutes of every landing (run ``ci-15``).
    * - Z2
      - serious
      - Six wake-ups in windows of 40 ns cost about 89 CPU-s on the extracted-slice bank before any
@@ -573,7 +622,10 @@ Runs named below:
        bisection on t_k to below 1 uV.
      - ``bench/tiq_bank/test_transfer.py::test_short_form_against_bisection`` in CI (k = 1, 32
        and 63 at tt on the schematic, off by -0.155, -0.078 and -0.123 mV against 0.25 mV); run
-       ``short-long``; the pmos_widened fault in every bank run.
+       ``short-long``; the pmos_widened fault in every bank run. On the laid-out bank the fault's
+       build rebuilds the layout as well and succeeds (a patched scratch copy wrote
+       ``tiq_bank.gds``), but its row is simulated on the schematic, as every row of the bank in
+       CI (F1).
    * - Z4
      - serious
      - The 1.09 ns of step margin were read with levels from a 2 mV pre-pass, which moves t_valid
@@ -587,7 +639,10 @@ Runs named below:
        between the slices. Each output of ``tiq_column`` carries 0.71 fF to 1.74 fF of its own
        wiring in the extraction of run ``xcolumn`` (under 5 fF, 1.2 fF by hand for the longest
        Metal2 run).
-       After extraction: the layout (``ketiq:bank:layout``).
+       After extraction (run ``postsim-15``, ``make postsim``): the step takes 6.68 ns to 9.10 ns
+       over the five corners, worst at ss 85 C against 8.58 ns on the schematic, so the wiring
+       between the slices costs 0.52 ns of the 1.42 ns left; each output carries 0.82 fF to
+       2.12 fF of its own wiring in the final floorplan's extraction.
    * - Z5
      - minor
      - A test that compared the inner-node reading with a bisection ran outside CI.
@@ -676,8 +731,10 @@ Runs named below:
        without them). At this cost the laid-out bank's sign-off would take several times its
        35 min.
      - None yet. The budget rows stay on ``signoff/pending`` with these figures; the bank's
-       benches and layout must be cut to fit before its sign-off can run in CI.
-     - Runs ``budget-column`` and ``profile-column``; ``ketiq:bank:layout:budget_*``.
+       benches and layout must be cut to fit before its sign-off can run in CI. On the laid-out
+       bank one transfer run costs 269 CPU-s, and 161 CPU-s without the extraction's capacitors.
+     - Runs ``budget-column``, ``profile-column``, ``budget-bank`` and ``profile-bank``;
+       ``ketiq:bank:layout:budget_*``.
    * - C4
      - serious
      - The column alone is fed at the middle of each 1 um Metal4 strap, about 22 ohm from either
@@ -690,7 +747,9 @@ Runs named below:
        slice, are to hold the drop near 2 mV. The short form's bracket rule must be judged again
        on the laid-out bank, because a threshold that moves with the sweep's history can still
        leave a bracket whose edge it lies near.
-     - Runs ``zoom-column`` and ``budget-column``; the bank's layout (``ketiq:bank:layout``).
+     - Runs ``zoom-column`` and ``budget-column``. On the laid-out bank, with the straps, the
+       transfer's short form found every output inside its coarse bracket at the five corners
+       (run ``postsim-15``).
    * - C5
      - major
      - Each group line of the column carries 239 fF to 367 fF of its own wiring, which the
@@ -699,7 +758,8 @@ Runs named below:
        the 2 ns limits.
      - None in the library's rows yet; the bank's extraction carries the lines' own wiring into
        every bank bench.
-     - Run ``decoder-load``; the bank's layout (``ketiq:bank:layout``).
+     - Run ``decoder-load``. The bank's wake-up on its own extraction, whose lines carry 257 fF
+       to 388 fF each, takes at most 10.78 ns against 20 ns (run ``postsim-15``).
    * - C6
      - minor
      - The vin bus must stay under 10 ohm from the middle of the column to its farthest slice.
@@ -707,3 +767,112 @@ Runs named below:
        values and 9.5 ohm at its highest. One extraction of the column alone (scratch, not
        kept) puts 5.15 ohm on the line between slice 32 and slice 1, against 5.24 ohm by hand.
      - ``tests/column.rs`` ``vin_bus_stays_under_ten_ohm``.
+   * - L1
+     - major
+     - The decoder in one row is 74.51 um wide, more than twice the column's ring (34.19 um), so
+       placed below the ring it would bring the bank to about 38 000 um2.
+     - The decoder is folded into three rows, D, B, then A beside C, 33.61 um by 24 um, with its
+       controls on Metal3 over all rows.
+     - Run ``prim-15`` (18 095 um2); the decoder's rows on its own extraction at the five corners,
+       slowest edge 0.35 ns to 0.57 ns and last-line delay 0.57 ns to 0.90 ns, as in one row
+       (``signoff sim signoff/primitives.toml decoder_edges``, ``build/dec_edges``).
+   * - L2
+     - major
+     - The folded decoder's two vdd rails lie in separate wells with no metal between them, so the
+       kit's LVS deck found the middle row's well as a net of its own and the bank did not match.
+     - A Metal1 strap at the decoder's right end, beside the narrower lower rows, joins the vdd
+       rails; the vss rails meet through the substrate.
+     - Runs ``klvs-15`` (``tiq_decoder``) and ``klvs-bank``.
+   * - L3
+     - major
+     - On the bank the guard-ring check found the decoder's taps below the column after
+       ``ring_removed`` and said the ring was open, so the fault, which must print ``guard ring
+       missing``, was not caught.
+     - The check calls the ring missing when p-tap lies beside one side of the column or none, and
+       open when it lies beside two or more with a gap.
+     - ``checks/test_ring_faults.py`` ``test_bank_ring_removed_is_missing``;
+       ``checks/test_guard_ring.py`` cases ``bottom_only``, ``corners_only`` and
+       ``left_top_removed`` (F5); run ``prim-15``.
+   * - L4
+     - minor
+     - The LEF listed every metal shape of the bank as a pin or an obstruction, 382 kB.
+     - Pins are the labelled shapes, and each metal has one obstruction over its extent less the
+       pins (19 kB).
+     - ``emit::lef::tests::cut_out_leaves_the_holes_open``; ``make check-lef``; signoff's lef.
+   * - L5
+     - serious
+     - The step bench moved the source one code, across VT_63 by half an LSB, 5 ns ahead of
+       fs_down. On the laid-out bank at ss 85 C t63 took 4.3 ns to rise, so settle.py refused the
+       case as not settled and t_step was not measured (runs ``postsim-first`` and the first run
+       on the final floorplan).
+     - Each such move now comes 10 ns ahead of its case, which lengthens the transient from
+       187 ns to 202 ns.
+     - Run ``postsim-steps`` (9.10 ns at ss 85 C); ``bench/post/test_settle.py`` on the new
+       schedule; run ``postsim-15``.
+   * - L6
+     - major
+     - On the laid-out bank at ff -40 C the modes bench found no operating point at the first
+       point of its 3-bit sweep (gmin and source stepping failed at slice 44), so both modes rows
+       were not measured.
+     - The modes deck ties every node to ground through 1 Tohm (``rshunt``), a few picoamperes per
+       node; more Newton and stepping iterations did not help.
+     - Runs ``postsim-steps`` and ``postsim-15``.
+   * - L7
+     - minor
+     - signoff's extraction feeds each supply at one pin, the bottom one of each TopMetal1 strap,
+       so the simulated drop toward the top slices includes up to 0.6 ohm of strap that the two
+       fed ends would halve. signoff's vss network also differs from Magic's own rc netlist of the
+       same run (8153 against 11 406 resistors, 3.443 against 3.879 ohm to the nearest terminal).
+     - None: the drop is pessimistic, and the extraction is the tool's. Where it matters, the
+       figures name the extraction they come from.
+     - Run ``rails``.
+   * - F1
+     - critical
+     - The bank's rows are held to the schematic in CI although the layout exists, so no row, the
+       pmos_widened fault and the area row are held on the layout in CI; the pending reasons still
+       said that the layout was not built.
+     - The layout is signed off in ``signoff/primitives.toml`` (drc, lvs, pex and lef) with the four
+       layout faults planted in its GDS, ``make klvs`` and ``make check-lef`` run in CI, and
+       ``make postsim`` runs every bench on the layout's extraction outside CI. The pending reasons
+       name the cost: one sign-off run of the rows on the extraction takes about 280 CPU-min,
+       about 140 min on two cores against 35 min for the bank's sign-off and 60 min for CI. The
+       specification's limits and signoff stay as they are; the rows move onto the layout when
+       the budget rows are met.
+     - ``ketiq:bank:layout`` and ``ketiq:bank:layout:budget_*``; runs ``budget-bank``,
+       ``postsim-first`` and ``postsim-15``.
+   * - F2
+     - major
+     - Each rail of the column reached TopMetal1 only through its 1 um Metal4 strap: 6.4 ohm by hand
+       for an inner rail and 16.4 ohm for the outer half-rails, and 25.9 ohm from the vdd pin to
+       slice 63's farthest terminal on the extraction; VT_63 fell 2.5 mV to 3.5 mV against the
+       schematic.
+     - Via stacks along each rail's free length under its own strap, joined by one Metal5 bar per
+       rail with TopVia1 all along: 1.1 ohm by hand for an inner vdd rail and 2.3 ohm for the
+       outer one. The TopMetal1 straps themselves give 0.151 ohm (vdd) and 0.141 ohm (vss) from
+       both ends to the middle rail, and 0.176 and 0.164 ohm at the highest values.
+     - Run ``rails``: 13.9 ohm (vdd) and 19.1 ohm (vss) from the bottom pin to the farthest device
+       terminal on the final floorplan, most of it each device's own contacts. In run
+       ``postsim-15`` no threshold moves by more than 1.0 mV against the schematic, within the
+       two short-form readings. The limit read on the extraction stays open
+       (``ketiq:bank:layout:resistance``).
+   * - F3
+     - minor
+     - The decoder's bench loads each group line with its selectors only, while each line carries
+       257 fF to 388 fF of its own wiring and about 150 ohm in the bank.
+     - None in the decoder's bench: the bank's wake-up on its extraction carries the lines' wiring.
+     - Run ``postsim-15`` (wake-up at most 10.78 ns); C5.
+   * - F4
+     - minor
+     - Each metal's obstruction covered the pins of the metals next to it, so no via could reach
+       en, r1 and r0 from Metal4, and the vss pin on the ring lay under Metal1 and Metal2
+       obstructions.
+     - A pin is left open on the metals next to it wherever they hold no metal over it.
+     - ``emit::lef::tests::pins_stay_open_on_the_metals_next_to_them``; signoff's lef, which
+       failed a first version of this fix (run ``prim-15b``).
+   * - F5
+     - minor
+     - The guard-ring check's new rule had no case just past its limit (two sides) and none with
+       no side.
+     - Cases with the bottom side alone, the corners alone and two sides.
+     - ``checks/test_guard_ring.py`` ``test_damaged_ring_fails`` (``bottom_only``,
+       ``corners_only``, ``left_top_removed``).

@@ -335,10 +335,12 @@ every coupling included, under the bank's 5 fF.
 Primitive cells in sign-off
 ---------------------------
 
-The sign-off run ``prim-14`` of *Design review* (``make signoff``, two cores) ended ``SIGNOFF
-PASS`` with every cell below clean in drc, lvs, pex and lef, and with both ring faults caught. The
-kit's KLayout LVS deck matched each of them in ``cargo test --release --test klvs_primitives --
---nocapture`` of commit f60cb76, two kit runs at a time, which printed the times below.
+The sign-off runs ``prim-14`` and ``prim-15`` of *Design review* (``make signoff``, two cores)
+ended ``SIGNOFF PASS`` with every cell below clean in drc, lvs, pex and lef; in ``prim-15`` the
+laid-out bank ``tiq_bank`` is signed off beside them, with the four layout faults caught in its
+GDS. The kit's KLayout LVS deck matched each cell in ``cargo test --release --test klvs_primitives
+-- --nocapture`` (run ``klvs-15``, two kit runs at a time sharing one core), which printed the
+times below, and ``make klvs`` matched the bank in 6.8 s.
 
 .. list-table::
    :header-rows: 1
@@ -352,30 +354,40 @@ kit's KLayout LVS deck matched each of them in ``cargo test --release --test klv
      - 53.54 um by 4.21 um, 225 um2
      - 5 units and 2 dummies (12 gates)
      - 25.3 fF
-     - match, 3.8 s
+     - match, 8.7 s
    * - mirror_p1x4
      - 54.10 um by 6.36 um, 344 um2
      - 5 units and 2 dummies (12 gates)
      - 33.6 fF
-     - match, 3.6 s
+     - match, 8.5 s
    * - ring_p_demo
      - 4.29 um by 5.64 um, 24 um2
      - 1
      - 1.2 fF
-     - match, 3.5 s
+     - match, 8.0 s
    * - tiq_column
      - 33.19 um by 504 um, 16 728 um2
      - 693 (63 slices of 11)
      - 2413 fF
-     - match, 7.8 s
+     - match, 17.7 s
    * - tiq_column_ring
      - 34.19 um by 505.24 um, 17 274 um2
      - 693
      - 2430 fF
-     - match, 8.2 s
+     - match, 19.1 s
+   * - tiq_decoder
+     - 33.61 um by 24 um, 807 um2, three rows
+     - 34
+     - 109 fF
+     - match, 8.5 s
+   * - tiq_bank
+     - 34.19 um by 529.24 um, 18 095 um2
+     - 727
+     - 2837 fF
+     - match in ``make klvs``, 6.8 s
 
-``tiq_column_ring`` takes 86 % of the bank's 20 000 um2 target, which leaves 2726 um2 for the
-decoder (596 um2 alone), its taps and the bank's wiring and straps.
+``tiq_column_ring`` takes 86 % of the bank's 20 000 um2 target, and the laid-out bank 90 %, with
+the decoder folded into three rows below the ring.
 
 Characterisation
 ----------------
@@ -383,7 +395,8 @@ Characterisation
 The rows below are the library's own, in ``signoff/primitives.toml``. The figures come from
 the sign-off run ``signoff run signoff/primitives.toml`` on the layouts extracted for R and C
 (report in ``build/signoff/primitives/spec/values.csv``), which ended ``SIGNOFF PASS``; the
-mirror rows come from run ``prim-14`` of *Design review*.
+mirror rows come from run ``prim-14`` of *Design review*, and the decoder's rows from its three-row
+layout (``signoff sim signoff/primitives.toml decoder_edges``, run folder ``build/dec_edges``).
 
 .. list-table::
    :header-rows: 1
@@ -457,14 +470,14 @@ mirror rows come from run ``prim-14`` of *Design review*.
      - 0.442
      - 0.567
      - 0.348
-     - 0.460
+     - 0.459
    * - en to the midpoint of the last line, ns (tiq_decoder)
      - at most 2
-     - 0.717
-     - 0.723
-     - 0.901
-     - 0.575
-     - 0.729
+     - 0.716
+     - 0.722
+     - 0.900
+     - 0.574
+     - 0.728
    * - ratio error at 10 uA, output at the diode's voltage, % (mirror_n1x4)
      - -1 to 1
      - -0.0010

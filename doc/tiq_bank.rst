@@ -175,6 +175,42 @@ column's Metal4 strap; the decoder's rails are lifted by stacks of their own.
      - TopMetal1
      - the straps' first and last 2 um at the bottom and top edges; vss also on the ring's Metal1
 
+The resistances below were worked by hand from the drawn widths with the kit's typical extraction
+values (Metal4 88 mohm/sq, TopMetal1 18 mohm/sq, Via1 to Via4 9 ohm and TopVia1 2.2 ohm a cut) and
+read from the bank's extraction with ``bench/post/rails.py`` (run ``rails`` of *Design review*),
+which gives the resistance from each net's port to every device terminal on it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - By hand
+     - On the extraction
+   * - vdd and vss TopMetal1 strap, fed at both ends, to the middle rail
+     - 0.151 ohm and 0.141 ohm (0.176 and 0.164 at the highest values)
+     - 0.0188 ohm per 16 um of strap against 0.0183 by hand; signoff's extraction feeds the
+       strap at its bottom pin only
+   * - lift of an inner vdd rail, from its strap to the Metal1 rail
+     - 1.1 ohm (34 cuts of each via and 34 TopVia1); 6.4 ohm on the first floorplan
+     - 4.500 ohm for Via1 to Via3 and 1.868 ohm for the rest on the first floorplan, as by hand
+   * - vdd from the pin to the farthest device terminal
+     - \-
+     - 13.9 ohm (slice 63), 25.9 ohm on the first floorplan; each device's own contacts
+       (17 ohm a contact) take most of it
+   * - vss from the pin to the farthest device terminal
+     - \-
+     - 19.1 ohm (slice 22); a single 17 ohm contact of a 0.5 um nmos takes most of it
+   * - vin feed and line, from the pin to the stub of the top slice
+     - 5.3 ohm (0.14 ohm of feed and 5.15 ohm of 4.2 um line)
+     - \-
+   * - vin from the pin to the farthest S1 terminal
+     - 10.6 ohm, of which 5.3 ohm is the slice's own stub
+     - 11.8 ohm (slice 63); 4.9 ohm to slice 32
+
+The straps meet the 0.2 ohm of the specification, and the vin bus its 10 ohm, but the figures read
+to a device on the extraction hold each rail's own lift and each slice's own stub and contacts,
+and stay open on ``signoff/pending`` (``ketiq:bank:layout:resistance``).
+
 Testbenches
 -----------
 
@@ -329,6 +365,19 @@ extracted-slice bank. The long lines, rails and straps join every slice in one m
 fill-in grows four times and its factor time nine times, and the coupling capacitors account for
 about half of it (finding C3). At this cost the bank's benches do not fit the sign-off's 35 min,
 and they must be cut, or the bank's netlist made cheaper, before the bank's sign-off can run in CI.
+
+The laid-out bank's own extraction holds 16 174 resistors on the first floorplan. One transfer
+run on it costs 269 CPU-s at tt on one core with KLU (run ``budget-bank``), 12.6 times the
+schematic, and 161 CPU-s of that remain without the extraction's capacitors, which a DC sweep does
+not need (run ``profile-bank``). A whole run of the benches at the five corners took 180 s to
+243 s for each transfer, 347 s to 442 s for each step and 423 s to 535 s for each wake-up (run
+``postsim-first``), so one sign-off run of ``signoff/tiq_bank.toml`` on the layout, with its 40
+mismatch samples and the pmos_widened fault, would cost about 280 CPU-min, about 140 min on two
+cores against the 35 min of its budget and the 60 min of CI. ``signoff/tiq_bank.toml`` therefore
+holds every row to the schematic, and ``signoff/primitives.toml`` signs off the bank's layout
+(drc, lvs, pex and lef) with the four layout faults planted in its GDS; ``make postsim`` runs the
+benches on the laid-out bank outside CI for the datasheet. ``ketiq:bank:layout`` and the budget
+rows stand on ``signoff/pending`` until the bank's runs fit.
 
 On the column alone each supply is fed at the middle of its 1 um Metal4 strap, about 22 ohm from
 either end, and the bank's own current (2.1 mA at tt with vin at 1.11 V) holds t7 and t8 at 17 mV to

@@ -11,9 +11,9 @@ slice k. The committed design point spans 1.00 V to 1.90 V (an LSB of 14.06 mV i
 with comparators 1.25 um long, whose smaller device is 2 um wide, and S1 is a transmission gate
 of 6 um per device in three fingers. The *Speed of the bank* study chose this point.
 
-The bank is built today as a schematic, ``views/tiq_bank.spice``. Its layout is not drawn yet,
-so every figure below is taken before the bank's extraction, on the schematic and on the
-extracted-slice bank.
+The bank is delivered as its schematic, ``views/tiq_bank.spice``, and its layout, whose abstract
+is ``views/tiq_bank.lef``; ``ketiq gen`` writes the GDS. The figures below are taken on the
+schematic, on the extracted-slice bank and on the laid-out bank's own extraction.
 
 Ports
 -----
@@ -94,17 +94,18 @@ so every node sits at a rail and only leakage flows.
 Resolution decoder
 ------------------
 
-The decoder ``tiq_decoder`` is one row cell of static CMOS gates drawn from the library's hv
-devices, all 0.45 um long. Each group has a gate (an inverter for A, an OAI21 for B, a NAND2 for
+The decoder ``tiq_decoder`` is three rows of static CMOS gates drawn from the library's hv
+devices, all 0.45 um long, 33.61 um by 24 um under the column's guard ring. Each group has a gate (an inverter for A, an OAI21 for B, a NAND2 for
 C and a NAND3 for D, with 2 um devices), a driver for the true line and a driver for the
 complement line, which the true line drives. Each driver is an nmos of three 2 um fingers and a
-pmos of six. The cell is 596 um2. Because the complement follows the true line, a waking slice
+pmos of six. The cell is 807 um2. Because the complement follows the true line, a waking slice
 has S1 closed about 0.15 ns to 0.2 ns before S2 opens, and for that time vin sees S1 and S2 in
 series to vss (design review B5).
 
 With every line loaded by the switches of its group (32 slices on D) and en stepped with 100 ps
-edges, the extracted decoder gives these figures (``signoff run signoff/primitives.toml`` on the
-committed point, whose S1 of three fingers loads the lines, ``decoder_edges`` bench):
+edges, the extracted decoder gives these figures (``signoff sim signoff/primitives.toml
+decoder_edges`` on the committed point, whose S1 of three fingers loads the lines, run folder
+``build/dec_edges``):
 
 .. list-table::
    :header-rows: 1
@@ -128,8 +129,20 @@ committed point, whose S1 of three fingers loads the lines, ``decoder_edges`` be
      - 0.72 ns
      - 0.72 ns
      - 0.90 ns
-     - 0.58 ns
+     - 0.57 ns
      - 0.73 ns
+
+Layout
+------
+
+The bank is 34.19 um by 529.24 um (18 095 um2): the 63 slices at an 8 um pitch inside a p-tap
+guard ring to vss, with the decoder below the ring. vin enters on Metal4 at the left edge, at the
+middle of the column; en, r1 and r0 on Metal3 at the decoder's left; t1 to t63 on Metal2 at the
+right edge, t_k centred at y = 28.67 + 8 (k - 1) um; vdd and vss on TopMetal1 straps over the whole
+bank, vdd over x 0 to 15.73 um and vss over x 17.37 um to 34.19 um, each to be fed at both ends.
+Every output carries 0.82 fF to 2.12 fF of its own wiring on the extraction, beside the 20 fF
+load of the benches, and each group line 257 fF to 388 fF. *The comparator bank*, section Layout,
+gives the floorplan and the resistances of the straps and the vin bus.
 
 Figures before extraction
 -------------------------
@@ -160,6 +173,28 @@ most 0.004 LSB.
 
    DNL and INL against code at ff -40 C, the corner of the largest INL, on the schematic before
    extraction (``make presim``, long form).
+
+Figures after extraction
+------------------------
+
+The tables below hold the same rows on the laid-out bank, extracted whole by signoff with wire
+resistance and capacitance (16 174 resistors and every coupling capacitor), and the shift of
+each figure against the schematic read the same way. They were written by ``make postsim``
+(run ``postsim-15`` of *Design review*), which runs the six benches at the five corners on the
+extraction (``build/postsim``) and on the schematic (``build/postsim_schematic``). Both use the
+transfer's short form, which reads each threshold within 0.25 mV, so a shift under 0.5 mV lies
+within the reading. These runs are not part of CI, whose sign-off of the bank holds the rows to
+the schematic (*The comparator bank*, section Extracted-slice bank and budgets).
+
+.. include:: tiq_bank_postsim.rst
+
+Every row is met after extraction at the five corners. No threshold moves by more than 1.0 mV,
+the largest INL grows by at most 0.051 LSB to +0.397 LSB at ss 85 C, and the DNL hardly changes.
+The step takes 0.31 ns to 0.52 ns longer, 9.10 ns at ss 85 C against the 10 ns limit, which is
+what the vin bus and the outputs' own wiring cost. The wake-up takes 0.8 ns to 1.3 ns longer,
+because the group lines carry 257 fF to 388 fF of wiring each. The modes row's bound grows to
+0.64 LSB to 0.81 LSB: with fewer slices active the bank draws less current, so the drop on the
+rails, and with it each threshold, differs between the modes by up to about half an LSB.
 
 The mismatch row, with the 40 fixed-seed samples of ``signoff run signoff/tiq_bank.toml`` at
 tt, found 39 of the 40 samples free of missing codes on the schematic (clean-clone CI of commit
