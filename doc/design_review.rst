@@ -146,7 +146,7 @@ Runs named below:
   corners on the final floorplan's extraction (``build/postsim``) and on the schematic
   (``build/postsim_schematic``), both with the transfer's short form, written to
   ``doc/tiq_bank_postsim.rst``; every row met on the extraction.
-* ``review-layout``: the fresh review's scripts and decks in ``/work/review15`` (scratch, not kept).
+* ``review-layout``: the fresh review's scripts and decks, in a scratch folder outside the repository (not kept).
 
 .. list-table::
    :header-rows: 1

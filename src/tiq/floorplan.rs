@@ -15,10 +15,8 @@ use crate::units::{fmt_um, Nm};
 pub const VIN_FEED: Nm = 4000;
 /// Length of the vin pin at the left edge.
 pub const VIN_PIN: Nm = 1000;
-/// Metal5 bar that lifts each rail of the column from its Metal4 strap to a TopMetal1 strap: its
-/// height, and its reach past the Metal4 strap under the TopMetal1.
+/// Height of the Metal5 bar that lifts each rail of the column to its TopMetal1 strap.
 pub const LIFT_HEIGHT: Nm = 1500;
-pub const LIFT_REACH: Nm = 4000;
 /// Length of each supply's TopMetal1 pin at both ends of its strap.
 pub const SUPPLY_PIN: Nm = 2000;
 /// Inset of a decoder rail's via stack from the rail's edges, which keeps its wide landings
