@@ -147,6 +147,11 @@ Runs named below:
   (``build/postsim_schematic``), both with the transfer's short form, written to
   ``doc/tiq_bank_postsim.rst``; every row met on the extraction.
 * ``review-layout``: the fresh review's scripts and decks, in a scratch folder outside the repository (not kept).
+* ``ci-15``: ``.ci/run`` on a clean clone of commit e634079 with an empty HOME, pinned to two cores,
+  with other runs on the machine: 39.1 min in all (install 0.4, build 0.8, cargo test 2.1, pytest
+  3.9, floating gates 0.3, guard ring 0.0, kit lvs 0.2, lef 0.0, sizing 0.4, design point 2.7,
+  primitives' sign-off 6.0 with the bank's drc, lvs, pex, lef and four faults, bank's sign-off 22.1
+  on the schematic with the mismatch row at 0.975 and pmos_widened caught at 1.34 to 1.39 LSB).
 
 .. list-table::
    :header-rows: 1

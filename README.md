@@ -91,7 +91,7 @@ Sizes take a unit (`2.2u`, `450n`) or are given in nanometres, and a size that b
 
 The last line of the output is the verdict. Only a last line that begins `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`, `PARTIAL`, `FAIL` and `ERROR` are not, and `make signoff` fails on each of them.
 
-`signoff run signoff/tiq_bank.toml` runs the bank's benches in `bench/tiq_bank` (transfer, supply, parked, modes, step and wake) at the five corners, the 40 mismatch samples of the transfer bench at tt, and the planted fault `faults/pmos_widened.patch`, which must make `dnl6_max` fail. Each row is held to the schematic and stands in `signoff/pending`, because one run of the benches on the laid-out bank's extraction costs several times the CI budget; `make postsim` runs them on it outside CI. `make signoff-bank` runs it and prints its minutes; it took 13.5 min on two cores in the clean-clone CI of commit 2ec78ec.
+`signoff run signoff/tiq_bank.toml` runs the bank's benches in `bench/tiq_bank` (transfer, supply, parked, modes, step and wake) at the five corners, the 40 mismatch samples of the transfer bench at tt, and the planted fault `faults/pmos_widened.patch`, which must make `dnl6_max` fail. Each row is held to the schematic and stands in `signoff/pending`, because one run of the benches on the laid-out bank's extraction costs several times the CI budget; `make postsim` runs them on it outside CI. `make signoff-bank` runs it and prints its minutes; it took 22.1 min on two cores in the clean-clone CI of commit e634079.
 
 `make presim` runs every bench of the bank at the five corners with `signoff sim --schematic --samples 0`, on its schematic (folder `build/presim`) and on the extracted-slice bank (folder `build/presim_xslices`), with the transfer's long form, and writes the datasheet's pre-extraction tables `doc/tiq_bank_presim.rst` and plot. It runs outside CI and exits 1 when a row is missed, pending or not. `make postsim` extracts the laid-out bank whole with wire resistance and capacitance (`build/xbank`), runs the same benches with the transfer's short form on it (folder `build/postsim`) and on the schematic (folder `build/postsim_schematic`), and writes `doc/tiq_bank_postsim.rst`, the laid-out bank's table with its differences from the schematic at each corner. Like `make presim`, it runs outside CI and exits 1 when a row is missed. `python3 bench/post/rails.py build/xbank/tiq_bank.spice` then prints the resistance from the vdd, vss and vin ports to their farthest and nearest device terminals on that extraction, with the slice of each (`--without-bulk` leaves out the body terminals, `--each-slice` adds every slice's own). `make crossings` runs the transfer bench at the 28 conditions of `bench/tiq_bank/crossings.toml` and the step and wake benches at the slow ones with 3.0 V (`bench/tiq_bank/crossings_slow.toml`). signoff runs the post scripts as `python3` from PATH, so the Makefile puts `build/venv/bin` first; when you run `signoff sim` by hand, do the same, because `settle.py` needs spicelib.
 
