@@ -15,7 +15,7 @@ were built (no fresh review was held for these); findings Z1 to Z5 by the fresh 
 bench and layout plan, and P1 to P4, the repairs that the same review named in the generator and
 the studies; findings T1 to T3 while the benches were cut for the extracted bank, and C1 to C6
 while the mirror, the guard ring, the column and the guard-ring check were built (no fresh review
-was held for these two pieces of work); findings L1 to L6 while the bank was laid out, and F1 to
+was held for these two pieces of work); findings L1 to L7 while the bank was laid out, and F1 to
 F5 by a fresh review of the bank's layout, its sign-off and the changes they made to the plan. A row
 whose part is not built yet names the part that will cover it, and that part stands on
 ``signoff/pending``.
