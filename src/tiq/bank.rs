@@ -19,6 +19,16 @@ pub fn ports() -> Vec<String> {
     names
 }
 
+/// Direction and use of a bank port: the supplies, the outputs t1 to t63, and the inputs.
+pub fn port_kind(port: &str) -> (Direction, PortUse) {
+    match port {
+        "vdd" => (Direction::Inout, PortUse::Power),
+        "vss" => (Direction::Inout, PortUse::Ground),
+        p if p.starts_with('t') => (Direction::Output, PortUse::Signal),
+        _ => (Direction::Input, PortUse::Signal),
+    }
+}
+
 /// The bank's net of each port of slice k: vin, its group's lines, its output and the supplies.
 pub fn slice_nets(k: usize) -> Vec<(String, String)> {
     let (sel, selb) = LINES[group_of(k)];
@@ -36,12 +46,7 @@ pub fn schematic(name: &str, decoder: Arc<Cell>, slices: &[Arc<Cell>]) -> Result
     }
     let mut cell = Cell::new(name);
     for port in ports() {
-        let (direction, usage) = match port.as_str() {
-            "vdd" => (Direction::Inout, PortUse::Power),
-            "vss" => (Direction::Inout, PortUse::Ground),
-            p if p.starts_with('t') => (Direction::Output, PortUse::Signal),
-            _ => (Direction::Input, PortUse::Signal),
-        };
+        let (direction, usage) = port_kind(&port);
         cell.port(&port, direction, usage);
     }
 

@@ -2,7 +2,7 @@
 
 use std::sync::Arc;
 
-use crate::cell::{Cell, Direction, PortUse, Shape};
+use crate::cell::{Cell, Shape};
 use crate::error::{Error, Result};
 use crate::geom::{bbox, Point, Rect, Transform};
 use crate::prim::column::{via_array, Drawn};
@@ -35,15 +35,6 @@ const JOINT_MARGIN: Nm = 1200;
 const JOINT_STEP: Nm = 50;
 /// Metal2 above and below the Via1 of a joint, which gives the pad the least Metal2 area.
 const PAD_EXTRA: Nm = 155;
-
-fn port_kind(port: &str) -> (Direction, PortUse) {
-    match port {
-        "vdd" => (Direction::Inout, PortUse::Power),
-        "vss" => (Direction::Inout, PortUse::Ground),
-        p if p.starts_with('t') => (Direction::Output, PortUse::Signal),
-        _ => (Direction::Input, PortUse::Signal),
-    }
-}
 
 /// Every port of a child on the parent net of the same name.
 fn same_names(cell: &Cell) -> Vec<(&str, &str)> {
@@ -171,7 +162,7 @@ pub fn bank_layout(name: &str, ring: Arc<Cell>, decoder: Arc<Cell>) -> Result<Ce
 
     let mut cell = Cell::new(name);
     for port in bank::ports() {
-        let (direction, usage) = port_kind(&port);
+        let (direction, usage) = bank::port_kind(&port);
         cell.port(&port, direction, usage);
     }
     let ring_at = Transform::translate(0, ring_y);
