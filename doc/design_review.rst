@@ -881,3 +881,9 @@ Runs named below:
      - Cases with the bottom side alone, the corners alone and two sides.
      - ``checks/test_guard_ring.py`` ``test_damaged_ring_fails`` (``bottom_only``,
        ``corners_only``, ``left_top_removed``).
+   * - D1
+     - minor
+     - The datasheet left unnamed the vin source of the step and wake benches, the endpoint fit at
+       each corner, the tables' lack of mismatch and the parked current's pin.
+     - Each condition named beside its figure.
+     - None: words only.

@@ -238,7 +238,7 @@ VDD/2, never at an inner node, so an output of the wrong polarity counts as a mi
      - i6_ma, i4_ma, i4_ratio_pct, i6_peak_ma
    * - parked
      - en low, vin at 0 V, mid-range and VDD, each with a sweep of r0 inside r1 over both levels
-     - i_parked_ua, with the vin and r1 r0 of the worst case
+     - i_parked_ua (the vdd pin), with the vin and r1 r0 of the worst case
    * - modes
      - 6-bit mode from V_lo - 0.1 V to V_hi + 0.1 V in 5 mV steps (0.3 V wider on each side when
        an end threshold lies within two steps of the window's end), then each lower mode on the

@@ -26,7 +26,7 @@ Ports
      - Description
    * - vin
      - input
-     - analog input, nominal range 1.00 V to 1.90 V
+     - analog input, nominal range 1.00 V to 1.90 V, driven through at most 100 ohm
    * - en
      - input
      - high to run, low to park every slice
@@ -155,9 +155,14 @@ so it holds no wiring between the slices. They were written by ``make presim``, 
 -D transfer=transfer_long`` into ``build/presim`` and, with ``-D views=build/xslices``, into
 ``build/presim_xslices`` (run ``presim-2`` of *Design review*). The linearity comes from the
 transfer's long form, which reads every threshold on its output within 0.31 uV. The step and
-wake levels come from thresholds read within 25 uV.
+wake levels come from thresholds read within 25 uV. Both benches drive vin through 100 ohm with
+100 ps edges and load every output with 20 fF, and a larger source resistance lengthens the step
+and the wake-up.
 
 .. include:: tiq_bank_presim.rst
+
+The parked current is that of the vdd pin, and the leakage from vin into the parked selectors is
+not in it.
 
 The full-scale step up sets the step time at every corner, with t63 the last output to settle,
 and a wake-up with vin at the centre of code 62 sets the wake-up time. At ss 85 C the step takes
@@ -196,9 +201,14 @@ because the group lines carry 257 fF to 388 fF of wiring each. The modes row's b
 0.64 LSB to 0.81 LSB: with fewer slices active the bank draws less current, so the drop on the
 rails, and with it each threshold, differs between the modes by up to about half an LSB.
 
+Each corner's linearity is taken after its own endpoint fit. The thresholds move with process and
+temperature (the fit's LSB runs from 12.40 mV to 15.65 mV over the five corners), so the gain and
+offset must be measured at the temperature and supply of use.
+
 The mismatch row, with the 40 fixed-seed samples of ``signoff run signoff/tiq_bank.toml`` at
 tt, found 39 of the 40 samples free of missing codes on the schematic (clean-clone CI of commit
-2ec78ec). The transfer at 3.0 V and 3.6 V and at the sf and
+2ec78ec). The DNL and INL tables are taken without device mismatch, and the mismatch samples are
+judged for missing codes alone. The transfer at 3.0 V and 3.6 V and at the sf and
 fs corners is summarised in *The comparator bank*, section Corners beyond the five: four of the
 28 conditions miss by INL, each away from 3.3 V. The 5-, 4- and 3-bit linearity in their own LSB
 and the current against vin are not reported yet.
