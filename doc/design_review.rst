@@ -15,8 +15,9 @@ were built (no fresh review was held for these); findings Z1 to Z5 by the fresh 
 bench and layout plan, and P1 to P4, the repairs that the same review named in the generator and
 the studies; findings T1 to T3 while the benches were cut for the extracted bank, and C1 to C6
 while the mirror, the guard ring, the column and the guard-ring check were built (no fresh review
-was held for these two pieces of work); findings L1 to L7 while the bank was laid out, and F1 to
-F5 by a fresh review of the bank's layout, its sign-off and the changes they made to the plan. A row
+was held for these two pieces of work); findings L1 to L7 while the bank was laid out; F1 to
+F5 by a fresh review of the bank's layout, its sign-off and the changes they made to the plan; and
+D1 and E1 from reports on the datasheet and on the bank's DRC (no fresh review was held for these). A row
 whose part is not built yet names the part that will cover it, and that part stands on
 ``signoff/pending``.
 
@@ -152,6 +153,12 @@ Runs named below:
   3.9, floating gates 0.3, guard ring 0.0, kit lvs 0.2, lef 0.0, sizing 0.4, design point 2.7,
   primitives' sign-off 6.0 with the bank's drc, lvs, pex, lef and four faults, bank's sign-off 22.1
   on the schematic with the mismatch row at 0.975 and pmos_widened caught at 1.34 to 1.39 LSB).
+* ``drc-24``: on the bank of commit 09a041e, the kit's ``run_drc.py --table=metaln`` in deep and in
+  flat mode gave no marker; a KLayout Python reading of Mn.e on the merged shapes of every cell
+  (scratch, not kept) found 31 spaces of 0.22 um on the bank's Metal4 and none elsewhere, and the
+  same reading found none on the bank after the fix. The deck's Mn.e, rebuilt in KLayout Python on
+  two rectangles 0.22 um apart over 1.1 um, marks a 0.3 um line beside a 1 um one in either order
+  and not two wide ones.
 
 .. list-table::
    :header-rows: 1
@@ -887,3 +894,15 @@ Runs named below:
        each corner, the tables' lack of mismatch and the parked current's pin.
      - Each condition named beside its figure.
      - None: words only.
+   * - E1
+     - major
+     - Every vss stack of the column's rails but the lowest and highest began 0.22 um from the vss
+       Metal4 strap over 1.1 um: 31 spaces under Mn.e's 0.24 um beside a line wider than 0.39 um.
+       The stacks kept Mn.e from other nets alone, and signoff's drc gave no marker (run
+       ``drc-24``).
+     - A stack that would stand closer than Mn.e to its strap is drawn on to it on Metal4, and the
+       generator refuses a stack that breaks Mn.e beside any shape.
+     - ``tiq::floorplan::tests::a_landing_closer_than_mn_e_joins_its_strap``,
+       ``prim::column::tests::mn_e_is_judged_at_its_space_width_and_run``, and
+       ``no_two_metal_shapes_break_mn_e`` in ``tests/bank_layout.rs``, which found the same 31 pairs
+       with the join and the refusal taken out for one run (not kept).

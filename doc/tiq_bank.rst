@@ -154,7 +154,10 @@ middle of the column, so the farthest slice lies half a column away on the 4.2 u
 supplies run on TopMetal1 straps over the whole bank, vdd over x 0 to 15.73 um and vss over x
 17.37 um to 34.19 um, each labelled at both ends. Every rail of the column is lifted to its strap
 by via stacks along its free length under that strap and by a Metal5 bar, which also lands on the
-column's Metal4 strap; the decoder's rails are lifted by stacks of their own.
+column's Metal4 strap; the decoder's rails are lifted by stacks of their own. A vss stack would
+begin 0.22 um from the column's vss strap, so its Metal4 is drawn on to the strap: Mn.e (0.24 um
+beside a line wider than 0.39 um over more than 1 um) holds between shapes of one net too, and the
+generator refuses a stack that breaks it beside any shape.
 
 .. list-table::
    :header-rows: 1

@@ -5,6 +5,8 @@ use std::sync::Arc;
 use ketiq::catalogue::{self, Catalogue, COLUMN_RING};
 use ketiq::cell::{Cell, Direction, PortUse};
 use ketiq::geom::Rect;
+use ketiq::prim::column::breaks_mn_e;
+use ketiq::tech::sg13g2::rules::MN_E;
 use ketiq::tech::sg13g2::Layer;
 use ketiq::tiq::bank;
 use ketiq::tiq::floorplan::bank_layout;
@@ -78,4 +80,43 @@ fn a_decoder_wider_than_the_ring_is_refused() {
         eprintln!("bank_layout: decoder {extra} nm past the ring: {error}");
         assert_eq!(error.contains("wider than the ring"), extra > 0, "{error}");
     }
+}
+
+/// The space between two rectangles over their parallel run, as a rectangle.
+fn space_between(a: &Rect, b: &Rect) -> Rect {
+    let (x0, x1) = (a.x0.max(b.x0), a.x1.min(b.x1));
+    let (y0, y1) = (a.y0.max(b.y0), a.y1.min(b.y1));
+    Rect::new(x0.min(x1), y0.min(y1), x0.max(x1), y0.max(y1))
+}
+
+#[test]
+fn no_two_metal_shapes_break_mn_e() {
+    // every drawn rectangle from Metal2 to Metal5 against every other on its layer, whatever
+    // their nets, leaving out a space that a third rectangle fills
+    let flat = bank().flat_shapes();
+    let mut problems = Vec::new();
+    for layer in [Layer::Metal2, Layer::Metal3, Layer::Metal4, Layer::Metal5] {
+        let mut rects: Vec<Rect> = flat.iter().filter(|s| s.layer == layer).map(|s| s.rect).collect();
+        rects.sort_by_key(|r| r.x0);
+        let mut judged = 0;
+        for (i, a) in rects.iter().enumerate() {
+            for b in &rects[i + 1..] {
+                if b.x0 >= a.x1 + MN_E {
+                    break;
+                }
+                judged += 1;
+                if !breaks_mn_e(a, b) {
+                    continue;
+                }
+                let space = space_between(a, b);
+                let filled = rects.iter().any(|r| r.x0 <= space.x0 && r.x1 >= space.x1 && r.y0 <= space.y0 && r.y1 >= space.y1);
+                if !filled {
+                    problems.push(format!("{}: {} and {}", layer.lef_name(), a.um_text(), b.um_text()));
+                }
+            }
+        }
+        eprintln!("bank_layout: {} rectangles on {}, {judged} pairs judged", rects.len(), layer.lef_name());
+    }
+    eprintln!("bank_layout: {} pairs break Mn.e", problems.len());
+    assert!(problems.is_empty(), "{} pairs break Mn.e, the first {:?}", problems.len(), problems.iter().take(5).collect::<Vec<_>>());
 }

@@ -322,6 +322,8 @@ fn generator_rules() -> Vec<(&'static str, f64)> {
         ("Mn_c1", um(MN_C1)),
         ("Mn_d", MN_D as f64 / 1.0e6),
         ("Mn_e", um(MN_E)),
+        ("Mn_e_w", um(MN_E_W)),
+        ("Mn_e_cr", um(MN_E_CR)),
         ("LU_a", um(LU_A)),
         ("LU_b", um(LU_B)),
         ("NW_b", um(NW_B)),

@@ -72,6 +72,21 @@ pub(crate) fn gap(a: &Rect, b: &Rect) -> Nm {
     (b.x0 - a.x1).max(a.x0 - b.x1).max(b.y0 - a.y1).max(a.y0 - b.y1)
 }
 
+/// Whether two shapes on one metal layer from Metal2 up break Mn.e: less than Mn.e apart along one
+/// axis over a parallel run of more than its run, with at least one of them wider than its width.
+/// Shapes that touch or overlap are one polygon and break nothing. The rule knows no nets.
+pub fn breaks_mn_e(a: &Rect, b: &Rect) -> bool {
+    let run = |a0: Nm, a1: Nm, b0: Nm, b1: Nm| a1.min(b1) - a0.max(b0);
+    let (run_x, run_y) = (run(a.x0, a.x1, b.x0, b.x1), run(a.y0, a.y1, b.y0, b.y1));
+    let (space, parallel) = match (run_x, run_y) {
+        (x, y) if x < 0 && y > 0 => (-x, y),
+        (x, y) if y < 0 && x > 0 => (-y, x),
+        _ => return false,
+    };
+    let wide = |r: &Rect| r.width().min(r.height()) > MN_E_W;
+    space < MN_E && parallel > MN_E_CR && (wide(a) || wide(b))
+}
+
 /// Vias of one size filling an area, centred: at the plain space, or at the array space across
 /// x once both counts pass the array limit (V1.b1, Vn.b1).
 pub fn via_array(area: &Rect, size: Nm, space: Nm, array_space: Nm) -> Vec<Rect> {
@@ -1032,6 +1047,37 @@ mod tests {
         let error = ringed("col_ring", built, RingKind::PTap, 500, "t1").unwrap_err().to_string();
         eprintln!("column: ring on an output: {error}");
         assert!(error.contains("no rail of t1 reaches an edge"), "{error}");
+    }
+
+    #[test]
+    fn mn_e_is_judged_at_its_space_width_and_run() {
+        // a 1 um strap and a landing 1.1 um high beside it, apart by `space`, in both orders
+        let strap = Rect::new(0, 0, 1000, 20000);
+        let beside = |space: Nm, height: Nm, width: Nm| Rect::new(1000 + space, 5000, 1000 + space + width, 5000 + height);
+        for (space, broken) in [(MN_E - 5, true), (MN_E, false), (0, false), (-100, false)] {
+            let landing = beside(space, 1100, 4000);
+            assert_eq!(breaks_mn_e(&strap, &landing), broken, "space {space}");
+            assert_eq!(breaks_mn_e(&landing, &strap), broken, "space {space}, other order");
+        }
+        // the parallel run must pass 1 um
+        for (run, broken) in [(MN_E_CR, false), (MN_E_CR + 5, true)] {
+            let landing = beside(MN_E - 5, run, 4000);
+            assert_eq!(breaks_mn_e(&strap, &landing), broken, "run {run}");
+            assert_eq!(breaks_mn_e(&landing, &strap), broken, "run {run}, other order");
+        }
+        // one of the two must be wider than 0.39 um, either one
+        let narrow = Rect::new(0, 0, MN_E_W, 20000);
+        for (width, broken) in [(MN_E_W, false), (MN_E_W + 5, true)] {
+            let other = Rect::new(MN_E_W + MN_B, 0, MN_E_W + MN_B + width, 20000);
+            assert_eq!(breaks_mn_e(&narrow, &other), broken, "width {width}");
+            assert_eq!(breaks_mn_e(&other, &narrow), broken, "width {width}, other order");
+        }
+        // apart along y as well, and never across a corner
+        let above = Rect::new(5000, 20000 + MN_E - 5, 7000, 22000);
+        assert!(breaks_mn_e(&Rect::new(0, 0, 10000, 20000), &above));
+        assert!(breaks_mn_e(&above, &Rect::new(0, 0, 10000, 20000)));
+        let corner = Rect::new(1000 + MN_B, 20000 + MN_B, 5000, 25000);
+        assert!(!breaks_mn_e(&strap, &corner) && !breaks_mn_e(&corner, &strap));
     }
 
     #[test]

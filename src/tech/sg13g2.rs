@@ -206,6 +206,10 @@ pub mod rules {
     pub const MN_D: i128 = 144_000;
     /// Mn.e: space beside Metal(n) wider than 0.39 um over a parallel run of more than 1 um.
     pub const MN_E: Nm = 240;
+    /// Mn.e applies beside a line wider than this.
+    pub const MN_E_W: Nm = 390;
+    /// Mn.e applies over a parallel run longer than this.
+    pub const MN_E_CR: Nm = 1000;
 
     pub const LU_A: Nm = 20_000;
     pub const LU_B: Nm = 20_000;
@@ -287,6 +291,8 @@ pub mod rules {
         ("Mn_c", MN_C as f64 / 1000.0),
         ("Mn_d", MN_D as f64 / 1.0e6),
         ("Mn_e", MN_E as f64 / 1000.0),
+        ("Mn_e_w", MN_E_W as f64 / 1000.0),
+        ("Mn_e_cr", MN_E_CR as f64 / 1000.0),
         ("LU_a", LU_A as f64 / 1000.0),
         ("LU_b", LU_B as f64 / 1000.0),
         ("NW_b", NW_B as f64 / 1000.0),

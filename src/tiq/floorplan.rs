@@ -5,7 +5,7 @@ use std::sync::Arc;
 use crate::cell::{Cell, Shape};
 use crate::error::{Error, Result};
 use crate::geom::{bbox, Point, Rect, Transform};
-use crate::prim::column::{via_array, Drawn};
+use crate::prim::column::{breaks_mn_e, via_array, Drawn};
 use crate::tech::sg13g2::{rules::*, Layer};
 use crate::tiq::bank;
 use crate::tiq::decoder::{self, OUTPUTS};
@@ -264,13 +264,31 @@ pub fn bank_layout(name: &str, ring: Arc<Cell>, decoder: Arc<Cell>) -> Result<Ce
                     if cuts.is_empty() {
                         continue;
                     }
+                    // Mn.e knows no nets, so each piece keeps it from every shape of the column
+                    let pieces = [
+                        (Layer::Metal2, landing),
+                        (Layer::Metal3, landing),
+                        (Layer::Metal4, beside_strap(landing, &strap)),
+                    ];
+                    for (layer, piece) in pieces {
+                        let near = placed_shapes.iter().find(|s| s.layer == layer && breaks_mn_e(&s.rect, &piece));
+                        if let Some(other) = near {
+                            return Err(Error::Design(format!(
+                                "{name}: the {net} landing at {} breaks Mn.e beside {} of {} on {}",
+                                piece.um_text(),
+                                other.rect.um_text(),
+                                other.net.as_deref().unwrap_or("no net"),
+                                layer.lef_name()
+                            )));
+                        }
+                    }
                     for via in &cuts {
                         for layer in [Layer::Via1, Layer::Via2, Layer::Via3, Layer::Via4] {
                             cell.rect(layer, *via, Some(net));
                         }
                     }
-                    for layer in [Layer::Metal2, Layer::Metal3, Layer::Metal4] {
-                        cell.wire(layer, landing, net);
+                    for (layer, piece) in pieces {
+                        cell.wire(layer, piece, net);
                     }
                     extent = (extent.0.min(landing.x0), extent.1.max(landing.x1));
                 }
@@ -328,6 +346,21 @@ pub fn bank_layout(name: &str, ring: Arc<Cell>, decoder: Arc<Cell>) -> Result<Ce
         }
     }
     Ok(cell)
+}
+
+/// The Metal4 of a rail's landing, drawn on to its strap where it would stand closer than Mn.e to
+/// it over their common height: Mn.e holds between shapes of one net too.
+fn beside_strap(landing: Rect, strap: &Rect) -> Rect {
+    let mut joined = landing;
+    if landing.y0 < strap.y1 && landing.y1 > strap.y0 {
+        if landing.x0 > strap.x1 && landing.x0 - strap.x1 < MN_E {
+            joined.x0 = strap.x1;
+        }
+        if strap.x0 > landing.x1 && strap.x0 - landing.x1 < MN_E {
+            joined.x1 = strap.x0;
+        }
+    }
+    joined
 }
 
 /// A Metal1 shape of another net in the decoder that touches or comes closer than M1.b.
@@ -394,4 +427,30 @@ fn joint(cell: &mut Cell, drawn: &mut Drawn, net: &str, strip: &Rect, line: &Rec
         return Ok(());
     }
     Err(Error::Design(format!("output {net} of the decoder at {} has no room for a joint to its line", strip.um_text())))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn a_landing_closer_than_mn_e_joins_its_strap() {
+        let strap = Rect::new(16670, 0, 17670, 500000);
+        for (space, joined) in [(MN_E - 20, true), (MN_E, false)] {
+            // on the right of the strap and on its left
+            let right = Rect::new(strap.x1 + space, 40120, strap.x1 + space + 4060, 41220);
+            let drawn = beside_strap(right, &strap);
+            assert_eq!(drawn.x0 == strap.x1, joined, "right, space {space}");
+            assert_eq!((drawn.x1, drawn.y0, drawn.y1), (right.x1, right.y0, right.y1));
+            assert!(!breaks_mn_e(&strap, &drawn), "right, space {space}");
+            let left = Rect::new(strap.x0 - space - 4060, 40120, strap.x0 - space, 41220);
+            let drawn = beside_strap(left, &strap);
+            assert_eq!(drawn.x1 == strap.x0, joined, "left, space {space}");
+            assert_eq!((drawn.x0, drawn.y0, drawn.y1), (left.x0, left.y0, left.y1));
+            assert!(!breaks_mn_e(&strap, &drawn), "left, space {space}");
+        }
+        // a landing beyond the strap's ends is left as it is
+        let past = Rect::new(strap.x1 + MN_E - 20, strap.y1 + 100, strap.x1 + 4000, strap.y1 + 1200);
+        assert_eq!(beside_strap(past, &strap), past);
+    }
 }

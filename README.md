@@ -89,6 +89,8 @@ Sizes take a unit (`2.2u`, `450n`) or are given in nanometres, and a size that b
 
 `signoff` is a tool that the project needs and that is installed on the machine, not kept in this repository. `signoff run signoff/primitives.toml` must be run from the root of the repository after the views are built, and `make signoff` does both. It checks the LEF, LVS, extraction and DRC of every cell, runs the benches of `bench/prim` (among them the mirror bench `bench/prim/mirror.sp` and its four ratio rows) against the limits in `signoff/primitives.toml` at its corners (tt, and ss and ff at -40 C and 85 C), compares the rebuilt sizing table and slice targets with the committed ones, and plants four faults in a copy of the built bank, `tiq_bank.gds`: `ring_removed` must make `make check-ring` print `guard ring missing`, `ring_spacing_cut` must fail drc, and `thermo_short` (a Metal2 bridge between the t31 and t32 wires) and `standby_open` (the contacts between S2 and g_32 removed) must fail lvs. The bank's own layout is signed off here, in drc, lvs, pex and lef, beside the primitives. Its output is saved in `build/signoff.out` and its logs in `build/signoff/primitives`.
 
+signoff's drc runs the kit's KLayout deck, whose Mn.e (M2.e to M5.e: 0.24 um beside a line wider than 0.39 um over a run of more than 1 um) marks a narrow line beside a wide one but not two wide shapes closer than 0.24 um, so signoff does not show that case. The generator refuses a rail stack of the bank that breaks Mn.e, and the cargo test `no_two_metal_shapes_break_mn_e` (`tests/bank_layout.rs`) holds every pair of the bank's drawn Metal2 to Metal5 rectangles to it. No other cell is held to Mn.e by a check of its own.
+
 The last line of the output is the verdict. Only a last line that begins `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`, `PARTIAL`, `FAIL` and `ERROR` are not, and `make signoff` fails on each of them.
 
 `signoff run signoff/tiq_bank.toml` runs the bank's benches in `bench/tiq_bank` (transfer, supply, parked, modes, step and wake) at the five corners, the 40 mismatch samples of the transfer bench at tt, and the planted fault `faults/pmos_widened.patch`, which must make `dnl6_max` fail. Each row is held to the schematic and stands in `signoff/pending`, because one run of the benches on the laid-out bank's extraction costs several times the CI budget; `make postsim` runs them on it outside CI. `make signoff-bank` runs it and prints its minutes; it took 22.1 min on two cores in the clean-clone CI of commit e634079.
