@@ -159,6 +159,12 @@ Runs named below:
   same reading found none on the bank after the fix. The deck's Mn.e, rebuilt in KLayout Python on
   two rectangles 0.22 um apart over 1.1 um, marks a 0.3 um line beside a 1 um one in either order
   and not two wide ones.
+* ``postsim-24``: ``make postsim`` (five jobs) in a copy of the tree that became commit 02c6a61,
+  whose floorplan lacked one comment line of it, with ``doc/tiq_bank_postsim.rst`` written again
+  from its values on commit 02c6a61: every bank bench at the five corners on the extraction of the
+  bank with its vss stacks joined to their strap (17 846 resistors, against 17 089 on the bank of
+  commit 09a041e) and on the schematic, both with the transfer's short form; every row met on the
+  extraction.
 
 .. list-table::
    :header-rows: 1
@@ -905,4 +911,5 @@ Runs named below:
      - ``tiq::floorplan::tests::a_landing_closer_than_mn_e_joins_its_strap``,
        ``prim::column::tests::mn_e_is_judged_at_its_space_width_and_run``, and
        ``no_two_metal_shapes_break_mn_e`` in ``tests/bank_layout.rs``, which found the same 31 pairs
-       with the join and the refusal taken out for one run (not kept).
+       with the join and the refusal taken out for one run (not kept); run ``postsim-24`` on the
+       bank after the fix, every row met on its extraction.

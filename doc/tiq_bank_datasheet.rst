@@ -183,9 +183,9 @@ Figures after extraction
 ------------------------
 
 The tables below hold the same rows on the laid-out bank, extracted whole by signoff with wire
-resistance and capacitance (16 174 resistors and every coupling capacitor), and the shift of
+resistance and capacitance (17 846 resistors and every coupling capacitor), and the shift of
 each figure against the schematic read the same way. They were written by ``make postsim``
-(run ``postsim-15`` of *Design review*), which runs the six benches at the five corners on the
+(run ``postsim-24`` of *Design review*), which runs the six benches at the five corners on the
 extraction (``build/postsim``) and on the schematic (``build/postsim_schematic``). Both use the
 transfer's short form, which reads each threshold within 0.25 mV, so a shift under 0.5 mV lies
 within the reading. These runs are not part of CI, whose sign-off of the bank holds the rows to
@@ -194,9 +194,9 @@ the schematic (*The comparator bank*, section Extracted-slice bank and budgets).
 .. include:: tiq_bank_postsim.rst
 
 Every row is met after extraction at the five corners. No threshold moves by more than 1.0 mV,
-the largest INL grows by at most 0.051 LSB to +0.397 LSB at ss 85 C, and the DNL hardly changes.
-The step takes 0.31 ns to 0.52 ns longer, 9.10 ns at ss 85 C against the 10 ns limit, which is
-what the vin bus and the outputs' own wiring cost. The wake-up takes 0.8 ns to 1.3 ns longer,
+the largest INL grows by at most 0.048 LSB and reaches +0.368 LSB at ss 85 C, and the DNL hardly
+changes. The step takes 0.31 ns to 0.52 ns longer, 9.09 ns at ss 85 C against the 10 ns limit,
+which is what the vin bus and the outputs' own wiring cost. The wake-up takes 0.8 ns to 1.3 ns longer,
 because the group lines carry 257 fF to 388 fF of wiring each. The modes row's bound grows to
 0.64 LSB to 0.81 LSB: with fewer slices active the bank draws less current, so the drop on the
 rails, and with it each threshold, differs between the modes by up to about half an LSB.
