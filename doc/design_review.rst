@@ -904,8 +904,8 @@ Runs named below:
      - major
      - Every vss stack of the column's rails but the lowest and highest began 0.22 um from the vss
        Metal4 strap over 1.1 um: 31 spaces under Mn.e's 0.24 um beside a line wider than 0.39 um.
-       The stacks kept Mn.e from other nets alone, and signoff's drc gave no marker (run
-       ``drc-24``).
+       The stacks kept Mn.e from other nets alone, and neither signoff's drc (clean-clone CI of
+       commit 09a041e) nor the kit's deck run alone (run ``drc-24``) gave a marker.
      - A stack that would stand closer than Mn.e to its strap is drawn on to it on Metal4, and the
        generator refuses a stack that breaks Mn.e beside any shape.
      - ``tiq::floorplan::tests::a_landing_closer_than_mn_e_joins_its_strap``,
