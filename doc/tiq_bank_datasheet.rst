@@ -196,8 +196,8 @@ the schematic (*The comparator bank*, section Extracted-slice bank and budgets).
 Every row is met after extraction at the five corners. No threshold moves by more than 1.0 mV,
 the largest INL grows by at most 0.048 LSB and reaches +0.368 LSB at ss 85 C, and the DNL hardly
 changes. The step takes 0.31 ns to 0.52 ns longer, 9.09 ns at ss 85 C against the 10 ns limit,
-which is what the vin bus and the outputs' own wiring cost. The wake-up takes 0.8 ns to 1.3 ns longer,
-because the group lines carry 257 fF to 388 fF of wiring each. The modes row's bound grows to
+which is what the vin bus and the outputs' own wiring cost. The wake-up takes 0.8 ns to 1.3 ns
+longer, because the group lines carry 257 fF to 388 fF of wiring each. The modes row's bound grows to
 0.64 LSB to 0.81 LSB: with fewer slices active the bank draws less current, so the drop on the
 rails, and with it each threshold, differs between the modes by up to about half an LSB.
 
